@@ -1,0 +1,62 @@
+Laboost residue: whole stage at 10 MS/s over the three decisions
+* ----------------------------------------------------------------------
+* residue.sp              Residue error and power at 10 MS/s
+* ----------------------------------------------------------------------
+
+.include stage_bench.spice
+
+* ---------------------------------------------------------------- stimulus
+* Cycle k samples in 100k to 100k+50 ns and amplifies until 100k+100 ns.
+* cycle   0 warm-up    vin  0      D  0
+*         1 offset     vin  0      D  0
+*         2            vin +0.50   D +1
+*         3            vin +0.12   D  0
+*         4            vin -0.50   D -1
+vsup   VDD    0 {vdd}
+vsupn  VDDN   0 {vdd}
+vclk   CLK_S  0 pulse({vdd} 0 50n 100p 100p 49.9n 100n)
+vrst   RST_S  0 pwl(0 0 20n 0 20.1n {vdd})
+vinp   VINP_S 0 pwl(0 {vcm} 175n {vcm} 175.1n {vcm + 0.25} 275n {vcm + 0.25} 275.1n {vcm + 0.06}
++                   375n {vcm + 0.06} 375.1n {vcm - 0.25})
+vinn   VINN_S 0 pwl(0 {vcm} 175n {vcm} 175.1n {vcm - 0.25} 275n {vcm - 0.25} 275.1n {vcm - 0.06}
++                   375n {vcm - 0.06} 375.1n {vcm + 0.25})
+vdhi   DHI_S  0 pwl(0 0 225n 0 225.1n {vdd} 325n {vdd} 325.1n 0)
+vdlo   DLO_S  0 pwl(0 {vdd} 225n {vdd} 225.1n {vdd} 425n {vdd} 425.1n 0)
+
+.options reltol=1e-5 vntol=1n
+.save V(VOUTP) V(VOUTN) V(LOADP) V(LOADN) V(VREFP) V(VREFN) V(VDD) I(vsup)
+
+.control
+tran 20p 503n
+
+* outputs at the end of each amplify phase, and held by the next stage
+let out = v(voutp) - v(voutn)
+let held = v(loadp) - v(loadn)
+let ref = v(vrefp) - v(vrefn)
+meas tran out1 find out at=199.7n
+meas tran out2 find out at=299.7n
+meas tran out3 find out at=399.7n
+meas tran out4 find out at=499.7n
+meas tran held1 find held at=202n
+meas tran held2 find held at=302n
+meas tran held3 find held at=402n
+meas tran held4 find held at=502n
+meas tran ref2 find ref at=299.7n
+meas tran ref4 find ref at=499.7n
+meas tran supply avg i(vsup) from=100n to=500n
+
+meas tran volts avg v(vdd) from=100n to=500n
+
+* errors against 2 vin - D (VREFP - VREFN), offset removed
+let errors = vector(3)
+let errors[0] = abs(held2 - held1 - (1.0 - ref2))
+let errors[1] = abs(held3 - held1 - 0.24)
+let errors[2] = abs(held4 - held1 - (-1.0 + ref4))
+let error_uv = 1e6 * vecmax(errors)
+let errors[0] = abs(out2 - out1 - (1.0 - ref2))
+let errors[1] = abs(out3 - out1 - 0.24)
+let errors[2] = abs(out4 - out1 - (-1.0 + ref4))
+let error_out_uv = 1e6 * vecmax(errors)
+let power_mw = -1e3 * supply * volts
+print error_uv error_out_uv power_mw
+.endc

@@ -1,0 +1,73 @@
+* ----------------------------------------------------------------------
+* bias.cir                Wide-swing cascode bias and booster DAC
+* ----------------------------------------------------------------------
+.subckt bias IBIAS TRIM0 TRIM1 TRIM2 VBN VBP VCP VCN VBREF VCMI IBN IBP VDD VSS
+
+* input diode
+XM1  IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u   l=2u   ng=10 $ 10 uA master, 1 uA per finger
+
+* PMOS source gate
+XM2  VBP   IBIAS VSS VSS sg13_lv_nmos w=10u   l=2u   ng=10 $ 10 uA into the source replica
+XM3  VBP   VBP   VDD VDD sg13_lv_pmos w=4u    l=0.3u ng=1  $ one finger of the OTA's source
+
+* tail gate
+XM4  VBNC  VBP   VDD VDD sg13_lv_pmos w=4u    l=0.3u ng=1  $ one source finger at the fold node's Vds
+XM5  VBN   VCP   VBNC VDD sg13_lv_pmos w=8u   l=0.2u ng=1  $ cascode finger, so the tail tracks the sources
+XM6  VBN   VBN   VSS VSS sg13_lv_nmos w=4u    l=1u   ng=1  $ one finger of the OTA's tail
+
+* PMOS cascode gate
+XM7  VCP   IBIAS VSS VSS sg13_lv_nmos w=5u    l=2u   ng=5  $ 5 uA
+XM8  VCP   VCP   PCS VDD sg13_lv_pmos w=4u    l=0.2u ng=1  $ cascode density, sets the fold node level
+XM9  PCS   VCP   VDD VDD sg13_lv_pmos w=0.5u  l=0.3u ng=1  $ triode, puts source Vds near 0.19 V
+
+* NMOS cascode gate
+XM10 VCN   VBP   VDD VDD sg13_lv_pmos w=2u    l=0.3u ng=1  $ 5 uA
+XM11 VCN   VCN   NCS VSS sg13_lv_nmos w=1.75u l=0.3u ng=1  $ cascode density
+XM12 NCS   VCN   VSS VSS sg13_lv_nmos w=0.42u l=1u   ng=1  $ triode, puts sink Vds near 0.2 V
+
+* input common mode
+XM13 VCMI  VBP   VDD VDD sg13_lv_pmos w=12u   l=0.3u ng=3  $ 30 uA for a low output impedance
+XM14 VCMI  VCMI  ICS VSS sg13_lv_nmos w=7.5u  l=0.2u ng=3  $ input pair density
+XM15 ICS   VCMI  VSS VSS sg13_lv_nmos w=1.3u  l=0.5u ng=1  $ triode, puts tail Vds near 0.22 V
+XC1  VCMI  VSS cap_cmim w=36u l=36u                        $ 1.9 pF against top-plate kicks
+
+* sink gate replica
+XM16 RXP   VBP   VDD VDD sg13_lv_pmos w=8u    l=0.3u ng=2  $ two source fingers, 1/30 of a side
+XM17 RXP   VCMI  RTL VSS sg13_lv_nmos w=2.5u  l=0.2u ng=1  $ one input finger
+XM18 RTL   VBN   VSS VSS sg13_lv_nmos w=4u    l=1u   ng=1  $ one tail finger
+XM19 VBREF VCP   RXP VDD sg13_lv_pmos w=8u    l=0.2u ng=1  $ one PMOS cascode finger
+XM20 VBREF VCN   RXN VSS sg13_lv_nmos w=3.5u  l=0.3u ng=1  $ one NMOS cascode finger
+XM21 RXN   VBREF VSS VSS sg13_lv_nmos w=3u    l=1u   ng=1  $ one sink finger
+
+* trim complements
+XM22 TRIM0B TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter
+XM23 TRIM0B TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum inverter
+XM24 TRIM1B TRIM1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter
+XM25 TRIM1B TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum inverter
+XM26 TRIM2B TRIM2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter
+XM27 TRIM2B TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum inverter
+
+* booster_n current, sunk
+XM28 IBN   IBIAS VSS VSS sg13_lv_nmos w=1.8u  l=2u   ng=2  $ 2 uA fixed part
+XM29 NB0   IBIAS VSS VSS sg13_lv_nmos w=0.9u  l=2u   ng=1  $ 1 uA slice
+XM30 IBN   TRIM0 NB0 VSS sg13_lv_nmos w=1u    l=0.13u ng=1 $ slice switch
+XM31 NB1   IBIAS VSS VSS sg13_lv_nmos w=1.8u  l=2u   ng=2  $ 2 uA slice
+XM32 IBN   TRIM1 NB1 VSS sg13_lv_nmos w=1u    l=0.13u ng=1 $ slice switch
+XM33 NB2   IBIAS VSS VSS sg13_lv_nmos w=3.6u  l=2u   ng=4  $ 4 uA slice
+XM34 IBN   TRIM2 NB2 VSS sg13_lv_nmos w=1u    l=0.13u ng=1 $ slice switch
+
+* booster_p current, sourced
+XM35 DACP  IBIAS VSS VSS sg13_lv_nmos w=4.5u  l=2u   ng=5  $ 5 uA
+XM36 DACP  DACP  VDD VDD sg13_lv_pmos w=5u    l=1u   ng=5  $ PMOS DAC reference, 1 uA per finger
+XM37 IBP   DACP  VDD VDD sg13_lv_pmos w=2u    l=1u   ng=2  $ 2 uA fixed part
+XM38 PB0   DACP  VDD VDD sg13_lv_pmos w=1u    l=1u   ng=1  $ 1 uA slice
+XM39 IBP   TRIM0B PB0 VDD sg13_lv_pmos w=1u   l=0.13u ng=1 $ slice switch
+XM40 PB1   DACP  VDD VDD sg13_lv_pmos w=2u    l=1u   ng=2  $ 2 uA slice
+XM41 IBP   TRIM1B PB1 VDD sg13_lv_pmos w=1u   l=0.13u ng=1 $ slice switch
+XM42 PB2   DACP  VDD VDD sg13_lv_pmos w=4u    l=1u   ng=4  $ 4 uA slice
+XM43 IBP   TRIM2B PB2 VDD sg13_lv_pmos w=1u   l=0.13u ng=1 $ slice switch
+
+* wire loads
+XC2  VCMI  VSS cparasitic C=20f                            $ VCMI wire to the top-plate switches
+XC3  VBREF VSS cparasitic C=10f                            $ reference wire to the CMFB
+.ends bias

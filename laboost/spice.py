@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------
+# spice.py                Runs project decks under a sign-off header
+# ----------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|failed!?\s*$")
+
+
+class SimulationError(Exception):
+    """ngspice did not finish a run cleanly."""
+
+
+def signoff_files():
+    """The header and netlist that the sign-off command hands over."""
+    try:
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def deck_from(bench, folder, after=()):
+    """A copy of a bench deck in folder, with the sign-off header and netlist and the given lines at its end.
+
+    The header comes last, so its corner parameters win over the deck's defaults.
+    """
+    header, netlist, _ = signoff_files()
+    lines = (ROOT / "benches" / bench).read_text().split("\n")
+    body = [re.sub(r"^\.include\s+(\S+)", lambda match: f".include {(ROOT / 'benches' / match[1]).resolve()}", line)
+            for line in lines[1:] if line.strip().lower() != ".end"]
+    text = "\n".join([lines[0], f".include {netlist}", *body, f".include {header}", *after, ".end", ""])
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / bench
+    path.write_text(text)
+    return path
+
+
+def run(deck, timeout_s=3600):
+    """Run ngspice in the deck's folder; return {name: value} of the lines it printed."""
+    log = deck.with_suffix(".log")
+    with open(log, "w") as stream:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT,
+                                  timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{deck} ran past {timeout_s} s") from None
+    text = log.read_text(errors="replace")
+    failed = [line.strip() for line in text.split("\n") if FAILURE.search(line)]
+    if done.returncode or failed:
+        raise SimulationError(f"{deck}: {failed[0] if failed else f'exit code {done.returncode}'}; see {log}")
+    return {match[1].lower(): float(match[2]) for match in map(VALUE.match, text.split("\n")) if match}

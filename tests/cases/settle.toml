@@ -1,0 +1,38 @@
+# ----------------------------------------------------------------------
+# settle.toml             Cases for the settling-time extractor
+# ----------------------------------------------------------------------
+# Each step is written as a raw file at test time; no waveform is kept.
+
+# critically damped second order: 1 - (1 + w t) exp(-w t), w = 2 pi 50 MHz
+[[step]]
+name       = "critical"
+zeta       = 1.0
+freq_hz    = 50e6
+amplitude  = 1.0
+start_s    = 10e-9
+end_s      = 110e-9
+points     = 20001
+
+# underdamped second order, ringing through the band several times
+[[step]]
+name       = "ringing"
+zeta       = 0.3
+freq_hz    = 80e6
+amplitude  = -1.0
+start_s    = 5e-9
+end_s      = 105e-9
+points     = 40001
+
+# first order, settles at tau ln(1e4)
+[[step]]
+name       = "single_pole"
+zeta       = 0.0
+tau_s      = 3e-9
+amplitude  = 0.5
+start_s    = 2e-9
+end_s      = 82e-9
+points     = 16001
+
+# worst-case picking: unequal values, given in both orders
+[picking]
+settle_ns  = {code0 = 31.5, code1 = 29.25, code2 = 40.75}

@@ -1,7 +1,11 @@
 # ----------------------------------------------------------------------
 # loop.py                 Loop bench at every trim code
 # ----------------------------------------------------------------------
+"""Loop gains by double injection at one cut: T = (Tv Ti - 1) / (Tv + Ti + 2).
+Tv = -V(driver side) / V(gate side) with a series voltage, and Ti = I(into the
+driver) / I(into the gate side) with a shunt current."""
 
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -9,26 +13,91 @@ from .spice import SimulationError, deck_from, run, signoff_files
 
 CODES = range(8)
 WORKERS = 2
-MARGINS = {"pm_deg": ["pm_deg"], "cm_pm_deg": ["cm_pm_deg"], "boost_pm_deg": ["boost_p_pm_deg", "boost_n_pm_deg"]}
+
+# loop, sources (one, or a differential pair), driver and gate nodes
+LOOPS = {
+    "pm": (["vmainp", "vmainn"], ["topn", "topp"], ["topn_g", "topp_g"]),
+    "cm_pm": (["vcmfbp"], ["vcmfb"], ["vcmfb_g"]),
+    "boost_p_pm": (["vboostpp", "vboostpn"], ["gpp", "gpn"], ["gpp_g", "gpn_g"]),
+    "boost_n_pm": (["vboostnp", "vboostnn"], ["gnp", "gnn"], ["gnp_g", "gnn_g"]),
+    "boost_p_cm_pm": (["v.xbp.vcmloop"], ["xbp.cmc"], ["xbp.cmc_g"]),
+    "boost_n_cm_pm": (["v.xbn.vcmloop"], ["xbn.cmc"], ["xbn.cmc_g"]),
+}
+FIGURES = {"pm_deg": ["pm"], "cm_pm_deg": ["cm_pm"], "boost_pm_deg": ["boost_p_pm", "boost_n_pm"],
+           "boost_cm_pm_deg": ["boost_p_cm_pm", "boost_n_cm_pm"]}
+BOOSTERS = ("booster_p", "booster_n")
+
+
+def open_common_mode(text):
+    """The netlist with each booster's control net CMC cut at the gates it drives (the diode stays)."""
+    out, inside = [], None
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            inside = words[1].lower()
+        elif words[:1] == [".ends"]:
+            if inside in BOOSTERS:
+                out += ["vcmloop CMC_G CMC dc 0 ac 0", "icmloop 0 CMC_G dc 0 ac 0"]
+            inside = None
+        elif inside in BOOSTERS and len(words) > 4 and words[0][0] in "xX" and words[2] == "CMC" and words[1] != "CMC":
+            words[2] = "CMC_G"
+            line = " ".join(words)
+        out.append(line)
+    opened = "\n".join(out)
+    if opened.count("CMC_G") < 2 * len(BOOSTERS) + 2:
+        raise SimulationError("the boosters have no gates on a net CMC to open their common-mode loop at")
+    return opened
+
+
+def side(sources, value, part):
+    lines = [f"alter @{sources[0]}[{part}] = {value}"]
+    if len(sources) == 2:
+        lines += [f"alter @{sources[1]}[{part}] = {value}", f"alter @{sources[1]}[{part.replace('mag', 'phase')}] = 180"]
+    return lines
+
+
+def analyses():
+    lines = [".control"]
+    for index, (name, (sources, drivers, gates)) in enumerate(LOOPS.items()):
+        currents = [re.sub(r"(^|\.)v", r"\1i", source) for source in sources]
+        difference = lambda nodes: f"(v({nodes[0]}) - v({nodes[1]}))" if len(nodes) == 2 else f"v({nodes[0]})"
+        through = f"(i({sources[0]}) - i({sources[1]}))" if len(sources) == 2 else f"i({sources[0]})"
+        lines += [f"* {name}", *side(sources, 1, "acmag"), "ac dec 40 10k 10g",
+                  f"let tv = -{difference(drivers)} / {difference(gates)}", *side(sources, 0, "acmag"),
+                  *side(currents, 1, "acmag"), "ac dec 40 10k 10g",
+                  f"let ti = {through} / ({len(sources)} - {through})",
+                  f"let loop = (ac{2 * index + 1}.tv * ti - 1) / (ac{2 * index + 1}.tv + ti + 2)",
+                  "let magnitude = db(loop)", "let phase = 180 / pi * cph(loop)",
+                  "meas ac unity when magnitude=0 fall=last", "meas ac crossing find phase at=unity",
+                  f"let {name}_deg = 180 + crossing", f"let {name}_unity_mhz = unity / 1e6",
+                  f"print {name}_deg {name}_unity_mhz", *side(currents, 0, "acmag")]
+    return lines + [".endc"]
+
+
+def one_code(code, folder, netlist):
+    return run(deck_from("loop.sp", folder / f"code{code}", [f".param code={code}", *analyses()], netlist=netlist))
 
 
 def main():
-    _, _, folder = signoff_files()
+    _, netlist, folder = signoff_files()
+    opened = folder / "cells_open.spice"
+    opened.write_text(open_common_mode(netlist.read_text()))
     with ThreadPoolExecutor(WORKERS) as pool:
-        found = dict(zip(CODES, pool.map(lambda code: run(deck_from("loop.sp", folder / f"code{code}", [f".param code={code}"])), CODES)))
+        found = dict(zip(CODES, pool.map(lambda code: one_code(code, folder, opened), CODES)))
 
     # every code
-    names = sorted({name for figures in found.values() for name in figures})
+    names = [f"{name}_deg" for name in LOOPS] + [f"{name}_unity_mhz" for name in LOOPS]
     print("code  " + "  ".join(names))
     for code, figures in found.items():
         print(f"{code:4d}  " + "  ".join(f"{figures.get(name, float('nan')):.4g}" for name in names))
 
     # worst over the codes
-    for figure, parts in MARGINS.items():
-        missing = [(code, part) for code in CODES for part in parts if part not in found[code]]
+    for figure, parts in FIGURES.items():
+        missing = [(code, part) for code in CODES for part in parts if f"{part}_deg" not in found[code]]
         if missing:
-            sys.exit(f"loop: code {missing[0][0]} printed no {missing[0][1]}")
-        print(f"{figure} = {min(found[code][part] for code in CODES for part in parts):.4f}")
+            sys.exit(f"loop: code {missing[0][0]} gave no {missing[0][1]}_deg")
+        print(f"{figure} = {min(found[code][f'{part}_deg'] for code in CODES for part in parts):.4f}")
+    print(f"gbw_mhz = {min(figures['pm_unity_mhz'] for figures in found.values()):.4f}")
 
 
 if __name__ == "__main__":

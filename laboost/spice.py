@@ -24,12 +24,13 @@ def signoff_files():
         raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
 
 
-def deck_from(bench, folder, after=()):
+def deck_from(bench, folder, after=(), netlist=None):
     """A copy of a bench deck in folder, with the sign-off header and netlist and the given lines at its end.
 
     The header comes last, so its corner parameters win over the deck's defaults.
     """
-    header, netlist, _ = signoff_files()
+    header, given, _ = signoff_files()
+    netlist = netlist or given
     lines = (ROOT / "benches" / bench).read_text().split("\n")
     body = [re.sub(r"^\.include\s+(\S+)", lambda match: f".include {(ROOT / 'benches' / match[1]).resolve()}", line)
             for line in lines[1:] if line.strip().lower() != ".end"]

@@ -17,6 +17,10 @@ NETLISTS    := $(CELLS:%=build/netlists/%.spice)
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
+# Each trim and loop command runs two simulations at once, so four commands
+# fill eight cores.
+SIGNOFF_JOBS ?= 4
+
 .PHONY: all build netlists ctrl schematics main check test signoff clean
 
 all: build main
@@ -67,7 +71,7 @@ test:
 signoff:
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; exit $$status
 
 clean:

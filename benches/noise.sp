@@ -19,10 +19,11 @@ op
 let kelvin = v(tk)
 ac lin 1 100meg 100meg
 let farads = abs(imag(i(vcap))) / (2 * pi * 100e6)
+alter @vdrive[acmag] = 1
 noise v(outp, outn) vdrive dec 20 10k 10g
 setplot noise2
 let amplify = onoise_total
-let sampled = 2 * 1.380649e-23 * kelvin * (2 * farads) / farads^2
+let sampled = 2 * 1.380649e-23 * op1.kelvin * (2 * ac1.farads) / ac1.farads^2
 let out_uv = 1e6 * sqrt(amplify^2 + sampled)
 let amplify_uv = 1e6 * amplify
 let sampled_uv = 1e6 * sqrt(sampled)

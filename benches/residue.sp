@@ -23,6 +23,7 @@ vinn   VINN_S 0 pwl(0 {vcm} 175n {vcm} 175.1n {vcm - 0.25} 275n {vcm - 0.25} 275
 vdhi   DHI_S  0 pwl(0 0 225n 0 225.1n {vdd} 325n {vdd} 325.1n 0)
 vdlo   DLO_S  0 pwl(0 {vdd} 225n {vdd} 225.1n {vdd} 425n {vdd} 425.1n 0)
 
+.ic v(VOUTP)={vcm} v(VOUTN)={vcm}
 .options reltol=1e-5 vntol=1n
 .save V(VOUTP) V(VOUTN) V(LOADP) V(LOADN) V(VREFP) V(VREFN) V(VDD) I(vsup)
 

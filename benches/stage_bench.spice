@@ -33,7 +33,7 @@ rdlo   DLO_S  DEC_LO 50
 xdut   VINP VINN VREFP VREFN VCM VOUTP VOUTN IBIAS CLK RST_N DEC_HI DEC_LO T0 T1 T2 VDD 0 laboost
 
 * next stage: sampling switches and 2 pF a side
-xinv   CLK    CLKN   VDDN 0 sg13g2_inv_1
+xinv   CLKN   CLK    VDDN 0 sg13g2_inv_1
 xnext  CLKN RST_N 0 0 NP1 NP1B NP1E NP1EB NP2 NP2B NSP NSPB NSZ NSZB NSN NSNB VDDN 0 ctrl
 xswlp  VOUTP  LOADP  NP1E NP1EB VDDN 0 bootswitch
 xswln  VOUTN  LOADN  NP1E NP1EB VDDN 0 bootswitch

@@ -8,20 +8,20 @@ Laboost startup: supply ramp from zero with the clock running
 * ---------------------------------------------------------------- stimulus
 * The clock comes through a kit inverter on the ramping supply, so it never
 * drives the stage above its own rail.
-vsup   VDD    0 pwl(0 0 1u {vdd})
+vsup   VDD    0 pwl(0 0 0.5u {vdd})
 vsupn  VDDN   0 {vdd}
 vclkin CLKIN  0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
-xclkin CLKIN  CLK_S VDD 0 sg13g2_inv_1
-vrst   RST_S  0 pwl(0 0 1.2u 0 1.2001u {vdd})
+xclkin CLK_S  CLKIN VDD 0 sg13g2_inv_1
+vrst   RST_S  0 pwl(0 0 0.6u 0 0.6001u {vdd})
 vinp   VINP_S 0 {vcm}
 vinn   VINN_S 0 {vcm}
 vdhi   DHI_S  0 0
-vdlo   DLO_S  0 pwl(0 0 1u {vdd})
+vdlo   DLO_S  0 pwl(0 0 0.5u {vdd})
 
 .save V(VDD) V(xdut.xcore.GPP) V(xdut.xcore.GPN) V(xdut.xcore.GNP) V(xdut.xcore.GNN)
 
 .control
-tran 100p 2u
+tran 100p 1u
 
 * distance of each booster output from the nearer rail
 let dpp = v(xdut.xcore.gpp)
@@ -32,14 +32,14 @@ let upp = v(vdd) - v(xdut.xcore.gpp)
 let upn = v(vdd) - v(xdut.xcore.gpn)
 let unp = v(xdut.xcore.gnp)
 let unn = v(xdut.xcore.gnn)
-meas tran m1 min dpp from=1.8u to=2u
-meas tran m2 min dpn from=1.8u to=2u
-meas tran m3 min dnp from=1.8u to=2u
-meas tran m4 min dnn from=1.8u to=2u
-meas tran m5 min upp from=1.8u to=2u
-meas tran m6 min upn from=1.8u to=2u
-meas tran m7 min unp from=1.8u to=2u
-meas tran m8 min unn from=1.8u to=2u
+meas tran m1 min dpp from=0.9u to=1u
+meas tran m2 min dpn from=0.9u to=1u
+meas tran m3 min dnp from=0.9u to=1u
+meas tran m4 min dnn from=0.9u to=1u
+meas tran m5 min upp from=0.9u to=1u
+meas tran m6 min upn from=0.9u to=1u
+meas tran m7 min unp from=0.9u to=1u
+meas tran m8 min unn from=0.9u to=1u
 let margins = vector(8)
 let margins[0] = m1
 let margins[1] = m2

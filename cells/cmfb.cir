@@ -31,6 +31,13 @@ XMP7  TOPN  P2B OUTN  VDD sg13_lv_pmos w=2u l=0.3u ng=1 $ mirror of XMP5
 XMN8  BOTN  P2  VCMFB VSS sg13_lv_nmos w=1u l=0.3u ng=1 $ mirror of XMN6
 XMP8  BOTN  P2B VCMFB VDD sg13_lv_pmos w=2u l=0.3u ng=1 $ mirror of XMP6
 
+* start-up leak
+* About 5 Mohm from VBREF defines VCMFB at power-up and in an operating
+* point. It settles in microseconds and moves VCMFB by well under a mV
+* against the switched capacitors, which act at 3 uS.
+XML1  VCMFB VDD   LEAK  VSS sg13_lv_nmos w=0.15u l=40u ng=1 $ long triode channel, 2.4 Mohm
+XML2  LEAK  VDD   VBREF VSS sg13_lv_nmos w=0.15u l=40u ng=1 $ second half of the leak path
+
 * wires
 XCW1  VCMFB VSS cparasitic C=20f                       $ route to the sink gates, about 15 um
 XCW2  TOPP  VSS cparasitic C=3f                        $ local, about 2 um

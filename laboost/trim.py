@@ -19,13 +19,13 @@ CODES = range(8)
 WORKERS = 2
 
 # procedure timing
-PHASE_START = 150e-9
+PHASE_START = 70e-9
 EARLY_READ = PHASE_START + 30e-9
 LATE_READ = PHASE_START + 90e-9
 
 # the 1 V step
-FLIP = 350e-9
-STEP_END = 430e-9
+FLIP = 250e-9
+STEP_END = 320e-9
 
 # tolerances of the normal and the check runs
 NORMAL = ()

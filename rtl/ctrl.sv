@@ -37,10 +37,12 @@ module ctrl (
     sg13g2_dlygate4sd3_1 u_delay_2a (.A(clock_1),  .X(clock_1a));
     sg13g2_dlygate4sd2_1 u_delay_2b (.A(clock_1a), .X(clock_2));
 
-    // phase gates, one stage each
-    sg13g2_nand2_1  u_phase_1e (.A(clock_0), .B(clock_1), .Y(phase_1e_n));
-    sg13g2_o21ai_1  u_phase_1  (.A1(clock_0), .A2(clock_2), .B1(clock_1), .Y(phase_1_n));
-    sg13g2_nor2_1   u_phase_2  (.A(clock_0), .B(clock_2), .Y(phase_2));
+    // Phi2 ends one tap after CLK rises, so that a next stage clocked by the
+    // inverted CLK has opened its sampling switch while this loop is closed.
+    // Phi1 starts one tap later, and phi1e leads phi1 by one tap at its end.
+    sg13g2_nand2_1  u_phase_1e (.A(clock_0), .B(clock_2), .Y(phase_1e_n));
+    sg13g2_nand2_1  u_phase_1  (.A(clock_1), .B(clock_2), .Y(phase_1_n));
+    sg13g2_nor2_1   u_phase_2  (.A(clock_1), .B(clock_2), .Y(phase_2));
 
     // decision decode
     assign plus  =  DEC_HI &  DEC_LO;

@@ -25,23 +25,24 @@ vdlo   DLO_S  0 pwl(0 {vdd} 225n {vdd} 225.1n {vdd} 425n {vdd} 425.1n 0)
 
 .ic v(VOUTP)={vcm} v(VOUTN)={vcm}
 .options reltol=1e-5 vntol=1n
-.save V(VOUTP) V(VOUTN) V(LOADP) V(LOADN) V(VREFP) V(VREFN) V(VDD) I(vsup)
+.save V(VOUTP) V(VOUTN) V(NP1E) V(NMID) V(VREFP) V(VREFN) V(VDD) I(vsup)
 
 .control
 tran 20p 503n
 
-* outputs at the end of each amplify phase, and held by the next stage
+* outputs at the end of each amplify phase, and as the next stage takes
+* them, when its top-plate switches open
 let out = v(voutp) - v(voutn)
-let held = v(loadp) - v(loadn)
 let ref = v(vrefp) - v(vrefn)
 meas tran out1 find out at=199.7n
 meas tran out2 find out at=299.7n
 meas tran out3 find out at=399.7n
 meas tran out4 find out at=499.7n
-meas tran held1 find held at=202n
-meas tran held2 find held at=302n
-meas tran held3 find held at=402n
-meas tran held4 find held at=502n
+* the first fall of the next stage's early phase ends its reset at 20 ns
+meas tran held1 find out when v(np1e)=v(nmid) fall=3
+meas tran held2 find out when v(np1e)=v(nmid) fall=4
+meas tran held3 find out when v(np1e)=v(nmid) fall=5
+meas tran held4 find out when v(np1e)=v(nmid) fall=6
 meas tran ref2 find ref at=299.7n
 meas tran ref4 find ref at=499.7n
 meas tran supply avg i(vsup) from=100n to=500n

@@ -2,8 +2,8 @@
 * stage_bench.spice       Whole stage with its sources and next stage
 * ----------------------------------------------------------------------
 * The deck that includes this file gives the supplies VDD and VDDN and the
-* sources VINP_S, VINN_S, CLK_S, RST_S, DHI_S and DLO_S. The next stage is a second ctrl clocked by the
-* inverted clock, whose early phase opens the 2 pF load switches.
+* sources VINP_S, VINN_S, CLK_S, RST_S, DHI_S and DLO_S. The next stage is a
+* second ctrl clocked by the inverted clock, as a user would clock it.
 
 .include ../spice/ota_core.spice
 .include ../spice/laboost.spice
@@ -32,10 +32,19 @@ rdlo   DLO_S  DEC_LO 50
 * device under test
 xdut   VINP VINN VREFP VREFN VCM VOUTP VOUTN IBIAS CLK RST_N DEC_HI DEC_LO T0 T1 T2 VDD 0 laboost
 
-* next stage: sampling switches and 2 pF a side
+* next stage: bottom-plate sampling of 2 pF a side
+* Its top-plate switches open on its early phase, about 0.3 ns after CLK
+* rises, and fix the charge that it takes from this stage.
+vncm   NVCM   0      {vcm}
+rmid1  VDDN   NMID   1meg
+rmid2  NMID   0      1meg
 xinv   CLKN   CLK    VDDN 0 sg13g2_inv_1
 xnext  CLKN RST_N 0 0 NP1 NP1B NP1E NP1EB NP2 NP2B NSP NSPB NSZ NSZB NSN NSNB VDDN 0 ctrl
-xswlp  VOUTP  LOADP  NP1E NP1EB VDDN 0 bootswitch
-xswln  VOUTN  LOADN  NP1E NP1EB VDDN 0 bootswitch
-xclp   LOADP  0      cap_cmim w=36.5u l=36.5u
-xcln   LOADN  0      cap_cmim w=36.5u l=36.5u
+xswbp  VOUTP  LBOTP  NP1  NP1B  VDDN 0 bootswitch
+xswbn  VOUTN  LBOTN  NP1  NP1B  VDDN 0 bootswitch
+xswtp  NVCM   LTOPP  NP1E NP1EB VDDN 0 bootswitch
+xswtn  NVCM   LTOPN  NP1E NP1EB VDDN 0 bootswitch
+xclp   LTOPP  LBOTP  cap_cmim w=36.5u l=36.5u
+xcln   LTOPN  LBOTN  cap_cmim w=36.5u l=36.5u
+xwlp   LTOPP  0      cparasitic C=25f
+xwln   LTOPN  0      cparasitic C=25f

@@ -48,23 +48,23 @@ XM26 TRIM2B TRIM2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter
 XM27 TRIM2B TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum inverter
 
 * booster_n current, sunk
-XM28 IBN   IBIAS VSS VSS sg13_lv_nmos w=1.8u  l=2u   ng=2  $ 2 uA fixed part
-XM29 NB0   IBIAS VSS VSS sg13_lv_nmos w=0.9u  l=2u   ng=1  $ 1 uA slice
+XM28 IBN   IBIAS VSS VSS sg13_lv_nmos w=1.08u l=2u   ng=2  $ 1.2 uA fixed part
+XM29 NB0   IBIAS VSS VSS sg13_lv_nmos w=0.54u l=2u   ng=1  $ 0.6 uA slice, one LSB
 XM30 IBN   TRIM0 NB0 VSS sg13_lv_nmos w=1u    l=0.13u ng=1 $ slice switch
-XM31 NB1   IBIAS VSS VSS sg13_lv_nmos w=1.8u  l=2u   ng=2  $ 2 uA slice
+XM31 NB1   IBIAS VSS VSS sg13_lv_nmos w=1.08u l=2u   ng=2  $ 1.2 uA slice
 XM32 IBN   TRIM1 NB1 VSS sg13_lv_nmos w=1u    l=0.13u ng=1 $ slice switch
-XM33 NB2   IBIAS VSS VSS sg13_lv_nmos w=3.6u  l=2u   ng=4  $ 4 uA slice
+XM33 NB2   IBIAS VSS VSS sg13_lv_nmos w=2.16u l=2u   ng=4  $ 2.4 uA slice
 XM34 IBN   TRIM2 NB2 VSS sg13_lv_nmos w=1u    l=0.13u ng=1 $ slice switch
 
 * booster_p current, sourced
-XM35 DACP  IBIAS VSS VSS sg13_lv_nmos w=4.5u  l=2u   ng=5  $ 5 uA
-XM36 DACP  DACP  VDD VDD sg13_lv_pmos w=5u    l=1u   ng=5  $ PMOS DAC reference, 1 uA per finger
-XM37 IBP   DACP  VDD VDD sg13_lv_pmos w=2u    l=1u   ng=2  $ 2 uA fixed part
-XM38 PB0   DACP  VDD VDD sg13_lv_pmos w=1u    l=1u   ng=1  $ 1 uA slice
+XM35 DACP  IBIAS VSS VSS sg13_lv_nmos w=2.7u  l=2u   ng=5  $ 3 uA, one LSB a PMOS finger
+XM36 DACP  DACP  VDD VDD sg13_lv_pmos w=5u    l=1u   ng=5  $ PMOS DAC reference, 0.6 uA a finger
+XM37 IBP   DACP  VDD VDD sg13_lv_pmos w=2u    l=1u   ng=2  $ 1.2 uA fixed part
+XM38 PB0   DACP  VDD VDD sg13_lv_pmos w=1u    l=1u   ng=1  $ 0.6 uA slice, one LSB
 XM39 IBP   TRIM0B PB0 VDD sg13_lv_pmos w=1u   l=0.13u ng=1 $ slice switch
-XM40 PB1   DACP  VDD VDD sg13_lv_pmos w=2u    l=1u   ng=2  $ 2 uA slice
+XM40 PB1   DACP  VDD VDD sg13_lv_pmos w=2u    l=1u   ng=2  $ 1.2 uA slice
 XM41 IBP   TRIM1B PB1 VDD sg13_lv_pmos w=1u   l=0.13u ng=1 $ slice switch
-XM42 PB2   DACP  VDD VDD sg13_lv_pmos w=4u    l=1u   ng=4  $ 4 uA slice
+XM42 PB2   DACP  VDD VDD sg13_lv_pmos w=4u    l=1u   ng=4  $ 2.4 uA slice
 XM43 IBP   TRIM2B PB2 VDD sg13_lv_pmos w=1u   l=0.13u ng=1 $ slice switch
 
 * wire loads

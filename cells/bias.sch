@@ -185,72 +185,72 @@ C {lab_pin.sym} -20 1440 0 1 {name=l108 lab=TRIM2}
 C {lab_pin.sym} 20 1470 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 20 1440 0 0 {name=l110 lab=VSS}
 T {minimum inverter} 120 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1440 0 0 {name=M28 w=1.8u l=2u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1440 0 0 {name=M28 w=1.08u l=2u ng=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1410 0 0 {name=l111 lab=IBN}
 C {lab_pin.sym} 680 1440 0 1 {name=l112 lab=IBIAS}
 C {lab_pin.sym} 720 1470 0 0 {name=l113 lab=VSS}
 C {lab_pin.sym} 720 1440 0 0 {name=l114 lab=VSS}
-T {2 uA fixed part} 820 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1440 0 0 {name=M29 w=0.9u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.2 uA fixed part} 820 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1440 0 0 {name=M29 w=0.54u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1410 0 0 {name=l115 lab=NB0}
 C {lab_pin.sym} 1380 1440 0 1 {name=l116 lab=IBIAS}
 C {lab_pin.sym} 1420 1470 0 0 {name=l117 lab=VSS}
 C {lab_pin.sym} 1420 1440 0 0 {name=l118 lab=VSS}
-T {1 uA slice} 1520 1430 0 0 0.2 0.2 {}
+T {0.6 uA slice, one LSB} 1520 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M30 w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l119 lab=IBN}
 C {lab_pin.sym} -20 1600 0 1 {name=l120 lab=TRIM0}
 C {lab_pin.sym} 20 1630 0 0 {name=l121 lab=NB0}
 C {lab_pin.sym} 20 1600 0 0 {name=l122 lab=VSS}
 T {slice switch} 120 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1600 0 0 {name=M31 w=1.8u l=2u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1600 0 0 {name=M31 w=1.08u l=2u ng=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1570 0 0 {name=l123 lab=NB1}
 C {lab_pin.sym} 680 1600 0 1 {name=l124 lab=IBIAS}
 C {lab_pin.sym} 720 1630 0 0 {name=l125 lab=VSS}
 C {lab_pin.sym} 720 1600 0 0 {name=l126 lab=VSS}
-T {2 uA slice} 820 1590 0 0 0.2 0.2 {}
+T {1.2 uA slice} 820 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=M32 w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1570 0 0 {name=l127 lab=IBN}
 C {lab_pin.sym} 1380 1600 0 1 {name=l128 lab=TRIM1}
 C {lab_pin.sym} 1420 1630 0 0 {name=l129 lab=NB1}
 C {lab_pin.sym} 1420 1600 0 0 {name=l130 lab=VSS}
 T {slice switch} 1520 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=M33 w=3.6u l=2u ng=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=M33 w=2.16u l=2u ng=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 0 {name=l131 lab=NB2}
 C {lab_pin.sym} -20 1760 0 1 {name=l132 lab=IBIAS}
 C {lab_pin.sym} 20 1790 0 0 {name=l133 lab=VSS}
 C {lab_pin.sym} 20 1760 0 0 {name=l134 lab=VSS}
-T {4 uA slice} 120 1750 0 0 0.2 0.2 {}
+T {2.4 uA slice} 120 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1760 0 0 {name=M34 w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1730 0 0 {name=l135 lab=IBN}
 C {lab_pin.sym} 680 1760 0 1 {name=l136 lab=TRIM2}
 C {lab_pin.sym} 720 1790 0 0 {name=l137 lab=NB2}
 C {lab_pin.sym} 720 1760 0 0 {name=l138 lab=VSS}
 T {slice switch} 820 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1760 0 0 {name=M35 w=4.5u l=2u ng=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1760 0 0 {name=M35 w=2.7u l=2u ng=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1730 0 0 {name=l139 lab=DACP}
 C {lab_pin.sym} 1380 1760 0 1 {name=l140 lab=IBIAS}
 C {lab_pin.sym} 1420 1790 0 0 {name=l141 lab=VSS}
 C {lab_pin.sym} 1420 1760 0 0 {name=l142 lab=VSS}
-T {5 uA} 1520 1750 0 0 0.2 0.2 {}
+T {3 uA, one LSB a PMOS finger} 1520 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=M36 w=5u l=1u ng=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 0 {name=l143 lab=DACP}
 C {lab_pin.sym} -20 1920 0 1 {name=l144 lab=DACP}
 C {lab_pin.sym} 20 1890 0 0 {name=l145 lab=VDD}
 C {lab_pin.sym} 20 1920 0 0 {name=l146 lab=VDD}
-T {PMOS DAC reference, 1 uA per finger} 120 1910 0 0 0.2 0.2 {}
+T {PMOS DAC reference, 0.6 uA a finger} 120 1910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1920 0 0 {name=M37 w=2u l=1u ng=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1950 0 0 {name=l147 lab=IBP}
 C {lab_pin.sym} 680 1920 0 1 {name=l148 lab=DACP}
 C {lab_pin.sym} 720 1890 0 0 {name=l149 lab=VDD}
 C {lab_pin.sym} 720 1920 0 0 {name=l150 lab=VDD}
-T {2 uA fixed part} 820 1910 0 0 0.2 0.2 {}
+T {1.2 uA fixed part} 820 1910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1920 0 0 {name=M38 w=1u l=1u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1950 0 0 {name=l151 lab=PB0}
 C {lab_pin.sym} 1380 1920 0 1 {name=l152 lab=DACP}
 C {lab_pin.sym} 1420 1890 0 0 {name=l153 lab=VDD}
 C {lab_pin.sym} 1420 1920 0 0 {name=l154 lab=VDD}
-T {1 uA slice} 1520 1910 0 0 0.2 0.2 {}
+T {0.6 uA slice, one LSB} 1520 1910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=M39 w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2110 0 0 {name=l155 lab=IBP}
 C {lab_pin.sym} -20 2080 0 1 {name=l156 lab=TRIM0B}
@@ -262,7 +262,7 @@ C {lab_pin.sym} 720 2110 0 0 {name=l159 lab=PB1}
 C {lab_pin.sym} 680 2080 0 1 {name=l160 lab=DACP}
 C {lab_pin.sym} 720 2050 0 0 {name=l161 lab=VDD}
 C {lab_pin.sym} 720 2080 0 0 {name=l162 lab=VDD}
-T {2 uA slice} 820 2070 0 0 0.2 0.2 {}
+T {1.2 uA slice} 820 2070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2080 0 0 {name=M41 w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2110 0 0 {name=l163 lab=IBP}
 C {lab_pin.sym} 1380 2080 0 1 {name=l164 lab=TRIM1B}
@@ -274,7 +274,7 @@ C {lab_pin.sym} 20 2270 0 0 {name=l167 lab=PB2}
 C {lab_pin.sym} -20 2240 0 1 {name=l168 lab=DACP}
 C {lab_pin.sym} 20 2210 0 0 {name=l169 lab=VDD}
 C {lab_pin.sym} 20 2240 0 0 {name=l170 lab=VDD}
-T {4 uA slice} 120 2230 0 0 0.2 0.2 {}
+T {2.4 uA slice} 120 2230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 2240 0 0 {name=M43 w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 2270 0 0 {name=l171 lab=IBP}
 C {lab_pin.sym} 680 2240 0 1 {name=l172 lab=TRIM2B}

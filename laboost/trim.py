@@ -28,8 +28,10 @@ FLIP = 250e-9
 STEP_END = 320e-9
 
 # tolerances of the normal and the check runs
+# The check tightens the absolute tolerances ten times. reltol stays at 1e-5,
+# because the stage's operating point does not converge at 1e-6.
 NORMAL = ()
-TIGHT = (".options reltol=1e-6 vntol=0.1n",)
+TIGHT = (".options vntol=0.1n abstol=1e-13 chgtol=1e-15",)
 
 
 def one_code(code, folder, tolerance=NORMAL):
@@ -60,7 +62,7 @@ def main():
     picked, _ = best(differences)
     fastest, fastest_settle = min(settles.items(), key=lambda item: item[1])
 
-    # the two leading codes again at ten times tighter tolerance
+    # the two leading codes again at tighter tolerance
     leading = sorted(differences, key=differences.get)[:2]
     with ThreadPoolExecutor(WORKERS) as pool:
         tight = dict(zip(leading, pool.map(lambda code: one_code(code, folder / f"tight{code}", TIGHT)[0], leading)))

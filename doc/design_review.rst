@@ -90,3 +90,48 @@ run that covers it now. A finding whose run needs later work says so.
      - One transient per code plus one full-rate run, two workers a
        command, short decks.
      - CI wall time, recorded in the README.
+
+2. Cases from a second review
+=============================
+
+A second reading of the plan and the specification raised three more
+cases. Each case that held for the plan is entered below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - Only the DC gain is run on the extracted OTA core. Wiring
+       capacitance on a booster's folding node can pull its second pole
+       below five times GBW and move the settling cliff and the best trim
+       code, while the DC gain and every schematic row still pass.
+     - high
+     - Once the core is drawn, the trim, loop, noise and residue benches run
+       with the extracted ota_core in the stage at every corner, under the
+       same limits.
+     - Not built yet: the core has no layout. Listed in signoff/pending.
+   * - SR2
+     - A next stage clocked by the inverted CLK opened its sampling switch
+       after this stage's phi2 had ended, so the feedback switch kicked the
+       residue before it was taken. The residue bench, built with such a
+       next stage, showed 4.4 mV of error at tt where the output read 0.2 mV.
+     - high
+     - phi2 now ends one delay tap after CLK rises, and the pin timing is
+       stated from CLK. The residue is read when the next stage's top-plate
+       switches open.
+     - Benches residue (row main_typical) and trim (row main), whose next
+       stage is a second ctrl on the inverted clock.
+   * - SR3
+     - The routed ctrl can lose its non-overlap or its phi1e lead through
+       the flow's buffers and wires, and no row would see it.
+     - medium
+     - The flow script must fail where non-overlap, the phi1e lead or
+       break-before-make falls below 0.3 ns at the slow or fast corner, and
+       the stage must be simulated with the routed ctrl and its parasitics.
+     - Not built yet: the flow of ctrl is open. Listed in signoff/pending.

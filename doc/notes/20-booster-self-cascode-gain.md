@@ -1,4 +1,4 @@
-# 20 Booster gain lost in self-cascoded current sources
+# Booster gain lost in self-cascoded current sources
 
 The first booster_p used self-cascoded pairs (both gates on the bias line, lower device in
 triode) for every NMOS and PMOS current source. The differential gain was 23 dB at tt, code 4.

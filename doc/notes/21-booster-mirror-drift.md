@@ -1,4 +1,4 @@
-# 21 Booster mirror ratios drift with drain voltage
+# Booster mirror ratios drift with drain voltage
 
 With plain mirrors the fold-source current came out 15% high and the sinks low, so the
 common-mode loop ran into the end of its range and left the outputs 130 mV below VREF.

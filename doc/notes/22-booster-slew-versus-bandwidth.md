@@ -1,4 +1,4 @@
-# 22 Booster slew rate at code 0
+# Booster slew rate at code 0
 
 The output slew rate at code 0 is 21 V/us (booster_p) and 24 V/us (booster_n), against 40 V/us.
 

@@ -18,3 +18,10 @@ because the phi1e lead and the rising-edge non-overlap share the first tap
 and differ by about 40 ps. The window must widen (0.45 to 1.1 ns would hold
 with margin), or the taps must be trimmed per corner, before the phases are
 final.
+
+The phase generator was later rebuilt so that phi2 ends one tap after CLK
+rises (phi2 = NOR of the first and second taps, phi1 = AND of them, phi1e =
+AND of the clock and the second tap). The same two-cell taps give a
+non-overlap of 0.48 to 1.14 ns and a phi1e lead of 0.39 to 0.76 ns from
+ff_cold to ss_hot, so the window of 0.5 to 1 ns is still missed by about
+20 ps at ff_cold and 140 ps at ss_hot.

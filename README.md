@@ -1,0 +1,104 @@
+# Laboost
+
+Laboost is the first residue stage of a 12-bit pipelined ADC on IHP SG13G2, offered as open analog IP. It is a
+fully differential 1.5-bit flip-around MDAC with a gain of two, clocked at 10 MS/s from 1.2 V. Its OTA is an
+NMOS-input folded cascode whose four cascodes are gain-boosted by two fully differential folded-cascode
+amplifiers. A 3-bit trim of the boosting amplifiers' bias current sets their bandwidth, and a tester procedure
+chooses the code.
+
+This revision is the first cut of the whole stage in transistors. It works at the typical corner. Several
+rows of the specification are still open, and the OTA core is not drawn yet (section 6).
+
+## 1 Design
+
+```
+ VINP/VINN ──bootswitch──┬─ Cs 2 pF ─┬─────────────┐             ┌─────── VOUTP/VOUTN
+ VREFP/VCM/VREFN ─bootswitch─┘       │ top plates  │  ota_core   │  (next stage 2 pF a side)
+                         ┌─ Cf 2 pF ─┤ bootswitch  ├─ ota ───────┤
+ VOUTP/N ──bootswitch────┘           │ to VCMI     │ booster_n   ├── tgate reset (phi1)
+                                                   │ booster_p   ├── cmfb (switched capacitor)
+ IBIAS 10 uA ── bias (wide-swing cascode, booster DAC, VCMI) ◄── TRIM2..0
+ CLK, RST_N, DEC_HI, DEC_LO ── ctrl (phi1, phi1e, phi2, decision decode, drivers)
+```
+
+In phi1 (CLK high) Cs and Cf sample the input on their bottom plates, and the top plates are held at VCMI by a
+switch that opens first (phi1e). The OTA outputs are shorted, so each amplify phase starts from zero. In phi2
+Cf is flipped onto the output and Cs is switched to VREFP, VCM or VREFN by the decision, so that
+Vout = 2 Vin - D (VREFP - VREFN) with D in {-1, 0, +1}. Every switch in the signal and feedback paths is
+bootstrapped, because a plain transmission gate is off near mid-supply at the slow, cold corner.
+
+The blocks are listed below. Leaf cells are xschem schematics, typed out by `cells/draw.py` from the tables
+`cells/*.cir`, which carry the reason for each device size. The two levels above them are hand-written SPICE.
+
+| block | kind | file |
+|---|---|---|
+| ota | NMOS-input folded cascode | cells/ota.cir |
+| booster_p, booster_n | folded-cascode boosting amplifiers with their own CMFB | cells/booster_p.cir, cells/booster_n.cir |
+| cmfb | switched-capacitor CMFB of the OTA | cells/cmfb.cir |
+| bias | wide-swing cascode bias, booster DAC, VCMI | cells/bias.cir |
+| bootswitch, tgate | bootstrapped and plain transmission gates | cells/bootswitch.cir, cells/tgate.cir |
+| ctrl | phases, decision decode and drivers, synthesised to kit cells | rtl/ctrl.sv |
+| ota_core | ota with both boosters | spice/ota_core.spice |
+| laboost | top level | spice/laboost.spice |
+
+## 2 Results
+
+All figures come from transistor schematics with estimated wire loads (kit wire capacitors) and the kit's
+junction areas, simulated in ngspice by the named bench of `signoff/laboost.toml`. No layout has been
+extracted yet. The figures below are listed with the run that made them.
+
+RESULTS_TABLE
+
+## 3 Pins
+
+The macro's pins are listed below.
+
+| pin | direction | function |
+|---|---|---|
+| VINP, VINN | in | differential input, common mode VCM |
+| VREFP, VREFN, VCM | in | references, VCM = VDD/2 and VREFP - VREFN = 0.5 V |
+| VOUTP, VOUTN | out | residue, to the next stage's 2 pF a side |
+| IBIAS | in | 10 uA into the pin |
+| CLK | in | 10 MHz, 50 % duty, high for sampling (phi1) |
+| RST_N | in | low holds phi1 with every reference switch off |
+| DEC_HI, DEC_LO | in | thermometer decision: 00 is -1, 01 and 10 are 0, 11 is +1 |
+| TRIM2..TRIM0 | in | booster current code k, I = (2 + k) x 0.6 uA to each booster |
+| VDD, VSS | supply | 1.14 to 1.26 V |
+
+The amplify phase ends about 1 ns after CLK rises (0.8 ns at ff_cold, 1.5 ns at ss_hot), one delay tap after
+the edge. A next stage clocked by the inverted CLK, as a second copy of this macro is, therefore opens its
+top-plate switches while this stage's loop is still closed. The decision pins must be valid from the middle of
+phi1 to the end of phi2.
+
+## 4 Building and checking
+
+The project needs ngspice, xschem, Yosys (with read_slang) and the IHP SG13G2 kit under PDK_ROOT, and
+`signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN
+means that everything that failed is on the list of open items, `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | builds the netlists and the synthesised ctrl from source, then runs the stage at typical and prints its residue table |
+| `make check` | runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/` |
+
+`.ci/run` installs what it uses, builds from source and runs `make check` with an empty HOME, then prints the
+open items. CI_TIME
+
+## 5 Files
+
+| folder | contents |
+|---|---|
+| cells/ | cell tables, their xschem schematics, and draw.py that types the schematics out |
+| spice/ | the levels ota_core and laboost, and the ngspice start-up file |
+| rtl/, flow/ | ctrl in SystemVerilog, its Yosys script and the converter to a SPICE netlist of kit cells |
+| benches/ | ngspice benches |
+| laboost/ | Python: raw-file reader, settling time, trim procedure, loop and trim commands |
+| signoff/ | configurations, locked limits and the open items |
+| tests/ | tests of the measurement code, with their cases |
+| doc/ | design review and design notes |
+
+## 6 Open items
+
+`signoff/pending` lists every row that is not met and every part that is not built, with its reason and best
+figure. The main ones are the output noise (section 2), the Python model with its SFDR row, the logic bench and
+flow of ctrl, the layout of the OTA core with its extracted runs, and the planted faults.

@@ -4,6 +4,8 @@
 * The deck that includes this file gives the supplies VDD and VDDN and the
 * sources VINP_S, VINN_S, CLK_S, RST_S, DHI_S and DLO_S. The next stage is a
 * second ctrl clocked by the inverted clock, as a user would clock it.
+* The decks give every node 10 Gohm to ground (rshunt). Without it the
+* operating point of the kit's logic cells does not converge at ss_cold.
 
 .include ../spice/ota_core.spice
 .include ../spice/laboost.spice

@@ -25,7 +25,7 @@ vdhi   DHI_S  0 pwl(0 {vdd} 250n {vdd} 250.1n 0)
 vdlo   DLO_S  0 pwl(0 {vdd} 250n {vdd} 250.1n 0)
 
 .ic v(VOUTP)={vcm} v(VOUTN)={vcm}
-.options reltol=1e-5 vntol=1n
+.options reltol=1e-5 vntol=1n rshunt=1e10
 .save V(VOUTP) V(VOUTN)
 
 .control

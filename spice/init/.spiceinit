@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------
+* .spiceinit              ngspice start-up for the IHP SG13G2 models
+* ----------------------------------------------------------------------
 set num_threads=1
 set ng_nomodcheck
 osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'

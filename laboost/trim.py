@@ -19,13 +19,13 @@ CODES = range(8)
 WORKERS = 2
 
 # procedure timing
-PHASE_START = 70e-9
+PHASE_START = 470e-9
 EARLY_READ = PHASE_START + 30e-9
 LATE_READ = PHASE_START + 90e-9
 
 # the 1 V step
-FLIP = 250e-9
-STEP_END = 320e-9
+FLIP = 650e-9
+STEP_END = 720e-9
 
 # tolerances of the normal and the check runs
 # The check tightens the absolute tolerances ten times. reltol stays at 1e-5,

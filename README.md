@@ -47,7 +47,38 @@ All figures come from transistor schematics with estimated wire loads (kit wire 
 junction areas, simulated in ngspice by the named bench of `signoff/laboost.toml`. No layout has been
 extracted yet. The figures below are listed with the run that made them.
 
-RESULTS_TABLE
+The rows of the specification are listed below with the worst figure over the corners or mismatch samples that
+each row is judged at. Corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C) and
+ff_cold (1.26 V, -40 C), with the kit's slow or fast capacitor and resistor corners beside the slow and fast
+transistors.
+
+| row | limit | worst figure | run (bench, corner) | status |
+|---|---|---|---|---|
+| DC gain at zero output | >= 80 dB | 88.1 dB | dcgain, tt, 10 mismatch samples | met |
+| DC gain at +-0.5 V output | >= 72 dB | 76.6 dB | dcgain, tt, 10 mismatch samples | met |
+| DC gain of the OTA core at zero output | >= 80 dB | GAIN_CORE | dcgain in ota_core.toml, every corner | met on the schematic, not drawn |
+| settling of the 1 V step to 0.01 % at the trimmed code | <= 45 ns | 30.5 ns | trim, ss_hot (23.3 ns at tt, 17.1 ns at ff_cold) | missed at ss_cold (55.0 ns) |
+| trimmed code against the best code | <= 3 ns | 0 ns | trim, tt, ss_hot and ff_cold | missed at ss_cold (8.0 ns) |
+| residue error at the trimmed code, 10 MS/s | <= 488 uV | MAIN_ERR | trim, MAIN_WHERE | MAIN_STATUS |
+| residue error at typical, code 4, 10 MS/s | <= 244 uV | 51.6 uV | residue, tt | met |
+| power at 10 MS/s | <= 2.5 mW | 1.68 mW | residue, tt | met |
+| phase margin of the gain-of-two loop, every code | >= 60 deg | 91.3 deg | loop, ff_cold | met |
+| phase margin of the boosting loops, every code | >= 45 deg | 82.3 deg | loop, ff_cold | met |
+| phase margin of the boosters' common-mode loops | >= 45 deg | 62.0 deg | loop, ff_cold | met |
+| phase margin of the OTA's common-mode loop | >= 45 deg | 100.5 deg | loop, ss_cold | met |
+| booster rail margin after a supply ramp | >= 100 mV | 464 mV | startup, tt, 4 mismatch samples | met |
+| output noise at 105 C, .noise plus kT/C (estimate) | <= 200 uV | 248 uV | noise, ff_cold at 105 C (242 uV at tt) | missed |
+| SFDR (model) | >= 72 dBc | none | the model is not built | open |
+| model settling against transistors | <= 10 % | none | the model is not built | open |
+| logic bench failures and unknowns after reset | 0 | 0 and 0 | logic (Icarus, typical delays) | met |
+| setup, hold and route of ctrl | >= 0 ns, 0 | none | the flow is not built | open |
+| bootswitch R_on and its spread (own rows) | <= 100, <= 7 ohm | 34.9, 4.4 ohm | switch_ron, ss_hot and ss_cold | met |
+| offset, one sigma (reported) | none | 1.66 mV | dcgain, tt, 10 mismatch samples | reported |
+| settling within 35 ns (stretch) | <= 35 ns | 30.5 ns | trim, ss_hot | missed at ss_cold |
+
+The loop bench also gives the gain-of-two loop's unity-gain frequency, 67 MHz at ss_hot and 87 MHz at tt. At tt
+the trim procedure picks code 7, which settles the 1 V step in 23.3 ns. One whole-stage transient of the
+residue bench (503 ns at reltol 1e-5) took about 5 minutes of CPU at ss_hot, and so did the same run at tt.
 
 ## 3 Pins
 

@@ -37,8 +37,9 @@ run that covers it now. A finding whose run needs later work says so.
      - high
      - The procedure stays as specified. The boosters' poles damp the
        ringing, the trim bench runs at reltol 1e-5 and vntol 1 nV, and it
-       reruns the two leading codes ten times tighter and fails if the pick
-       moves.
+       reruns the two leading codes with vntol, abstol and chgtol ten times
+       tighter and fails if the pick moves. reltol stays, because the
+       operating point does not converge at 1e-6.
      - Bench trim at every corner prints all eight differences and settling
        times and the tight rerun (row trim_gap).
    * - DR3

@@ -45,7 +45,8 @@ The blocks are listed below. Leaf cells are xschem schematics, typed out by `cel
 
 All figures come from transistor schematics with estimated wire loads (kit wire capacitors) and the kit's
 junction areas, simulated in ngspice by the named bench of `signoff/laboost.toml`. No layout has been
-extracted yet. The figures below are listed with the run that made them.
+extracted yet. The figures below come from the CI run of `make check` on a clean clone, and each names the
+bench and corner that made it.
 
 The rows of the specification are listed below with the worst figure over the corners or mismatch samples that
 each row is judged at. Corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C) and
@@ -56,11 +57,11 @@ transistors.
 |---|---|---|---|---|
 | DC gain at zero output | >= 80 dB | 88.1 dB | dcgain, tt, 10 mismatch samples | met |
 | DC gain at +-0.5 V output | >= 72 dB | 76.6 dB | dcgain, tt, 10 mismatch samples | met |
-| DC gain of the OTA core at zero output | >= 80 dB | GAIN_CORE | dcgain in ota_core.toml, every corner | met on the schematic, not drawn |
-| settling of the 1 V step to 0.01 % at the trimmed code | <= 45 ns | 30.5 ns | trim, ss_hot (23.3 ns at tt, 17.1 ns at ff_cold) | missed at ss_cold (55.0 ns) |
-| trimmed code against the best code | <= 3 ns | 0 ns | trim, tt, ss_hot and ff_cold | missed at ss_cold (8.0 ns) |
-| residue error at the trimmed code, 10 MS/s | <= 488 uV | MAIN_ERR | trim, MAIN_WHERE | MAIN_STATUS |
-| residue error at typical, code 4, 10 MS/s | <= 244 uV | 51.6 uV | residue, tt | met |
+| DC gain of the OTA core at zero output | >= 80 dB | 84.6 dB (ss_hot) | dcgain in ota_core.toml, every corner | met on the schematic, not drawn |
+| settling of the 1 V step to 0.01 % at the trimmed code | <= 45 ns | 29.8 ns | trim, ss_hot (25.0 ns at tt, 26.6 ns at ss_cold, 19.6 ns at ff_cold) | met |
+| trimmed code against the best code | <= 3 ns | 2.5 ns | trim, tt (1.8 ns at ff_cold, 0 at ss_hot and ss_cold) | met |
+| residue error at the trimmed code, 10 MS/s | <= 488 uV | 128 uV | trim, ss_hot (49 uV at tt, 57 uV at ss_cold, 21 uV at ff_cold) | met |
+| residue error at typical, code 4, 10 MS/s | <= 244 uV | 52.3 uV | residue, tt | met |
 | power at 10 MS/s | <= 2.5 mW | 1.68 mW | residue, tt | met |
 | phase margin of the gain-of-two loop, every code | >= 60 deg | 91.3 deg | loop, ff_cold | met |
 | phase margin of the boosting loops, every code | >= 45 deg | 82.3 deg | loop, ff_cold | met |
@@ -74,10 +75,11 @@ transistors.
 | setup, hold and route of ctrl | >= 0 ns, 0 | none | the flow is not built | open |
 | bootswitch R_on and its spread (own rows) | <= 100, <= 7 ohm | 34.9, 4.4 ohm | switch_ron, ss_hot and ss_cold | met |
 | offset, one sigma (reported) | none | 1.66 mV | dcgain, tt, 10 mismatch samples | reported |
-| settling within 35 ns (stretch) | <= 35 ns | 30.5 ns | trim, ss_hot | missed at ss_cold |
+| settling within 35 ns (stretch) | <= 35 ns | 29.8 ns | trim, ss_hot | met |
 
-The loop bench also gives the gain-of-two loop's unity-gain frequency, 67 MHz at ss_hot and 87 MHz at tt. At tt
-the trim procedure picks code 7, which settles the 1 V step in 23.3 ns. One whole-stage transient of the
+The loop bench also gives the gain-of-two loop's unity-gain frequency, 67 MHz at ss_hot and 87 MHz at tt. The trim
+procedure picks code 7 at every corner. At tt code 6 settles 2.5 ns faster, and code 4, the nominal code of
+the residue row, settles the 1 V step in 34.9 ns. One whole-stage transient of the
 residue bench (503 ns at reltol 1e-5) took about 5 minutes of CPU at ss_hot, and so did the same run at tt.
 
 ## 3 Pins
@@ -113,7 +115,8 @@ means that everything that failed is on the list of open items, `signoff/pending
 | `make check` | runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs what it uses, builds from source and runs `make check` with an empty HOME, then prints the
-open items. CI_TIME
+open items. A whole CI run on a clean clone took 41 minutes on 8 cores, most of it in the four corners of the
+trim bench, which is over the 30 minutes that CI aims at.
 
 ## 5 Files
 

@@ -24,7 +24,7 @@ vdhi   DHI_S  0 pwl(0 0 225n 0 225.1n {vdd} 325n {vdd} 325.1n 0)
 vdlo   DLO_S  0 pwl(0 {vdd} 225n {vdd} 225.1n {vdd} 425n {vdd} 425.1n 0)
 
 .ic v(VOUTP)={vcm} v(VOUTN)={vcm}
-.options reltol=1e-5 vntol=1n rshunt=1e10
+.options reltol=1e-5 vntol=1n
 .save V(VOUTP) V(VOUTN) V(NP1E) V(NMID) V(VREFP) V(VREFN) V(VDD) I(vsup)
 
 .control

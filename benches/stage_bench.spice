@@ -4,12 +4,14 @@
 * The deck that includes this file gives the supplies VDD and VDDN and the
 * sources VINP_S, VINN_S, CLK_S, RST_S, DHI_S and DLO_S. The next stage is a
 * second ctrl clocked by the inverted clock, as a user would clock it.
-* The decks give every node 10 Gohm to ground (rshunt). Without it the
-* operating point of the kit's logic cells does not converge at ss_cold.
 
 .include ../spice/ota_core.spice
 .include ../spice/laboost.spice
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 ibias=10u code=4
+
+* Every node gets 10 Gohm to ground. Without it the operating point of the
+* kit's logic cells does not converge at ss_cold.
+.options rshunt=1e10
 
 * references, 50 ohm
 vrp    VREFP_S 0     {vrefp}

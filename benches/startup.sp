@@ -18,7 +18,6 @@ vinn   VINN_S 0 {vcm}
 vdhi   DHI_S  0 0
 vdlo   DLO_S  0 pwl(0 0 0.5u {vdd})
 
-.options rshunt=1e10
 .save V(VDD) V(xdut.xcore.GPP) V(xdut.xcore.GPN) V(xdut.xcore.GNP) V(xdut.xcore.GNN)
 
 .control

@@ -30,7 +30,7 @@ vdhi   DHI_S  0 pwl(0 0 445n 0 445.1n {vdd} 650n {vdd} 650.1n 0)
 vdlo   DLO_S  0 pwl(0 {vdd} 650n {vdd} 650.1n 0)
 
 .ic v(VOUTP)={vcm} v(VOUTN)={vcm}
-.options reltol=1e-5 vntol=1n rshunt=1e10
+.options reltol=1e-5 vntol=1n
 .save V(VOUTP) V(VOUTN)
 
 .control

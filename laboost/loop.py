@@ -74,16 +74,17 @@ def analyses():
     return lines + [".endc"]
 
 
-def one_code(code, folder, netlist):
-    return run(deck_from("loop.sp", folder / f"code{code}", [f".param code={code}", *analyses()], netlist=netlist))
+def one_code(code, folder, netlist, control):
+    return run(deck_from("loop.sp", folder / f"code{code}", [f".param code={code}", *control], netlist=netlist))
 
 
 def main():
     _, netlist, folder = signoff_files()
     opened = folder / "cells_open.spice"
     opened.write_text(open_common_mode(netlist.read_text()))
+    control = analyses()
     with ThreadPoolExecutor(WORKERS) as pool:
-        found = dict(zip(CODES, pool.map(lambda code: one_code(code, folder, opened), CODES)))
+        found = dict(zip(CODES, pool.map(lambda code: one_code(code, folder, opened, control), CODES)))
 
     # every code
     names = [f"{name}_deg" for name in LOOPS] + [f"{name}_unity_mhz" for name in LOOPS]

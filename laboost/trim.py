@@ -60,7 +60,7 @@ def main():
     differences = {code: difference for code, (difference, _) in found.items()}
     settles = {code: settle for code, (_, settle) in found.items()}
     picked, _ = best(differences)
-    fastest, fastest_settle = min(settles.items(), key=lambda item: item[1])
+    fastest, fastest_settle = best(settles)
 
     # the two leading codes again at tighter tolerance
     leading = sorted(differences, key=differences.get)[:2]

@@ -1,7 +1,8 @@
 Laboost dcgain: OTA core with bias and CMFB, static amplify phase
 * ----------------------------------------------------------------------
-* dcgain.sp               DC gain and offset of the OTA core
+* dcgain.sp               Incremental DC gain and headroom of the OTA core
 * ----------------------------------------------------------------------
+* laboost/dcgain.py fits the sweeps that this deck writes to dcgain.raw.
 
 .include phi2_bench.spice
 xcore  TOPN TOPP OUTP OUTN VCMFB VBN VBP VCP VCN IBN IBP VDD 0 ota_core
@@ -9,26 +10,51 @@ xcore  TOPN TOPP OUTP OUTN VCMFB VBN VBP VCP VCN IBN IBP VDD 0 ota_core
 .options reltol=1e-6 vntol=1n
 
 .control
-* The gains are chords: output change over the change of the OTA's own input
-* difference, from zero to +-0.5 V, and over +-50 mV around zero.
-dc vdrive -0.56 0.56 0.004
-let vout = v(outp) - v(outn)
-let vid = v(topn) - v(topp)
-meas dc vid_zero find vid when vout=0
-meas dc vid_up find vid when vout=0.05
-meas dc vid_down find vid when vout=-0.05
-meas dc vid_high find vid when vout=0.5
-meas dc vid_low find vid when vout=-0.5
-let gain_zero = 0.1 / (vid_up - vid_down)
-let gain_high = 0.5 / (vid_high - vid_zero)
-let gain_low = 0.5 / (vid_zero - vid_low)
+set num_threads=1
 
-* gain at swing, the lower side
-let gain_zero_db = 20 * log10(abs(gain_zero))
-let gain_swing_db = 20 * log10(abs(gain_high))
-if abs(gain_low) < abs(gain_high)
-  let gain_swing_db = 20 * log10(abs(gain_low))
-end
-let offset_mv = 1e3 * vid_zero
-print gain_zero_db gain_swing_db offset_mv
+* vectors for the fits
+save v(drv) v(outp) v(outn) v(topn) v(topp) v(vcms)
+save v(xcore.xpp) v(xcore.xpn) v(xcore.xnp) v(xcore.xnn)
+save @n.xcore.xota.xm1.nsg13_lv_nmos[vds]  @n.xcore.xota.xm1.nsg13_lv_nmos[vdss]
+save @n.xcore.xota.xm2.nsg13_lv_nmos[vds]  @n.xcore.xota.xm2.nsg13_lv_nmos[vdss]
+save @n.xcore.xota.xm3.nsg13_lv_nmos[vds]  @n.xcore.xota.xm3.nsg13_lv_nmos[vdss]
+save @n.xcore.xota.xm4.nsg13_lv_pmos[vds]  @n.xcore.xota.xm4.nsg13_lv_pmos[vdss]
+save @n.xcore.xota.xm5.nsg13_lv_pmos[vds]  @n.xcore.xota.xm5.nsg13_lv_pmos[vdss]
+save @n.xcore.xota.xm6.nsg13_lv_pmos[vds]  @n.xcore.xota.xm6.nsg13_lv_pmos[vdss]
+save @n.xcore.xota.xm7.nsg13_lv_pmos[vds]  @n.xcore.xota.xm7.nsg13_lv_pmos[vdss]
+save @n.xcore.xota.xm8.nsg13_lv_nmos[vds]  @n.xcore.xota.xm8.nsg13_lv_nmos[vdss]
+save @n.xcore.xota.xm9.nsg13_lv_nmos[vds]  @n.xcore.xota.xm9.nsg13_lv_nmos[vdss]
+save @n.xcore.xota.xm10.nsg13_lv_nmos[vds] @n.xcore.xota.xm10.nsg13_lv_nmos[vdss]
+save @n.xcore.xota.xm11.nsg13_lv_nmos[vds] @n.xcore.xota.xm11.nsg13_lv_nmos[vdss]
+
+* coarse sweep over the whole swing
+dc vdrive -0.56 0.56 0.004
+write dcgain.raw
+set appendwrite
+let vout = v(outp) - v(outn)
+meas dc drive_zero find v(drv) when vout=0
+meas dc drive_high find v(drv) when vout=0.5
+meas dc drive_low find v(drv) when vout=-0.5
+
+* fine sweeps around zero and +-0.5 V
+* Steps of 0.5 mV of drive give about 1 mV of output, so each fit window of
+* +-10 mV holds some 20 points.
+let zero_from = drive_zero - 0.012
+let zero_to = drive_zero + 0.012
+let high_from = drive_high - 0.012
+let high_to = drive_high + 0.012
+let low_from = drive_low - 0.012
+let low_to = drive_low + 0.012
+set zero_from = "$&zero_from"
+set zero_to = "$&zero_to"
+set high_from = "$&high_from"
+set high_to = "$&high_to"
+set low_from = "$&low_from"
+set low_to = "$&low_to"
+dc vdrive $zero_from $zero_to 0.001
+write dcgain.raw
+dc vdrive $high_from $high_to 0.001
+write dcgain.raw
+dc vdrive $low_from $low_to 0.001
+write dcgain.raw
 .endc

@@ -6,7 +6,11 @@
 * The switches are left out: in a static phi2 the bootstrap nodes have no
 * DC level. Each capacitor of the network gets a noiseless 100 Mohm in
 * parallel, in series with a source at the voltage that the settled loop
-* leaves on that capacitor (read from the same operating point).
+* leaves on that capacitor (read from the same operating point). VCMFB gets
+* one 0.5 Mohm instead, to a source that senses the output common mode
+* without loading the outputs: the refresh capacitors of 150 fF at 10 MHz
+* act as about 0.33 Mohm for the pair, and 100 Mohm would let the 0.16 nA
+* that leaks into VCMFB at 105 C move the output common mode by 8 mV.
 
 .include ../spice/ota_core.spice
 .param vdd=1.2 vcm=0.6 ibias=10u code=4
@@ -21,7 +25,7 @@ vt2    T2    0     {vdd * floor(code / 4)}
 
 * bias and common-mode feedback
 xbias  IBIAS T0 T1 T2 VBN VBP VCP VCN VBREF VCMI IBN IBP VDD 0 bias
-xcmfb  OUTP OUTN VCMS VBREF VCMFB P1 P1B P2 P2B VDD 0 cmfb
+xcmfb  OUTP OUTN VCMS VBREF VCMFB P1 P1B P2 P2B VDD VDD 0 cmfb
 vp1    P1    0     0
 vp1b   P1B   0     {vdd}
 vp2    P2    0     {vdd}
@@ -48,10 +52,8 @@ rfsn   TOPN  qsn   100meg noisy=0
 bqsn   qsn   BSN   v = v(VCMI) - v(VCMS)
 rffn   TOPN  qfn   100meg noisy=0
 bqfn   qfn   OUTN  v = v(VCMI) - v(VCMS)
-rfcp   VCMFB qcp   100meg noisy=0
-bqcp   qcp   OUTP  v = v(VBREF) - v(VCMS)
-rfcn   VCMFB qcn   100meg noisy=0
-bqcn   qcn   OUTN  v = v(VBREF) - v(VCMS)
+rfc    VCMFB qc    0.5meg noisy=0
+bqc    qc    0     v = (v(OUTP) + v(OUTN)) / 2 + v(VBREF) - v(VCMS)
 
 * differential drive of the sampling capacitors, 50 ohm
 vdrive DRV   0     0

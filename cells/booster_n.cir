@@ -9,11 +9,11 @@ XMN0  XN1   IB    VDD   VDD   sg13_lv_pmos w=13.6u  l=2u     ng=2   $ 0.25 IB in
 XMN1  VBN   IB    XN1   VDD   sg13_lv_pmos w=13.6u  l=2u     ng=2   $ self-cascode, start-up safe
 XMN2  XN2   IB    VDD   VDD   sg13_lv_pmos w=13.6u  l=2u     ng=2   $ 0.25 IB into VBNC stack
 XMN3  VBNC  IB    XN2   VDD   sg13_lv_pmos w=13.6u  l=2u     ng=2   $ self-cascode, start-up safe
-XMQ1  NQ    VBNC  VSS   VSS   sg13_lv_nmos w=0.15u  l=3u     ng=1   $ triode, sets fold node
+XMQ1  NQ    VBNC  VSS   VSS   sg13_lv_nmos w=0.15u  l=4u     ng=1   $ triode, sets fold node above M3 Vdsat
 XMQ2  VBNC  VBNC  NQ    VSS   sg13_lv_nmos w=0.6u   l=1u     ng=1   $ replica of M5 density
-XMP0  YP    VBN   VSS   VSS   sg13_lv_nmos w=1u     l=2u     ng=1   $ sink reference, 0.25 IB a finger
+XMP0  YP    VBN   VSS   VSS   sg13_lv_nmos w=0.5u   l=3u     ng=1   $ sink reference, M3 finger density
 XMP1  VBN   VBNC  YP    VSS   sg13_lv_nmos w=0.6u   l=1u     ng=1   $ reference cascode, Vds as M3
-XMP2  YN    VBN   VSS   VSS   sg13_lv_nmos w=1u     l=2u     ng=1   $ 0.25 IB into VBPC stack
+XMP2  YN    VBN   VSS   VSS   sg13_lv_nmos w=0.5u   l=3u     ng=1   $ 0.25 IB into VBPC stack, as MP0
 XMP3  VBPC  VBNC  YN    VSS   sg13_lv_nmos w=0.6u   l=1u     ng=1   $ cascode of MP2
 XMQ4  VBPC  VBPC  NQP   VDD   sg13_lv_pmos w=3.4u   l=2u     ng=1   $ replica of M7 density
 XMQ3  NQP   VBPC  VDD   VDD   sg13_lv_pmos w=1.2u   l=2u     ng=1   $ triode, sets source Vsd
@@ -22,10 +22,10 @@ XMB1  IB    VBPC  XB    VDD   sg13_lv_pmos w=13.6u  l=2u     ng=4   $ reference 
 
 * input pair and folding
 XMT0  TAIL  IB    VDD   VDD   sg13_lv_pmos w=68u    l=2u     ng=10  $ tail 2.5 IB
-XM1   FOLDN INP   TAIL  TAIL  sg13_lv_pmos w=3u     l=0.5u   ng=2   $ input, own well, gm/Id 10 at code 4
-XM2   FOLDP INN   TAIL  TAIL  sg13_lv_pmos w=3u     l=0.5u   ng=2   $ input, own well, gm/Id 10 at code 4
-XM3   FOLDP VBN   VSS   VSS   sg13_lv_nmos w=14u    l=2u     ng=14  $ fold sink 3.5 IB, above tail
-XM4   FOLDN VBN   VSS   VSS   sg13_lv_nmos w=14u    l=2u     ng=14  $ fold sink 3.5 IB, above tail
+XM1   FOLDN INP   TAIL  TAIL  sg13_lv_pmos w=12u    l=0.5u   ng=8   $ input, own well, area for offset and noise
+XM2   FOLDP INN   TAIL  TAIL  sg13_lv_pmos w=12u    l=0.5u   ng=8   $ input, own well, area for offset and noise
+XM3   FOLDP VBN   VSS   VSS   sg13_lv_nmos w=7u     l=3u     ng=14  $ fold sink 3.5 IB, long L for low gm/Id noise
+XM4   FOLDN VBN   VSS   VSS   sg13_lv_nmos w=7u     l=3u     ng=14  $ fold sink 3.5 IB, long L for low gm/Id noise
 XM5   OUTP  VBNC  FOLDP VSS   sg13_lv_nmos w=4u     l=1u     ng=4   $ cascode, fold pole
 XM6   OUTN  VBNC  FOLDN VSS   sg13_lv_nmos w=4u     l=1u     ng=4   $ cascode, fold pole
 XM7   OUTP  VBPC  SRCP  VDD   sg13_lv_pmos w=24u    l=2u     ng=7   $ source cascode, low Vdsat
@@ -34,8 +34,8 @@ XM9   SRCP  IB    VDD   VDD   sg13_lv_pmos w=48u    l=2u     ng=7   $ source 1.7
 XM10  SRCN  IB    VDD   VDD   sg13_lv_pmos w=48u    l=2u     ng=7   $ source 1.75 IB
 
 * common-mode feedback into the fold nodes
-XMCA  CMA   VBN   VSS   VSS   sg13_lv_nmos w=1u     l=2u     ng=1   $ sense tail 0.25 IB
-XMCB  CMB   VBN   VSS   VSS   sg13_lv_nmos w=1u     l=2u     ng=1   $ sense tail 0.25 IB
+XMCA  CMA   VBN   VSS   VSS   sg13_lv_nmos w=0.5u   l=3u     ng=1   $ sense tail 0.25 IB, as MP0
+XMCB  CMB   VBN   VSS   VSS   sg13_lv_nmos w=0.5u   l=3u     ng=1   $ sense tail 0.25 IB, as MP0
 XMSA1 VDD   OUTP  CMA   VSS   sg13_lv_nmos w=1u     l=1u     ng=1   $ sense, low Vth at long L
 XMSA2 CMC   VREF  CMA   VSS   sg13_lv_nmos w=1u     l=1u     ng=1   $ sense, low Vth at long L
 XMSB1 VDD   OUTN  CMB   VSS   sg13_lv_nmos w=1u     l=1u     ng=1   $ sense, low Vth at long L

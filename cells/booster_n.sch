@@ -37,36 +37,36 @@ C {lab_pin.sym} -20 160 0 1 {name=l14 lab=IB}
 C {lab_pin.sym} 20 130 0 0 {name=l15 lab=XN2}
 C {lab_pin.sym} 20 160 0 0 {name=l16 lab=VDD}
 T {self-cascode, start-up safe} 120 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 160 0 0 {name=MQ1 w=0.15u l=3u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 160 0 0 {name=MQ1 w=0.15u l=4u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 130 0 0 {name=l17 lab=NQ}
 C {lab_pin.sym} 680 160 0 1 {name=l18 lab=VBNC}
 C {lab_pin.sym} 720 190 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 720 160 0 0 {name=l20 lab=VSS}
-T {triode, sets fold node} 820 150 0 0 0.2 0.2 {}
+T {triode, sets fold node above M3 Vdsat} 820 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 160 0 0 {name=MQ2 w=0.6u l=1u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 130 0 0 {name=l21 lab=VBNC}
 C {lab_pin.sym} 1380 160 0 1 {name=l22 lab=VBNC}
 C {lab_pin.sym} 1420 190 0 0 {name=l23 lab=NQ}
 C {lab_pin.sym} 1420 160 0 0 {name=l24 lab=VSS}
 T {replica of M5 density} 1520 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MP0 w=1u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MP0 w=0.5u l=3u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l25 lab=YP}
 C {lab_pin.sym} -20 320 0 1 {name=l26 lab=VBN}
 C {lab_pin.sym} 20 350 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 320 0 0 {name=l28 lab=VSS}
-T {sink reference, 0.25 IB a finger} 120 310 0 0 0.2 0.2 {}
+T {sink reference, M3 finger density} 120 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 320 0 0 {name=MP1 w=0.6u l=1u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 290 0 0 {name=l29 lab=VBN}
 C {lab_pin.sym} 680 320 0 1 {name=l30 lab=VBNC}
 C {lab_pin.sym} 720 350 0 0 {name=l31 lab=YP}
 C {lab_pin.sym} 720 320 0 0 {name=l32 lab=VSS}
 T {reference cascode, Vds as M3} 820 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 320 0 0 {name=MP2 w=1u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 320 0 0 {name=MP2 w=0.5u l=3u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 290 0 0 {name=l33 lab=YN}
 C {lab_pin.sym} 1380 320 0 1 {name=l34 lab=VBN}
 C {lab_pin.sym} 1420 350 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 1420 320 0 0 {name=l36 lab=VSS}
-T {0.25 IB into VBPC stack} 1520 310 0 0 0.2 0.2 {}
+T {0.25 IB into VBPC stack, as MP0} 1520 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MP3 w=0.6u l=1u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l37 lab=VBPC}
 C {lab_pin.sym} -20 480 0 1 {name=l38 lab=VBNC}
@@ -103,30 +103,30 @@ C {lab_pin.sym} 1380 640 0 1 {name=l58 lab=IB}
 C {lab_pin.sym} 1420 610 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 1420 640 0 0 {name=l60 lab=VDD}
 T {tail 2.5 IB} 1520 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M1 w=3u l=0.5u ng=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M1 w=12u l=0.5u ng=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l61 lab=FOLDN}
 C {lab_pin.sym} -20 800 0 1 {name=l62 lab=INP}
 C {lab_pin.sym} 20 770 0 0 {name=l63 lab=TAIL}
 C {lab_pin.sym} 20 800 0 0 {name=l64 lab=TAIL}
-T {input, own well, gm/Id 10 at code 4} 120 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=M2 w=3u l=0.5u ng=2 model=sg13_lv_pmos spiceprefix=X}
+T {input, own well, area for offset and noise} 120 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=M2 w=12u l=0.5u ng=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 830 0 0 {name=l65 lab=FOLDP}
 C {lab_pin.sym} 680 800 0 1 {name=l66 lab=INN}
 C {lab_pin.sym} 720 770 0 0 {name=l67 lab=TAIL}
 C {lab_pin.sym} 720 800 0 0 {name=l68 lab=TAIL}
-T {input, own well, gm/Id 10 at code 4} 820 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=M3 w=14u l=2u ng=14 model=sg13_lv_nmos spiceprefix=X}
+T {input, own well, area for offset and noise} 820 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=M3 w=7u l=3u ng=14 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 0 {name=l69 lab=FOLDP}
 C {lab_pin.sym} 1380 800 0 1 {name=l70 lab=VBN}
 C {lab_pin.sym} 1420 830 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1420 800 0 0 {name=l72 lab=VSS}
-T {fold sink 3.5 IB, above tail} 1520 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M4 w=14u l=2u ng=14 model=sg13_lv_nmos spiceprefix=X}
+T {fold sink 3.5 IB, long L for low gm/Id noise} 1520 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M4 w=7u l=3u ng=14 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l73 lab=FOLDN}
 C {lab_pin.sym} -20 960 0 1 {name=l74 lab=VBN}
 C {lab_pin.sym} 20 990 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 20 960 0 0 {name=l76 lab=VSS}
-T {fold sink 3.5 IB, above tail} 120 950 0 0 0.2 0.2 {}
+T {fold sink 3.5 IB, long L for low gm/Id noise} 120 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 960 0 0 {name=M5 w=4u l=1u ng=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 930 0 0 {name=l77 lab=OUTP}
 C {lab_pin.sym} 680 960 0 1 {name=l78 lab=VBNC}
@@ -163,18 +163,18 @@ C {lab_pin.sym} -20 1280 0 1 {name=l98 lab=IB}
 C {lab_pin.sym} 20 1250 0 0 {name=l99 lab=VDD}
 C {lab_pin.sym} 20 1280 0 0 {name=l100 lab=VDD}
 T {source 1.75 IB} 120 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1280 0 0 {name=MCA w=1u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1280 0 0 {name=MCA w=0.5u l=3u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1250 0 0 {name=l101 lab=CMA}
 C {lab_pin.sym} 680 1280 0 1 {name=l102 lab=VBN}
 C {lab_pin.sym} 720 1310 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 720 1280 0 0 {name=l104 lab=VSS}
-T {sense tail 0.25 IB} 820 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1280 0 0 {name=MCB w=1u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X}
+T {sense tail 0.25 IB, as MP0} 820 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1280 0 0 {name=MCB w=0.5u l=3u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1250 0 0 {name=l105 lab=CMB}
 C {lab_pin.sym} 1380 1280 0 1 {name=l106 lab=VBN}
 C {lab_pin.sym} 1420 1310 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 1420 1280 0 0 {name=l108 lab=VSS}
-T {sense tail 0.25 IB} 1520 1270 0 0 0.2 0.2 {}
+T {sense tail 0.25 IB, as MP0} 1520 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MSA1 w=1u l=1u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} -20 1440 0 1 {name=l110 lab=OUTP}

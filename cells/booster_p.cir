@@ -9,11 +9,11 @@ XMN0  XN1   IB    VSS   VSS   sg13_lv_nmos w=4u     l=2u     ng=2   $ 0.25 IB in
 XMN1  VBP   IB    XN1   VSS   sg13_lv_nmos w=4u     l=2u     ng=2   $ self-cascode, start-up safe
 XMN2  XN2   IB    VSS   VSS   sg13_lv_nmos w=3.4u   l=2u     ng=2   $ 0.25 IB into VBPC stack
 XMN3  VBPC  IB    XN2   VSS   sg13_lv_nmos w=3.4u   l=2u     ng=2   $ self-cascode, start-up safe
-XMQ1  NQ    VBPC  VDD   VDD   sg13_lv_pmos w=0.3u   l=2u     ng=1   $ triode, sets fold node
+XMQ1  NQ    VBPC  VDD   VDD   sg13_lv_pmos w=0.3u   l=4u     ng=1   $ triode, sets fold node above M3 Vdsat
 XMQ2  VBPC  VBPC  NQ    VDD   sg13_lv_pmos w=0.9u   l=0.5u   ng=1   $ replica of M5 density
-XMP0  YP    VBP   VDD   VDD   sg13_lv_pmos w=1.5u   l=1u     ng=1   $ source reference, 0.25 IB a finger
+XMP0  YP    VBP   VDD   VDD   sg13_lv_pmos w=1u     l=3u     ng=1   $ source reference, M3 finger density
 XMP1  VBP   VBPC  YP    VDD   sg13_lv_pmos w=0.9u   l=0.5u   ng=1   $ reference cascode, Vsd as M3
-XMP2  YN    VBP   VDD   VDD   sg13_lv_pmos w=1.5u   l=1u     ng=1   $ 0.25 IB into VBNC stack
+XMP2  YN    VBP   VDD   VDD   sg13_lv_pmos w=1u     l=3u     ng=1   $ 0.25 IB into VBNC stack, as MP0
 XMP3  VBNC  VBPC  YN    VDD   sg13_lv_pmos w=0.9u   l=0.5u   ng=1   $ cascode of MP2
 XMQ4  VBNC  VBNC  NQN   VSS   sg13_lv_nmos w=1u     l=2u     ng=1   $ replica of M7 density
 XMQ3  NQN   VBNC  VSS   VSS   sg13_lv_nmos w=0.35u  l=2u     ng=1   $ triode, sets sink Vds
@@ -22,10 +22,10 @@ XMB1  IB    VBNC  XB    VSS   sg13_lv_nmos w=4u     l=2u     ng=4   $ reference 
 
 * input pair and folding
 XMT0  TAIL  IB    VSS   VSS   sg13_lv_nmos w=20u    l=2u     ng=10  $ tail 2.5 IB
-XM1   FOLDN INP   TAIL  VSS   sg13_lv_nmos w=0.9u   l=0.5u   ng=1   $ input, gm/Id 10 at code 4
-XM2   FOLDP INN   TAIL  VSS   sg13_lv_nmos w=0.9u   l=0.5u   ng=1   $ input, gm/Id 10 at code 4
-XM3   FOLDP VBP   VDD   VDD   sg13_lv_pmos w=21u    l=1u     ng=14  $ fold source 3.5 IB, above tail
-XM4   FOLDN VBP   VDD   VDD   sg13_lv_pmos w=21u    l=1u     ng=14  $ fold source 3.5 IB, above tail
+XM1   FOLDN INP   TAIL  VSS   sg13_lv_nmos w=3.6u   l=0.5u   ng=4   $ input, area for offset, gm/Id near 20
+XM2   FOLDP INN   TAIL  VSS   sg13_lv_nmos w=3.6u   l=0.5u   ng=4   $ input, area for offset, gm/Id near 20
+XM3   FOLDP VBP   VDD   VDD   sg13_lv_pmos w=14u    l=3u     ng=14  $ fold source 3.5 IB, long L for low gm/Id noise
+XM4   FOLDN VBP   VDD   VDD   sg13_lv_pmos w=14u    l=3u     ng=14  $ fold source 3.5 IB, long L for low gm/Id noise
 XM5   OUTP  VBPC  FOLDP VDD   sg13_lv_pmos w=6u     l=0.5u   ng=3   $ cascode, fold pole
 XM6   OUTN  VBPC  FOLDN VDD   sg13_lv_pmos w=6u     l=0.5u   ng=3   $ cascode, fold pole
 XM7   OUTP  VBNC  SNKP  VSS   sg13_lv_nmos w=7u     l=2u     ng=7   $ sink cascode, low Vdsat
@@ -34,8 +34,8 @@ XM9   SNKP  IB    VSS   VSS   sg13_lv_nmos w=14u    l=2u     ng=7   $ sink 1.75 
 XM10  SNKN  IB    VSS   VSS   sg13_lv_nmos w=14u    l=2u     ng=7   $ sink 1.75 IB
 
 * common-mode feedback into the fold nodes
-XMCA  CMA   VBP   VDD   VDD   sg13_lv_pmos w=1.5u   l=1u     ng=1   $ sense tail 0.25 IB
-XMCB  CMB   VBP   VDD   VDD   sg13_lv_pmos w=1.5u   l=1u     ng=1   $ sense tail 0.25 IB
+XMCA  CMA   VBP   VDD   VDD   sg13_lv_pmos w=1u     l=3u     ng=1   $ sense tail 0.25 IB, as MP0
+XMCB  CMB   VBP   VDD   VDD   sg13_lv_pmos w=1u     l=3u     ng=1   $ sense tail 0.25 IB, as MP0
 XMSA1 VSS   OUTP  CMA   CMA   sg13_lv_pmos w=2u     l=1u     ng=2   $ sense, own well, low Vth
 XMSA2 CMC   VREF  CMA   CMA   sg13_lv_pmos w=2u     l=1u     ng=2   $ sense, own well, low Vth
 XMSB1 VSS   OUTN  CMB   CMB   sg13_lv_pmos w=2u     l=1u     ng=2   $ sense, own well, low Vth

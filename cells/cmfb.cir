@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * cmfb.cir                Switched-capacitor common-mode feedback
 * ----------------------------------------------------------------------
-.subckt cmfb OUTP OUTN VCM VBREF VCMFB P1 P1B P2 P2B VDD VSS
+.subckt cmfb OUTP OUTN VCM VBREF VCMFB P1 P1B P2 P2B RST_N VDD VSS
 
 * sense capacitors
 XCSP  OUTP  VCMFB cap_cmim w=10u l=10u                $ 150 fF, with CR inside the 0.3 pF budget
@@ -31,12 +31,13 @@ XMP7  TOPN  P2B OUTN  VDD sg13_lv_pmos w=2u l=0.3u ng=1 $ mirror of XMP5
 XMN8  BOTN  P2  VCMFB VSS sg13_lv_nmos w=1u l=0.3u ng=1 $ mirror of XMN6
 XMP8  BOTN  P2B VCMFB VDD sg13_lv_pmos w=2u l=0.3u ng=1 $ mirror of XMP6
 
-* start-up leak
-* About 5 Mohm from VBREF defines VCMFB at power-up and in an operating
-* point. It settles in microseconds and moves VCMFB by well under a mV
-* against the switched capacitors, which act at 3 uS.
-XML1  VCMFB VDD   LEAK  VSS sg13_lv_nmos w=0.15u l=40u ng=1 $ long triode channel, 2.4 Mohm
-XML2  LEAK  VDD   VBREF VSS sg13_lv_nmos w=0.15u l=40u ng=1 $ second half of the leak path
+* reset of the CMFB node
+* VCMFB has no DC path in operation. While RST_N is low it is tied to VBREF,
+* which defines it at power-up and in a transient's operating point. The
+* switch is off otherwise, so it never holds VCMFB against the CMFB.
+XMRP  RST   RST_N VDD   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter
+XMRN  RST   RST_N VSS   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum inverter
+XMR   VCMFB RST   VBREF VSS sg13_lv_nmos w=1u l=0.5u ng=1   $ under 20 kohm at ss_cold, VBREF near 0.45 V
 
 * wires
 XCW1  VCMFB VSS cparasitic C=20f                       $ route to the sink gates, about 15 um

@@ -14,8 +14,9 @@ C {iopin.sym} -600 -200 0 0 {name=p6 lab=P1}
 C {iopin.sym} -600 -180 0 0 {name=p7 lab=P1B}
 C {iopin.sym} -600 -160 0 0 {name=p8 lab=P2}
 C {iopin.sym} -600 -140 0 0 {name=p9 lab=P2B}
-C {iopin.sym} -600 -120 0 0 {name=p10 lab=VDD}
-C {iopin.sym} -600 -100 0 0 {name=p11 lab=VSS}
+C {iopin.sym} -600 -120 0 0 {name=p10 lab=RST_N}
+C {iopin.sym} -600 -100 0 0 {name=p11 lab=VDD}
+C {iopin.sym} -600 -80 0 0 {name=p12 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CSP w=10u l=10u model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=OUTP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VCMFB}
@@ -128,35 +129,41 @@ C {lab_pin.sym} 680 960 0 1 {name=l70 lab=P2B}
 C {lab_pin.sym} 720 930 0 0 {name=l71 lab=VCMFB}
 C {lab_pin.sym} 720 960 0 0 {name=l72 lab=VDD}
 T {mirror of XMP6} 820 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 960 0 0 {name=ML1 w=0.15u l=40u ng=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 930 0 0 {name=l73 lab=VCMFB}
-C {lab_pin.sym} 1380 960 0 1 {name=l74 lab=VDD}
-C {lab_pin.sym} 1420 990 0 0 {name=l75 lab=LEAK}
-C {lab_pin.sym} 1420 960 0 0 {name=l76 lab=VSS}
-T {long triode channel, 2.4 Mohm} 1520 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=ML2 w=0.15u l=40u ng=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1090 0 0 {name=l77 lab=LEAK}
-C {lab_pin.sym} -20 1120 0 1 {name=l78 lab=VDD}
-C {lab_pin.sym} 20 1150 0 0 {name=l79 lab=VBREF}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 960 0 0 {name=MRP w=0.5u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 990 0 0 {name=l73 lab=RST}
+C {lab_pin.sym} 1380 960 0 1 {name=l74 lab=RST_N}
+C {lab_pin.sym} 1420 930 0 0 {name=l75 lab=VDD}
+C {lab_pin.sym} 1420 960 0 0 {name=l76 lab=VDD}
+T {minimum inverter} 1520 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=MRN w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1090 0 0 {name=l77 lab=RST}
+C {lab_pin.sym} -20 1120 0 1 {name=l78 lab=RST_N}
+C {lab_pin.sym} 20 1150 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 20 1120 0 0 {name=l80 lab=VSS}
-T {second half of the leak path} 120 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 1120 0 0 {name=CW1 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 700 1090 0 0 {name=l81 lab=VCMFB}
-C {lab_pin.sym} 700 1150 0 0 {name=l82 lab=VSS}
-T {route to the sink gates, about 15 um} 820 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1120 0 0 {name=CW2 C=3f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1400 1090 0 0 {name=l83 lab=TOPP}
-C {lab_pin.sym} 1400 1150 0 0 {name=l84 lab=VSS}
-T {local, about 2 um} 1520 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1280 0 0 {name=CW3 C=3f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 1250 0 0 {name=l85 lab=TOPN}
-C {lab_pin.sym} 0 1310 0 0 {name=l86 lab=VSS}
+T {minimum inverter} 120 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1120 0 0 {name=MR w=1u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1090 0 0 {name=l81 lab=VCMFB}
+C {lab_pin.sym} 680 1120 0 1 {name=l82 lab=RST}
+C {lab_pin.sym} 720 1150 0 0 {name=l83 lab=VBREF}
+C {lab_pin.sym} 720 1120 0 0 {name=l84 lab=VSS}
+T {under 20 kohm at ss_cold, VBREF near 0.45 V} 820 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 1120 0 0 {name=CW1 C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1400 1090 0 0 {name=l85 lab=VCMFB}
+C {lab_pin.sym} 1400 1150 0 0 {name=l86 lab=VSS}
+T {route to the sink gates, about 15 um} 1520 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1280 0 0 {name=CW2 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 1250 0 0 {name=l87 lab=TOPP}
+C {lab_pin.sym} 0 1310 0 0 {name=l88 lab=VSS}
 T {local, about 2 um} 120 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 1280 0 0 {name=CW4 C=3f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 700 1250 0 0 {name=l87 lab=BOTP}
-C {lab_pin.sym} 700 1310 0 0 {name=l88 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 700 1280 0 0 {name=CW3 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 700 1250 0 0 {name=l89 lab=TOPN}
+C {lab_pin.sym} 700 1310 0 0 {name=l90 lab=VSS}
 T {local, about 2 um} 820 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1280 0 0 {name=CW5 C=3f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1400 1250 0 0 {name=l89 lab=BOTN}
-C {lab_pin.sym} 1400 1310 0 0 {name=l90 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1400 1280 0 0 {name=CW4 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1400 1250 0 0 {name=l91 lab=BOTP}
+C {lab_pin.sym} 1400 1310 0 0 {name=l92 lab=VSS}
 T {local, about 2 um} 1520 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1440 0 0 {name=CW5 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 1410 0 0 {name=l93 lab=BOTN}
+C {lab_pin.sym} 0 1470 0 0 {name=l94 lab=VSS}
+T {local, about 2 um} 120 1430 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ xbias  IBIAS TRIM0 TRIM1 TRIM2 VBN VBP VCP VCN VBREF VCMI IBN IBP VDD VSS bias
 * amplifier and common-mode feedback
 * The P-side capacitors sit on the inverting input, so the stage does not invert.
 xcore  TOPN TOPP VOUTP VOUTN VCMFB VBN VBP VCP VCN IBN IBP VDD VSS ota_core
-xcmfb  VOUTP VOUTN VCM VBREF VCMFB P1 P1B P2 P2B VDD VSS cmfb
+xcmfb  VOUTP VOUTN VCM VBREF VCMFB P1 P1B P2 P2B RST_N VDD VSS cmfb
 xrst   VOUTP VOUTN P1 P1B VDD VSS tgate
 
 * P side: sampling, references, feedback

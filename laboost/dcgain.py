@@ -1,0 +1,132 @@
+# ----------------------------------------------------------------------
+# dcgain.py               Incremental DC gain from the dcgain sweeps
+# ----------------------------------------------------------------------
+"""Every figure is read from a least-squares line over +-10 mV of differential
+output around 0, +0.5 and -0.5 V. The input difference is fitted against the
+output, because the output is the well-resolved quantity of the two."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import raw
+
+WINDOW = 0.010
+MIN_POINTS = 11
+REACH = 0.8
+RAW = "dcgain.raw"
+
+POINTS = {"zero": 0.0, "high": 0.5, "low": -0.5}
+
+# headroom devices of the OTA, model instance per device
+STACKS = {"xm4": "pmos", "xm5": "pmos", "xm6": "pmos", "xm7": "pmos",
+          "xm8": "nmos", "xm9": "nmos", "xm10": "nmos", "xm11": "nmos"}
+OTHERS = {"xm1": "nmos", "xm2": "nmos", "xm3": "nmos"}
+
+# booster inputs, positive and negative
+BOOSTERS = {"boost_p": ("v(xcore.xpp)", "v(xcore.xpn)"), "boost_n": ("v(xcore.xnp)", "v(xcore.xnn)")}
+
+
+class DcGainError(Exception):
+    """The sweeps are missing, short or do not reach a fit window."""
+
+
+def device(name, kind, quantity):
+    return f"v(@n.xcore.xota.{name}.nsg13_lv_{kind}[{quantity}])"
+
+
+def sweeps(path):
+    """Every DC plot of the file, joined into one set of points."""
+    plots = [plot for plot in raw.read(path) if "dc" in plot.name.lower()]
+    if not plots:
+        raise DcGainError(f"{path}: no DC sweep")
+    names = set(plots[0].vectors)
+    for plot in plots[1:]:
+        if set(plot.vectors) != names:
+            raise DcGainError(f"{path}: the sweeps save different vectors")
+    return {name: np.concatenate([plot.vectors[name] for plot in plots]) for name in names}
+
+
+def vector(data, name):
+    if name not in data:
+        raise DcGainError(f"the sweeps have no vector {name}")
+    return data[name]
+
+
+def fit(output, values, centre, window=WINDOW):
+    """(value at centre, slope) of a least-squares line over centre +- window."""
+    offset = output - centre
+    inside = np.abs(offset) <= window
+    if np.count_nonzero(inside) < MIN_POINTS:
+        raise DcGainError(f"{np.count_nonzero(inside)} points within {window * 1e3:g} mV of {centre:+g} V, "
+                          f"at least {MIN_POINTS} needed")
+    if offset[inside].min() > -REACH * window or offset[inside].max() < REACH * window:
+        raise DcGainError(f"the points around {centre:+g} V do not span its fit window")
+    slope, value = np.polyfit(offset[inside], values[inside], 1)
+    return value, slope
+
+
+def figures(data):
+    """The bench's figures, in print order, from the joined sweeps."""
+    output = vector(data, "v(outp)") - vector(data, "v(outn)")
+    difference = vector(data, "v(topn)") - vector(data, "v(topp)")
+    common = (vector(data, "v(outp)") + vector(data, "v(outn)")) / 2 - vector(data, "v(vcms)")
+    found = {}
+
+    # gain and offset
+    # With mismatch the input difference can pass through a turning point near
+    # full swing, so the incremental gain there may be negative. Its magnitude
+    # sets the static error and is judged; the signed gain is printed beside it.
+    gains = {}
+    for point, centre in POINTS.items():
+        value, slope = fit(output, difference, centre)
+        if slope == 0:
+            raise DcGainError(f"the input difference is flat at {centre:+g} V")
+        gains[point] = 1 / slope
+        if point == "zero":
+            found["offset_mv"] = 1e3 * value
+    for point, gain in gains.items():
+        found[f"gain_{point}_db"] = 20 * math.log10(abs(gain))
+    found["gain_swing_db"] = min(found["gain_high_db"], found["gain_low_db"])
+    for point, gain in gains.items():
+        found[f"gain_{point}_vv"] = gain
+
+    # output common mode
+    found["cm_mv"] = 1e3 * fit(output, common, POINTS["zero"])[0]
+    found["cm_abs_mv"] = abs(found["cm_mv"])
+
+    # saturation margins
+    for name, kind in {**STACKS, **OTHERS}.items():
+        margin = vector(data, device(name, kind, "vds")) - vector(data, device(name, kind, "vdss"))
+        for point, centre in POINTS.items():
+            found[f"sat_{name}_{point}_mv"] = 1e3 * fit(output, margin, centre)[0]
+    found["margin_zero_mv"] = min(found[f"sat_{name}_zero_mv"] for name in STACKS)
+    found["margin_swing_mv"] = min(found[f"sat_{name}_{point}_mv"] for name in STACKS for point in ("high", "low"))
+
+    # booster input offsets
+    for booster, (positive, negative) in BOOSTERS.items():
+        inputs = vector(data, positive) - vector(data, negative)
+        found[f"{booster}_offset_mv"] = 1e3 * fit(output, inputs, POINTS["zero"])[0]
+    return found
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = Path(argv[1])
+    elif "SIGNOFF_DIR" in os.environ:
+        path = Path(os.environ["SIGNOFF_DIR"]) / RAW
+    else:
+        sys.exit("dcgain: SIGNOFF_DIR is not set and no raw file was given")
+    try:
+        found = figures(sweeps(path))
+    except (raw.RawError, DcGainError) as error:
+        sys.exit(f"dcgain: {error}")
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,146 @@
+# ----------------------------------------------------------------------
+# test_dcgain.py          Tests of the incremental DC gain fit
+# ----------------------------------------------------------------------
+
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from laboost import dcgain, raw
+from laboost.dcgain import DcGainError, device
+
+CASES = tomllib.loads((Path(__file__).parent / "cases" / "dcgain.toml").read_text())["transfer"]
+VCM = 0.6
+VCMI = 0.62
+
+
+def coefficients(case):
+    """(b, c) of vid = offset + v / gain_zero + b v^2 + c v^3 with the case's gains at +-0.5 V."""
+    high, low = 1 / case["gain_high"], 1 / case["gain_low"]
+    return (high - low) / 2, ((high + low) / 2 - 1 / case["gain_zero"]) / 0.75
+
+
+def vectors(case, output):
+    b, c = coefficients(case)
+    difference = case["offset_v"] + output / case["gain_zero"] + b * output**2 + c * output**3
+    found = {
+        "v(v-sweep)": output, "v(drv)": output,
+        "v(outp)": VCM + case["common_v"] + output / 2, "v(outn)": VCM + case["common_v"] - output / 2,
+        "v(topn)": VCMI + difference / 2, "v(topp)": VCMI - difference / 2, "v(vcms)": np.full_like(output, VCM),
+        "v(xcore.xpp)": 1.0 + case["boost_p_v"] / 2 + 0.01 * output, "v(xcore.xpn)": 1.0 - case["boost_p_v"] / 2 + 0.01 * output,
+        "v(xcore.xnp)": 0.2 + case["boost_n_v"] / 2 - 0.003 * output, "v(xcore.xnn)": 0.2 - case["boost_n_v"] / 2 - 0.003 * output,
+    }
+    for name, (zero, slope) in case["margins"].items():
+        kind = "pmos" if name in ("xm4", "xm5", "xm6", "xm7") else "nmos"
+        saturation = 0.15 + 0.02 * output
+        found[device(name, kind, "vdss")] = saturation
+        found[device(name, kind, "vds")] = saturation + zero + slope * output
+    return found
+
+
+def write_raw(path, plots):
+    """A binary raw file holding one DC plot for each {name: values}."""
+    data = b""
+    for plot in plots:
+        names = list(plot)
+        head = ("Title: test\nDate: none\nPlotname: DC transfer characteristic\nFlags: real\n"
+                f"No. Variables: {len(names)}\nNo. Points: {len(plot[names[0]])}\nVariables:\n"
+                + "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names)) + "Binary:\n")
+        data += head.encode() + np.column_stack([plot[name] for name in names]).astype("<f8").tobytes()
+    path.write_bytes(data)
+
+
+def sweeps_like_the_deck(case, fine=True):
+    """A coarse sweep in 4 mV steps, then 1 mV steps over +-12 mV at each point, as benches/dcgain.sp runs them."""
+    grids = [np.linspace(-0.56, 0.56, 281)]
+    if fine:
+        grids += [np.linspace(centre - 0.012, centre + 0.012, 25) for centre in (0.0, 0.5, -0.5)]
+    return [vectors(case, grid) for grid in grids]
+
+
+@pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
+def test_known_transfer(tmp_path, case):
+    write_raw(tmp_path / "dcgain.raw", sweeps_like_the_deck(case))
+    found = dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"))
+
+    # gains and the lower side
+    for point in ("zero", "high", "low"):
+        assert found[f"gain_{point}_db"] == pytest.approx(20 * math.log10(abs(case[f"gain_{point}"])), abs=0.01)
+        assert found[f"gain_{point}_vv"] == pytest.approx(case[f"gain_{point}"], rel=1e-3)
+    lower = min(abs(case["gain_high"]), abs(case["gain_low"]))
+    assert found["gain_swing_db"] == pytest.approx(20 * math.log10(lower), abs=0.01)
+    assert found["offset_mv"] == pytest.approx(1e3 * case["offset_v"], abs=1e-4)
+
+    # common mode, booster inputs
+    assert found["cm_mv"] == pytest.approx(1e3 * case["common_v"], abs=1e-4)
+    assert found["cm_abs_mv"] == pytest.approx(abs(1e3 * case["common_v"]), abs=1e-4)
+    assert found["boost_p_offset_mv"] == pytest.approx(1e3 * case["boost_p_v"], abs=1e-4)
+    assert found["boost_n_offset_mv"] == pytest.approx(1e3 * case["boost_n_v"], abs=1e-4)
+
+    # saturation margins, and the least of the four stacks
+    for name, (zero, slope) in case["margins"].items():
+        for point, centre in dcgain.POINTS.items():
+            assert found[f"sat_{name}_{point}_mv"] == pytest.approx(1e3 * (zero + slope * centre), abs=1e-4)
+    assert found["margin_zero_mv"] == pytest.approx(found[f"sat_{case['least_zero']}_zero_mv"])
+    name, point = case["least_swing"]
+    assert found["margin_swing_mv"] == pytest.approx(found[f"sat_{name}_{point}_mv"])
+
+
+def test_cases_pick_both_sides():
+    sides = {abs(case["gain_high"]) < abs(case["gain_low"]) for case in CASES}
+    assert sides == {True, False}
+    stacks = list(dcgain.STACKS)
+    assert {0, len(stacks) - 1} <= {stacks.index(case["least_zero"]) for case in CASES}
+
+
+def test_chord_would_fail(tmp_path):
+    # the chord from zero to +0.5 V is well above the incremental gain there
+    case = CASES[0]
+    output = np.array([0.0, 0.5])
+    difference = vectors(case, output)["v(topn)"] - vectors(case, output)["v(topp)"]
+    chord = 20 * math.log10(0.5 / (difference[1] - difference[0]))
+    assert chord > 20 * math.log10(case["gain_high"]) + 3
+
+
+def test_swapped_inputs_flip_signs(tmp_path):
+    case = CASES[0]
+    plots = sweeps_like_the_deck(case)
+    for plot in plots:
+        plot["v(topn)"], plot["v(topp)"] = plot["v(topp)"], plot["v(topn)"]
+    write_raw(tmp_path / "dcgain.raw", plots)
+    found = dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"))
+    assert found["offset_mv"] == pytest.approx(-1e3 * case["offset_v"], abs=1e-4)
+    assert found["gain_zero_vv"] == pytest.approx(-case["gain_zero"], rel=1e-3)
+
+
+def test_coarse_sweep_alone_fails(tmp_path):
+    write_raw(tmp_path / "dcgain.raw", sweeps_like_the_deck(CASES[0], fine=False))
+    with pytest.raises(DcGainError, match="points within"):
+        dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"))
+
+
+def test_missing_vector_fails(tmp_path):
+    plots = sweeps_like_the_deck(CASES[0])
+    for plot in plots:
+        del plot["v(topp)"]
+    write_raw(tmp_path / "dcgain.raw", plots)
+    with pytest.raises(DcGainError, match="no vector v\\(topp\\)"):
+        dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"))
+
+
+def test_truncated_file_fails(tmp_path):
+    write_raw(tmp_path / "dcgain.raw", sweeps_like_the_deck(CASES[0]))
+    data = (tmp_path / "dcgain.raw").read_bytes()
+    (tmp_path / "dcgain.raw").write_bytes(data[: len(data) - 200])
+    with pytest.raises(raw.RawError, match="cut short"):
+        dcgain.sweeps(tmp_path / "dcgain.raw")
+
+
+def test_missing_file_exits(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        dcgain.main(["dcgain", str(tmp_path / "dcgain.raw")])
+    assert "no such file" in str(stop.value.code)
+    assert capsys.readouterr().out == ""

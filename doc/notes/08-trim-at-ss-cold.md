@@ -7,7 +7,8 @@ procedure phase one output runs out of headroom and the output creeps from
 0.15 to 0.38 V instead of settling at 0.5 V. In the step cycle the common
 mode is still 30 to 80 mV off.
 
-The operating point holds VCMFB at VBREF through the CMFB's leak, and at
+The operating point holds VCMFB at VBREF through the CMFB's leak (now a
+reset switch, note 05), and at
 ss_cold VBREF misses the sinks' gate level by enough to move the output
 common mode by over 100 mV, since nothing else fixes it at DC. The
 switched-capacitor CMFB then halves the error each cycle, and the bench

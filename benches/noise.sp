@@ -4,28 +4,75 @@ Laboost noise: output noise of the amplify phase plus sampled kT/C
 * ----------------------------------------------------------------------
 * ngspice has no periodic noise analysis, so the figure is an estimate:
 * .noise of the static amplify phase, added in power to the kT/C that the
-* top-plate switches leave on Cs + Cf, carried to the output by (Cs+Cf)/Cf.
+* top-plate switches leave on the top plate. laboost/noise.py runs the
+* deck once per trim code, adds replicas of the top-plate capacitors and
+* sums the noise generators by block.
 
 .include phi2_bench.spice
 xcore  TOPN TOPP OUTP OUTN VCMFB VBN VBP VCP VCN IBN IBP VDD 0 ota_core
 
-* temperature and a replica of Cs for the kT/C term
+* temperature
 btemp  TK    0     v = temper + 273.15
-vcap   CAPT  0     dc 0 ac 1
-xcap   CAPT  0     cap_cmim w=36.5u l=36.5u
+
+* input capacitance of the OTA
+* A copy of the OTA with every pin held at the core's own node voltage by an
+* ideal source, so its operating point matches and its noise reaches no
+* output. Only its inputs carry the differential probe.
+bpinp  PINPB 0     v = v(TOPN)
+bpinn  PINNB 0     v = v(TOPP)
+vpinp  PINP  PINPB dc 0 ac 1
+vpinn  PINN  PINNB dc 0 ac 1 180
+bpoutp POUTP 0     v = v(OUTP)
+bpoutn POUTN 0     v = v(OUTN)
+bpxpp  PXPP  0     v = v(xcore.xpp)
+bpxpn  PXPN  0     v = v(xcore.xpn)
+bpxnp  PXNP  0     v = v(xcore.xnp)
+bpxnn  PXNN  0     v = v(xcore.xnn)
+bpgpp  PGPP  0     v = v(xcore.gpp)
+bpgpn  PGPN  0     v = v(xcore.gpn)
+bpgnp  PGNP  0     v = v(xcore.gnp)
+bpgnn  PGNN  0     v = v(xcore.gnn)
+bpcmfb PCMFB 0     v = v(VCMFB)
+bpvbn  PVBN  0     v = v(VBN)
+bpvbp  PVBP  0     v = v(VBP)
+xprobe PINP PINN POUTP POUTN PXPP PXPN PXNP PXNN PGPP PGPN PGNP PGNN PCMFB PVBN PVBP VDD 0 ota
 
 .control
+set num_threads=1
+
+* operating point
 op
-let kelvin = v(tk)
-ac lin 1 100meg 100meg
-let farads = abs(imag(i(vcap))) / (2 * pi * 100e6)
+let temp_k = v(tk)
+let cm_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcms))
+let sat_xm2_mv = 1e3 * (@n.xcore.xota.xm2.nsg13_lv_nmos[vds] - @n.xcore.xota.xm2.nsg13_lv_nmos[vdss])
+let sat_xm3_mv = 1e3 * (@n.xcore.xota.xm3.nsg13_lv_nmos[vds] - @n.xcore.xota.xm3.nsg13_lv_nmos[vdss])
+let sat_xm4_mv = 1e3 * (@n.xcore.xota.xm4.nsg13_lv_pmos[vds] - @n.xcore.xota.xm4.nsg13_lv_pmos[vdss])
+let sat_xm5_mv = 1e3 * (@n.xcore.xota.xm5.nsg13_lv_pmos[vds] - @n.xcore.xota.xm5.nsg13_lv_pmos[vdss])
+let sat_xm6_mv = 1e3 * (@n.xcore.xota.xm6.nsg13_lv_pmos[vds] - @n.xcore.xota.xm6.nsg13_lv_pmos[vdss])
+let sat_xm7_mv = 1e3 * (@n.xcore.xota.xm7.nsg13_lv_pmos[vds] - @n.xcore.xota.xm7.nsg13_lv_pmos[vdss])
+let sat_xm8_mv = 1e3 * (@n.xcore.xota.xm8.nsg13_lv_nmos[vds] - @n.xcore.xota.xm8.nsg13_lv_nmos[vdss])
+let sat_xm9_mv = 1e3 * (@n.xcore.xota.xm9.nsg13_lv_nmos[vds] - @n.xcore.xota.xm9.nsg13_lv_nmos[vdss])
+let sat_xm10_mv = 1e3 * (@n.xcore.xota.xm10.nsg13_lv_nmos[vds] - @n.xcore.xota.xm10.nsg13_lv_nmos[vdss])
+let sat_xm11_mv = 1e3 * (@n.xcore.xota.xm11.nsg13_lv_nmos[vds] - @n.xcore.xota.xm11.nsg13_lv_nmos[vdss])
+print temp_k
+print cm_mv
+print sat_xm2_mv sat_xm3_mv sat_xm4_mv sat_xm5_mv sat_xm6_mv sat_xm7_mv
+print sat_xm8_mv sat_xm9_mv sat_xm10_mv sat_xm11_mv
+
+* top-plate capacitances at 1 MHz
+* Each probe source drives 1 V, so a capacitance is its current's imaginary
+* part over omega. The OTA probe is differential, hence the factor of two.
+ac lin 1 1meg 1meg
+let omega = 2 * pi * 1e6
+let cs_ff = 1e15 * abs(imag(i(vprobecs))) / omega
+let cf_ff = 1e15 * abs(imag(i(vprobecf))) / omega
+let wire_ff = 1e15 * abs(imag(i(vprobewire))) / omega
+let input_ff = 1e15 * abs(imag(i(vpinp) - i(vpinn))) / (2 * omega)
+print cs_ff cf_ff wire_ff input_ff
+
+* amplify phase, every generator integrated
 alter @vdrive[acmag] = 1
-noise v(outp, outn) vdrive dec 20 10k 10g
+noise v(outp, outn) vdrive dec 20 10k 10g 1
 setplot noise2
-let amplify = onoise_total
-let sampled = 2 * 1.380649e-23 * op1.kelvin * (2 * ac1.farads) / ac1.farads^2
-let out_uv = 1e6 * sqrt(amplify^2 + sampled)
-let amplify_uv = 1e6 * amplify
-let sampled_uv = 1e6 * sqrt(sampled)
-print out_uv amplify_uv sampled_uv
+print all
 .endc

@@ -27,6 +27,18 @@ FIGURES = {"pm_deg": ["pm"], "cm_pm_deg": ["cm_pm"], "boost_pm_deg": ["boost_p_p
            "boost_cm_pm_deg": ["boost_p_cm_pm", "boost_n_cm_pm"]}
 BOOSTERS = ("booster_p", "booster_n")
 
+# booster loops against the main loop, by unity-gain frequency
+RATIOS = {"ratio_p": "boost_p_pm", "ratio_n": "boost_n_pm"}
+
+# headroom devices of the OTA: input pair, sources, cascodes, sinks
+STACKS = {"xm2": "nmos", "xm3": "nmos", "xm4": "pmos", "xm5": "pmos", "xm6": "pmos", "xm7": "pmos",
+          "xm8": "nmos", "xm9": "nmos", "xm10": "nmos", "xm11": "nmos"}
+MAIN_LOOP = "main_loop.txt"
+
+
+class LoopError(Exception):
+    """A code's run lacks a figure."""
+
 
 def open_common_mode(text):
     """The netlist with each booster's control net CMC cut at the gates it drives (the diode stays)."""
@@ -56,8 +68,16 @@ def side(sources, value, part):
     return lines
 
 
+def operating_point():
+    lines = ["op", "let cm_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcms))"]
+    for name, kind in STACKS.items():
+        device = f"@n.xota.{name}.nsg13_lv_{kind}"
+        lines.append(f"let sat_{name}_mv = 1e3 * ({device}[vds] - {device}[vdss])")
+    return lines + ["print cm_mv", *(f"print sat_{name}_mv" for name in STACKS)]
+
+
 def analyses():
-    lines = [".control"]
+    lines = [".control", "set num_threads=1", *operating_point()]
     for index, (name, (sources, drivers, gates)) in enumerate(LOOPS.items()):
         currents = [re.sub(r"(^|\.)v", r"\1i", source) for source in sources]
         difference = lambda nodes: f"(v({nodes[0]}) - v({nodes[1]}))" if len(nodes) == 2 else f"v({nodes[0]})"
@@ -71,11 +91,46 @@ def analyses():
                   "meas ac unity when magnitude=0 fall=last", "meas ac crossing find phase at=unity",
                   f"let {name}_deg = 180 + crossing", f"let {name}_unity_mhz = unity / 1e6",
                   f"print {name}_deg {name}_unity_mhz", *side(currents, 0, "acmag")]
+        if name == "pm":
+            lines.append(f"wrdata {MAIN_LOOP} magnitude phase")
     return lines + [".endc"]
 
 
 def one_code(code, folder, netlist, control):
     return run(deck_from("loop.sp", folder / f"code{code}", [f".param code={code}", *control], netlist=netlist))
+
+
+def summary(found):
+    """Figures over the codes: the least margins, booster bandwidth ratios, common mode and headroom."""
+    needed = [f"{name}_deg" for name in LOOPS] + [f"{name}_unity_mhz" for name in LOOPS]
+    needed += ["cm_mv", *(f"sat_{name}_mv" for name in STACKS)]
+    missing = [(code, name) for code in found for name in needed if name not in found[code]]
+    if missing:
+        raise LoopError(f"code {missing[0][0]} gave no {missing[0][1]}")
+    if any(found[code]["pm_unity_mhz"] <= 0 for code in found):
+        raise LoopError("the main loop has no unity-gain frequency")
+
+    # worst over the codes
+    figures = {}
+    for figure, parts in FIGURES.items():
+        figures[figure] = min(found[code][f"{part}_deg"] for code in found for part in parts)
+    figures["gbw_mhz"] = min(found[code]["pm_unity_mhz"] for code in found)
+
+    # booster unity-gain frequency over the main loop's
+    for ratio, loop in RATIOS.items():
+        values = [ratio_at(found[code], loop) for code in found]
+        figures[f"{ratio}_min"], figures[f"{ratio}_max"] = min(values), max(values)
+
+    # common mode and headroom
+    figures["cm_abs_mv"] = max(abs(found[code]["cm_mv"]) for code in found)
+    figures["margin_mv"] = min(found[code][f"sat_{name}_mv"] for code in found for name in STACKS)
+    for name in STACKS:
+        figures[f"sat_{name}_mv"] = min(found[code][f"sat_{name}_mv"] for code in found)
+    return figures
+
+
+def ratio_at(figures, loop):
+    return figures[f"{loop}_unity_mhz"] / figures["pm_unity_mhz"]
 
 
 def main():
@@ -85,24 +140,22 @@ def main():
     control = analyses()
     with ThreadPoolExecutor(WORKERS) as pool:
         found = dict(zip(CODES, pool.map(lambda code: one_code(code, folder, opened, control), CODES)))
+    figures = summary(found)
 
     # every code
     names = [f"{name}_deg" for name in LOOPS] + [f"{name}_unity_mhz" for name in LOOPS]
-    print("code  " + "  ".join(names))
-    for code, figures in found.items():
-        print(f"{code:4d}  " + "  ".join(f"{figures.get(name, float('nan')):.4g}" for name in names))
+    print("code  " + "  ".join(names + list(RATIOS) + ["cm_mv"]))
+    for code, values in found.items():
+        columns = [values[name] for name in names] + [ratio_at(values, loop) for loop in RATIOS.values()]
+        print(f"{code:4d}  " + "  ".join(f"{value:.4g}" for value in columns + [values["cm_mv"]]))
 
     # worst over the codes
-    for figure, parts in FIGURES.items():
-        missing = [(code, part) for code in CODES for part in parts if f"{part}_deg" not in found[code]]
-        if missing:
-            sys.exit(f"loop: code {missing[0][0]} gave no {missing[0][1]}_deg")
-        print(f"{figure} = {min(found[code][f'{part}_deg'] for code in CODES for part in parts):.4f}")
-    print(f"gbw_mhz = {min(figures['pm_unity_mhz'] for figures in found.values()):.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except SimulationError as error:
+    except (SimulationError, LoopError) as error:
         sys.exit(f"loop: {error}")

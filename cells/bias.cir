@@ -17,13 +17,13 @@ XM6  VBN   VBN   VSS VSS sg13_lv_nmos w=4u    l=1u   ng=1  $ one finger of the O
 
 * PMOS cascode gate
 XM7  VCP   IBIAS VSS VSS sg13_lv_nmos w=5u    l=2u   ng=5  $ 5 uA
-XM8  VCP   VCP   PCS VDD sg13_lv_pmos w=4u    l=0.2u ng=1  $ cascode density, sets the fold node level
-XM9  PCS   VCP   VDD VDD sg13_lv_pmos w=0.5u  l=0.3u ng=1  $ triode, puts source Vds near 0.19 V
+XM8  VCP   VCP   PCS VDD sg13_lv_pmos w=6u    l=0.2u ng=1  $ cascode density, sets the fold node level
+XM9  PCS   VCP   VDD VDD sg13_lv_pmos w=0.6u  l=0.3u ng=1  $ triode, puts source Vds near 0.19 V
 
 * NMOS cascode gate
 XM10 VCN   VBP   VDD VDD sg13_lv_pmos w=2u    l=0.3u ng=1  $ 5 uA
-XM11 VCN   VCN   NCS VSS sg13_lv_nmos w=1.75u l=0.3u ng=1  $ cascode density
-XM12 NCS   VCN   VSS VSS sg13_lv_nmos w=0.42u l=1u   ng=1  $ triode, puts sink Vds near 0.2 V
+XM11 VCN   VCN   NCS VSS sg13_lv_nmos w=2.67u l=0.3u ng=1  $ cascode density
+XM12 NCS   VCN   VSS VSS sg13_lv_nmos w=0.65u l=1u   ng=1  $ triode, puts sink Vds near 0.15 V
 
 * input common mode
 XM13 VCMI  VBP   VDD VDD sg13_lv_pmos w=12u   l=0.3u ng=3  $ 30 uA for a low output impedance
@@ -35,9 +35,9 @@ XC1  VCMI  VSS cap_cmim w=36u l=36u                        $ 1.9 pF against top-
 XM16 RXP   VBP   VDD VDD sg13_lv_pmos w=8u    l=0.3u ng=2  $ two source fingers, 1/30 of a side
 XM17 RXP   VCMI  RTL VSS sg13_lv_nmos w=2.5u  l=0.2u ng=1  $ one input finger
 XM18 RTL   VBN   VSS VSS sg13_lv_nmos w=4u    l=1u   ng=1  $ one tail finger
-XM19 VBREF VCP   RXP VDD sg13_lv_pmos w=8u    l=0.2u ng=1  $ one PMOS cascode finger
-XM20 VBREF VCN   RXN VSS sg13_lv_nmos w=3.5u  l=0.3u ng=1  $ one NMOS cascode finger
-XM21 RXN   VBREF VSS VSS sg13_lv_nmos w=3u    l=1u   ng=1  $ one sink finger
+XM19 VBREF VCP   RXP VDD sg13_lv_pmos w=12u   l=0.2u ng=1  $ one PMOS cascode finger
+XM20 VBREF VCN   RXN VSS sg13_lv_nmos w=5.33u l=0.3u ng=1  $ one NMOS cascode finger
+XM21 RXN   VBREF VSS VSS sg13_lv_nmos w=5u    l=1u   ng=1  $ one sink finger
 
 * trim complements
 XM22 TRIM0B TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter

@@ -61,13 +61,13 @@ C {lab_pin.sym} -20 320 0 1 {name=l26 lab=IBIAS}
 C {lab_pin.sym} 20 350 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 320 0 0 {name=l28 lab=VSS}
 T {5 uA} 120 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 320 0 0 {name=M8 w=4u l=0.2u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 320 0 0 {name=M8 w=6u l=0.2u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 350 0 0 {name=l29 lab=VCP}
 C {lab_pin.sym} 680 320 0 1 {name=l30 lab=VCP}
 C {lab_pin.sym} 720 290 0 0 {name=l31 lab=PCS}
 C {lab_pin.sym} 720 320 0 0 {name=l32 lab=VDD}
 T {cascode density, sets the fold node level} 820 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 320 0 0 {name=M9 w=0.5u l=0.3u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 320 0 0 {name=M9 w=0.6u l=0.3u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 350 0 0 {name=l33 lab=PCS}
 C {lab_pin.sym} 1380 320 0 1 {name=l34 lab=VCP}
 C {lab_pin.sym} 1420 290 0 0 {name=l35 lab=VDD}
@@ -79,18 +79,18 @@ C {lab_pin.sym} -20 480 0 1 {name=l38 lab=VBP}
 C {lab_pin.sym} 20 450 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 20 480 0 0 {name=l40 lab=VDD}
 T {5 uA} 120 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 480 0 0 {name=M11 w=1.75u l=0.3u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 480 0 0 {name=M11 w=2.67u l=0.3u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 450 0 0 {name=l41 lab=VCN}
 C {lab_pin.sym} 680 480 0 1 {name=l42 lab=VCN}
 C {lab_pin.sym} 720 510 0 0 {name=l43 lab=NCS}
 C {lab_pin.sym} 720 480 0 0 {name=l44 lab=VSS}
 T {cascode density} 820 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 480 0 0 {name=M12 w=0.42u l=1u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 480 0 0 {name=M12 w=0.65u l=1u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 450 0 0 {name=l45 lab=NCS}
 C {lab_pin.sym} 1380 480 0 1 {name=l46 lab=VCN}
 C {lab_pin.sym} 1420 510 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1420 480 0 0 {name=l48 lab=VSS}
-T {triode, puts sink Vds near 0.2 V} 1520 470 0 0 0.2 0.2 {}
+T {triode, puts sink Vds near 0.15 V} 1520 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=M13 w=12u l=0.3u ng=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l49 lab=VCMI}
 C {lab_pin.sym} -20 640 0 1 {name=l50 lab=VBP}
@@ -131,19 +131,19 @@ C {lab_pin.sym} -20 960 0 1 {name=l72 lab=VBN}
 C {lab_pin.sym} 20 990 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 20 960 0 0 {name=l74 lab=VSS}
 T {one tail finger} 120 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 960 0 0 {name=M19 w=8u l=0.2u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 960 0 0 {name=M19 w=12u l=0.2u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 990 0 0 {name=l75 lab=VBREF}
 C {lab_pin.sym} 680 960 0 1 {name=l76 lab=VCP}
 C {lab_pin.sym} 720 930 0 0 {name=l77 lab=RXP}
 C {lab_pin.sym} 720 960 0 0 {name=l78 lab=VDD}
 T {one PMOS cascode finger} 820 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 960 0 0 {name=M20 w=3.5u l=0.3u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 960 0 0 {name=M20 w=5.33u l=0.3u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 930 0 0 {name=l79 lab=VBREF}
 C {lab_pin.sym} 1380 960 0 1 {name=l80 lab=VCN}
 C {lab_pin.sym} 1420 990 0 0 {name=l81 lab=RXN}
 C {lab_pin.sym} 1420 960 0 0 {name=l82 lab=VSS}
 T {one NMOS cascode finger} 1520 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=M21 w=3u l=1u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=M21 w=5u l=1u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1090 0 0 {name=l83 lab=RXN}
 C {lab_pin.sym} -20 1120 0 1 {name=l84 lab=VBREF}
 C {lab_pin.sym} 20 1150 0 0 {name=l85 lab=VSS}

@@ -13,16 +13,16 @@ XM4  XPP  VBP  VDD  VDD sg13_lv_pmos w=240u l=0.3u ng=60  $ 0.6 mA near gm/Id 11
 XM5  XPN  VBP  VDD  VDD sg13_lv_pmos w=240u l=0.3u ng=60  $ 0.6 mA near gm/Id 11, noise against headroom
 
 * PMOS cascodes
-XM6  OUTP GPP  XPP  VDD sg13_lv_pmos w=240u l=0.2u ng=30  $ near gm/Id 18 for low Vdsat, gate above 0.35 V
-XM7  OUTN GPN  XPN  VDD sg13_lv_pmos w=240u l=0.2u ng=30  $ near gm/Id 18 for low Vdsat, gate above 0.35 V
+XM6  OUTP GPP  XPP  VDD sg13_lv_pmos w=360u l=0.2u ng=30  $ near gm/Id 19 for low Vdsat, gate above 0.35 V
+XM7  OUTN GPN  XPN  VDD sg13_lv_pmos w=360u l=0.2u ng=30  $ near gm/Id 19 for low Vdsat, gate above 0.35 V
 
 * NMOS cascodes
-XM8  OUTP GNP  XNP  VSS sg13_lv_nmos w=105u l=0.3u ng=30  $ near gm/Id 18 for low Vdsat, gate below 0.75 V
-XM9  OUTN GNN  XNN  VSS sg13_lv_nmos w=105u l=0.3u ng=30  $ near gm/Id 18 for low Vdsat, gate below 0.75 V
+XM8  OUTP GNP  XNP  VSS sg13_lv_nmos w=160u l=0.3u ng=30  $ near gm/Id 19 for low Vdsat, gate below 0.75 V
+XM9  OUTN GNN  XNN  VSS sg13_lv_nmos w=160u l=0.3u ng=30  $ near gm/Id 19 for low Vdsat, gate below 0.75 V
 
 * NMOS sinks
-XM10 XNP  VCMFB VSS VSS sg13_lv_nmos w=90u  l=1u   ng=30  $ 0.3 mA near gm/Id 11, noise against headroom
-XM11 XNN  VCMFB VSS VSS sg13_lv_nmos w=90u  l=1u   ng=30  $ 0.3 mA near gm/Id 11, noise against headroom
+XM10 XNP  VCMFB VSS VSS sg13_lv_nmos w=150u l=1u   ng=30  $ 0.33 mA near gm/Id 14, Vdsat for the swing at ss_hot
+XM11 XNN  VCMFB VSS VSS sg13_lv_nmos w=150u l=1u   ng=30  $ 0.33 mA near gm/Id 14, Vdsat for the swing at ss_hot
 
 * wire loads
 XC1  XPP  VSS cparasitic C=15f                            $ fold node wire

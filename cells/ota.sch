@@ -52,42 +52,42 @@ C {lab_pin.sym} 680 160 0 1 {name=l18 lab=VBP}
 C {lab_pin.sym} 720 130 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 720 160 0 0 {name=l20 lab=VDD}
 T {0.6 mA near gm/Id 11, noise against headroom} 820 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 160 0 0 {name=M6 w=240u l=0.2u ng=30 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 160 0 0 {name=M6 w=360u l=0.2u ng=30 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 190 0 0 {name=l21 lab=OUTP}
 C {lab_pin.sym} 1380 160 0 1 {name=l22 lab=GPP}
 C {lab_pin.sym} 1420 130 0 0 {name=l23 lab=XPP}
 C {lab_pin.sym} 1420 160 0 0 {name=l24 lab=VDD}
-T {near gm/Id 18 for low Vdsat, gate above 0.35 V} 1520 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=M7 w=240u l=0.2u ng=30 model=sg13_lv_pmos spiceprefix=X}
+T {near gm/Id 19 for low Vdsat, gate above 0.35 V} 1520 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=M7 w=360u l=0.2u ng=30 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 350 0 0 {name=l25 lab=OUTN}
 C {lab_pin.sym} -20 320 0 1 {name=l26 lab=GPN}
 C {lab_pin.sym} 20 290 0 0 {name=l27 lab=XPN}
 C {lab_pin.sym} 20 320 0 0 {name=l28 lab=VDD}
-T {near gm/Id 18 for low Vdsat, gate above 0.35 V} 120 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 320 0 0 {name=M8 w=105u l=0.3u ng=30 model=sg13_lv_nmos spiceprefix=X}
+T {near gm/Id 19 for low Vdsat, gate above 0.35 V} 120 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 320 0 0 {name=M8 w=160u l=0.3u ng=30 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 290 0 0 {name=l29 lab=OUTP}
 C {lab_pin.sym} 680 320 0 1 {name=l30 lab=GNP}
 C {lab_pin.sym} 720 350 0 0 {name=l31 lab=XNP}
 C {lab_pin.sym} 720 320 0 0 {name=l32 lab=VSS}
-T {near gm/Id 18 for low Vdsat, gate below 0.75 V} 820 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 320 0 0 {name=M9 w=105u l=0.3u ng=30 model=sg13_lv_nmos spiceprefix=X}
+T {near gm/Id 19 for low Vdsat, gate below 0.75 V} 820 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 320 0 0 {name=M9 w=160u l=0.3u ng=30 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 290 0 0 {name=l33 lab=OUTN}
 C {lab_pin.sym} 1380 320 0 1 {name=l34 lab=GNN}
 C {lab_pin.sym} 1420 350 0 0 {name=l35 lab=XNN}
 C {lab_pin.sym} 1420 320 0 0 {name=l36 lab=VSS}
-T {near gm/Id 18 for low Vdsat, gate below 0.75 V} 1520 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M10 w=90u l=1u ng=30 model=sg13_lv_nmos spiceprefix=X}
+T {near gm/Id 19 for low Vdsat, gate below 0.75 V} 1520 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M10 w=150u l=1u ng=30 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l37 lab=XNP}
 C {lab_pin.sym} -20 480 0 1 {name=l38 lab=VCMFB}
 C {lab_pin.sym} 20 510 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 20 480 0 0 {name=l40 lab=VSS}
-T {0.3 mA near gm/Id 11, noise against headroom} 120 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 480 0 0 {name=M11 w=90u l=1u ng=30 model=sg13_lv_nmos spiceprefix=X}
+T {0.33 mA near gm/Id 14, Vdsat for the swing at ss_hot} 120 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 480 0 0 {name=M11 w=150u l=1u ng=30 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 450 0 0 {name=l41 lab=XNN}
 C {lab_pin.sym} 680 480 0 1 {name=l42 lab=VCMFB}
 C {lab_pin.sym} 720 510 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 720 480 0 0 {name=l44 lab=VSS}
-T {0.3 mA near gm/Id 11, noise against headroom} 820 470 0 0 0.2 0.2 {}
+T {0.33 mA near gm/Id 14, Vdsat for the swing at ss_hot} 820 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 480 0 0 {name=C1 C=15f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1400 450 0 0 {name=l45 lab=XPP}
 C {lab_pin.sym} 1400 510 0 0 {name=l46 lab=VSS}

@@ -12,84 +12,84 @@ set devices {
         XM3   n 120u  0.2u  48  XPP   INN   TAIL  VSS
         XM4   p 240u  0.3u  60  XPP   VBP   VDD   VDD
         XM5   p 240u  0.3u  60  XPN   VBP   VDD   VDD
-        XM6   p 240u  0.2u  30  OUTP  GPP   XPP   VDD
-        XM7   p 240u  0.2u  30  OUTN  GPN   XPN   VDD
-        XM8   n 105u  0.3u  30  OUTP  GNP   XNP   VSS
-        XM9   n 105u  0.3u  30  OUTN  GNN   XNN   VSS
-        XM10  n 90u   1u    30  XNP   VCMFB VSS   VSS
-        XM11  n 90u   1u    30  XNN   VCMFB VSS   VSS
+        XM6   p 360u  0.2u  30  OUTP  GPP   XPP   VDD
+        XM7   p 360u  0.2u  30  OUTN  GPN   XPN   VDD
+        XM8   n 160u  0.3u  30  OUTP  GNP   XNP   VSS
+        XM9   n 160u  0.3u  30  OUTN  GNN   XNN   VSS
+        XM10  n 150u  1u    30  XNP   VCMFB VSS   VSS
+        XM11  n 150u  1u    30  XNN   VCMFB VSS   VSS
     }
     xbp {
-        XMN0  n 4u    2u    2   XN1   IB    VSS   VSS
-        XMN1  n 4u    2u    2   VBP   IB    XN1   VSS
-        XMN2  n 3.4u  2u    2   XN2   IB    VSS   VSS
-        XMN3  n 3.4u  2u    2   VBPC  IB    XN2   VSS
-        XMQ1  p 0.3u  4u    1   NQ    VBPC  VDD   VDD
-        XMQ2  p 0.9u  0.5u  1   VBPC  VBPC  NQ    VDD
-        XMP0  p 1u    3u    1   YP    VBP   VDD   VDD
-        XMP1  p 0.9u  0.5u  1   VBP   VBPC  YP    VDD
-        XMP2  p 1u    3u    1   YN    VBP   VDD   VDD
-        XMP3  p 0.9u  0.5u  1   VBNC  VBPC  YN    VDD
-        XMQ4  n 1u    2u    1   VBNC  VBNC  NQN   VSS
-        XMQ3  n 0.35u 2u    1   NQN   VBNC  VSS   VSS
+        XMN0  n 12u   2u    2   XN1   IB    VSS   VSS
+        XMN1  n 12u   2u    2   VBP   IB    XN1   VSS
+        XMN2  n 10.2u 2u    2   XN2   IB    VSS   VSS
+        XMN3  n 10.2u 2u    2   VBPC  IB    XN2   VSS
+        XMQ1  p 0.9u  4u    1   NQ    VBPC  VDD   VDD
+        XMQ2  p 2.7u  0.5u  1   VBPC  VBPC  NQ    VDD
+        XMP0  p 3u    3u    1   YP    VBP   VDD   VDD
+        XMP1  p 2.7u  0.5u  1   VBP   VBPC  YP    VDD
+        XMP2  p 3u    3u    1   YN    VBP   VDD   VDD
+        XMP3  p 2.7u  0.5u  1   VBNC  VBPC  YN    VDD
+        XMQ4  n 3u    2u    1   VBNC  VBNC  NQN   VSS
+        XMQ3  n 1.05u 2u    1   NQN   VBNC  VSS   VSS
         XMB0  n 8u    2u    4   XB    IB    VSS   VSS
         XMB1  n 4u    2u    4   IB    VBNC  XB    VSS
-        XMT0  n 20u   2u    10  TAIL  IB    VSS   VSS
-        XM1   n 3.6u  0.5u  4   FOLDN INP   TAIL  VSS
-        XM2   n 3.6u  0.5u  4   FOLDP INN   TAIL  VSS
-        XM3   p 14u   3u    14  FOLDP VBP   VDD   VDD
-        XM4   p 14u   3u    14  FOLDN VBP   VDD   VDD
-        XM5   p 6u    0.5u  3   OUTP  VBPC  FOLDP VDD
-        XM6   p 6u    0.5u  3   OUTN  VBPC  FOLDN VDD
-        XM7   n 7u    2u    7   OUTP  VBNC  SNKP  VSS
-        XM8   n 7u    2u    7   OUTN  VBNC  SNKN  VSS
-        XM9   n 14u   2u    7   SNKP  IB    VSS   VSS
-        XM10  n 14u   2u    7   SNKN  IB    VSS   VSS
-        XMCA  p 1u    3u    1   CMA   VBP   VDD   VDD
-        XMCB  p 1u    3u    1   CMB   VBP   VDD   VDD
-        XMSA1 p 2u    1u    2   VSS   OUTP  CMA   CMA
-        XMSA2 p 2u    1u    2   CMC   VREF  CMA   CMA
-        XMSB1 p 2u    1u    2   VSS   OUTN  CMB   CMB
-        XMSB2 p 2u    1u    2   CMC   VREF  CMB   CMB
-        XMD   n 0.5u  1u    1   CMC   CMC   VSS   VSS
-        XM11  n 1u    1u    2   FOLDP CMC   VSS   VSS
-        XM12  n 1u    1u    2   FOLDN CMC   VSS   VSS
+        XMT0  n 60u   2u    10  TAIL  IB    VSS   VSS
+        XM1   n 10.8u 0.5u  4   FOLDN INP   TAIL  VSS
+        XM2   n 10.8u 0.5u  4   FOLDP INN   TAIL  VSS
+        XM3   p 42u   3u    14  FOLDP VBP   VDD   VDD
+        XM4   p 42u   3u    14  FOLDN VBP   VDD   VDD
+        XM5   p 18u   0.5u  3   OUTP  VBPC  FOLDP VDD
+        XM6   p 18u   0.5u  3   OUTN  VBPC  FOLDN VDD
+        XM7   n 21u   2u    7   OUTP  VBNC  SNKP  VSS
+        XM8   n 21u   2u    7   OUTN  VBNC  SNKN  VSS
+        XM9   n 42u   2u    7   SNKP  IB    VSS   VSS
+        XM10  n 42u   2u    7   SNKN  IB    VSS   VSS
+        XMCA  p 3u    3u    1   CMA   VBP   VDD   VDD
+        XMCB  p 3u    3u    1   CMB   VBP   VDD   VDD
+        XMSA1 p 6u    1u    2   VSS   OUTP  CMA   CMA
+        XMSA2 p 6u    1u    2   CMC   VREF  CMA   CMA
+        XMSB1 p 6u    1u    2   VSS   OUTN  CMB   CMB
+        XMSB2 p 6u    1u    2   CMC   VREF  CMB   CMB
+        XMD   n 1.5u  1u    1   CMC   CMC   VSS   VSS
+        XM11  n 3u    1u    2   FOLDP CMC   VSS   VSS
+        XM12  n 3u    1u    2   FOLDN CMC   VSS   VSS
     }
     xbn {
-        XMN0  p 13.6u 2u    2   XN1   IB    VDD   VDD
-        XMN1  p 13.6u 2u    2   VBN   IB    XN1   VDD
-        XMN2  p 13.6u 2u    2   XN2   IB    VDD   VDD
-        XMN3  p 13.6u 2u    2   VBNC  IB    XN2   VDD
-        XMQ1  n 0.15u 4u    1   NQ    VBNC  VSS   VSS
-        XMQ2  n 0.6u  1u    1   VBNC  VBNC  NQ    VSS
-        XMP0  n 0.5u  3u    1   YP    VBN   VSS   VSS
-        XMP1  n 0.6u  1u    1   VBN   VBNC  YP    VSS
-        XMP2  n 0.5u  3u    1   YN    VBN   VSS   VSS
-        XMP3  n 0.6u  1u    1   VBPC  VBNC  YN    VSS
-        XMQ4  p 3.4u  2u    1   VBPC  VBPC  NQP   VDD
-        XMQ3  p 1.2u  2u    1   NQP   VBPC  VDD   VDD
+        XMN0  p 27.2u 2u    2   XN1   IB    VDD   VDD
+        XMN1  p 27.2u 2u    2   VBN   IB    XN1   VDD
+        XMN2  p 27.2u 2u    2   XN2   IB    VDD   VDD
+        XMN3  p 27.2u 2u    2   VBNC  IB    XN2   VDD
+        XMQ1  n 0.3u  4u    1   NQ    VBNC  VSS   VSS
+        XMQ2  n 1.2u  1u    1   VBNC  VBNC  NQ    VSS
+        XMP0  n 1u    3u    1   YP    VBN   VSS   VSS
+        XMP1  n 1.2u  1u    1   VBN   VBNC  YP    VSS
+        XMP2  n 1u    3u    1   YN    VBN   VSS   VSS
+        XMP3  n 1.2u  1u    1   VBPC  VBNC  YN    VSS
+        XMQ4  p 6.8u  2u    1   VBPC  VBPC  NQP   VDD
+        XMQ3  p 2.4u  2u    1   NQP   VBPC  VDD   VDD
         XMB0  p 27u   2u    4   XB    IB    VDD   VDD
         XMB1  p 13.6u 2u    4   IB    VBPC  XB    VDD
-        XMT0  p 68u   2u    10  TAIL  IB    VDD   VDD
-        XM1   p 12u   0.5u  8   FOLDN INP   TAIL  TAIL
-        XM2   p 12u   0.5u  8   FOLDP INN   TAIL  TAIL
-        XM3   n 7u    3u    14  FOLDP VBN   VSS   VSS
-        XM4   n 7u    3u    14  FOLDN VBN   VSS   VSS
-        XM5   n 4u    1u    4   OUTP  VBNC  FOLDP VSS
-        XM6   n 4u    1u    4   OUTN  VBNC  FOLDN VSS
-        XM7   p 24u   2u    7   OUTP  VBPC  SRCP  VDD
-        XM8   p 24u   2u    7   OUTN  VBPC  SRCN  VDD
-        XM9   p 48u   2u    7   SRCP  IB    VDD   VDD
-        XM10  p 48u   2u    7   SRCN  IB    VDD   VDD
-        XMCA  n 0.5u  3u    1   CMA   VBN   VSS   VSS
-        XMCB  n 0.5u  3u    1   CMB   VBN   VSS   VSS
-        XMSA1 n 1u    1u    1   VDD   OUTP  CMA   VSS
-        XMSA2 n 1u    1u    1   CMC   VREF  CMA   VSS
-        XMSB1 n 1u    1u    1   VDD   OUTN  CMB   VSS
-        XMSB2 n 1u    1u    1   CMC   VREF  CMB   VSS
-        XMD   p 1.7u  1u    1   CMC   CMC   VDD   VDD
-        XM11  p 3.4u  1u    2   FOLDP CMC   VDD   VDD
-        XM12  p 3.4u  1u    2   FOLDN CMC   VDD   VDD
+        XMT0  p 136u  2u    10  TAIL  IB    VDD   VDD
+        XM1   p 24u   0.5u  8   FOLDN INP   TAIL  TAIL
+        XM2   p 24u   0.5u  8   FOLDP INN   TAIL  TAIL
+        XM3   n 14u   3u    14  FOLDP VBN   VSS   VSS
+        XM4   n 14u   3u    14  FOLDN VBN   VSS   VSS
+        XM5   n 8u    1u    4   OUTP  VBNC  FOLDP VSS
+        XM6   n 8u    1u    4   OUTN  VBNC  FOLDN VSS
+        XM7   p 48u   2u    7   OUTP  VBPC  SRCP  VDD
+        XM8   p 48u   2u    7   OUTN  VBPC  SRCN  VDD
+        XM9   p 96u   2u    7   SRCP  IB    VDD   VDD
+        XM10  p 96u   2u    7   SRCN  IB    VDD   VDD
+        XMCA  n 1u    3u    1   CMA   VBN   VSS   VSS
+        XMCB  n 1u    3u    1   CMB   VBN   VSS   VSS
+        XMSA1 n 2u    1u    1   VDD   OUTP  CMA   VSS
+        XMSA2 n 2u    1u    1   CMC   VREF  CMA   VSS
+        XMSB1 n 2u    1u    1   VDD   OUTN  CMB   VSS
+        XMSB2 n 2u    1u    1   CMC   VREF  CMB   VSS
+        XMD   p 3.4u  1u    1   CMC   CMC   VDD   VDD
+        XM11  p 6.8u  1u    2   FOLDP CMC   VDD   VDD
+        XM12  p 6.8u  1u    2   FOLDN CMC   VDD   VDD
     }
 }
 

@@ -1,18 +1,23 @@
 # Output noise above the limit
 
-The noise bench gives 242 to 248 uV rms at 105 C over the four corners,
-against 200 uV. The sampled kT/C part is 102 uV, close to its budget of
-108 uV. The amplify phase gives 219 uV at tt against its budget of 139 uV.
+The noise bench gave 242 to 248 uV rms at 105 C over the four corners, against 200 uV. The sampled kT/C part
+was 102 uV, close to its budget of 108 uV, and the amplify phase gave 219 uV at tt against its budget of
+139 uV. The integrated contributions at tt, 105 C put about 46 % of the amplify-phase noise power in the
+OTA's own devices, 44 % in booster_p and 9 % in booster_n. Each booster's input noise is impressed on its
+cascode's source node, and above the booster's unity-gain frequency the fold node's capacitance turns that
+voltage into output current. booster_p ran its input pair of 0.9/0.5 um at a few uA, so its input noise
+density was high.
 
-The integrated contributions at tt, 105 C put about 46 % of the
-amplify-phase noise power in the OTA's own devices, 44 % in booster_p and
-9 % in booster_n. The budget allowed the boosters 20 uV. Each booster's
-input noise is impressed on its cascode's source node, and above the
-booster's unity-gain frequency the fold node's capacitance turns that
-voltage into output current. booster_p runs its input pair at a few uA,
-so its input noise density is high.
+## Fix
 
-This is open. The boosters need larger input pairs at a higher current
-with a matching load capacitance, so that their unity-gain frequency and
-the trim span stay where they are, and the OTA's sources need a lower
-gm/Id within the headroom left at ss_hot.
+The boosters got larger input pairs (booster_p 3.6/0.5 um, booster_n 12/0.5 um at one pin current) and
+long-channel fold devices (L = 3 um), and then run at three (booster_p) and two (booster_n) times their pin
+current with every device widened by the same factor, which also places the trim range around the main loop's
+crossover (note 04). The wider OTA cascodes of note 13 load the boosters with more gate capacitance, which
+narrows the band in which the booster noise reaches the output.
+
+The noise bench now runs all eight codes and includes the OTA input and wire capacitance in the kT/C term.
+`signoff sim --corner C signoff/laboost.toml noise` gave, at 105 C, 193.3 uV at tt (code 0), 190.7 uV at ss
+(code 0) and 198.0 uV at ff (code 7). At ff, 105 C the shares of the output noise power are 48 % OTA, 14 %
+booster_p, 7 % booster_n and 31 % sampled kT/C. The margin at ff is 1 %, and the OTA's PMOS sources are the
+largest single contributor.

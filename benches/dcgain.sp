@@ -2,12 +2,12 @@ Laboost dcgain: OTA core with bias and CMFB, static amplify phase
 * ----------------------------------------------------------------------
 * dcgain.sp               Incremental DC gain and headroom of the OTA core
 * ----------------------------------------------------------------------
-* laboost/dcgain.py fits the sweeps that this deck writes to dcgain.raw.
+* laboost/dcgain.py runs this deck with a .save card for the vds and vdss of
+* one device of each role, found in the core's netlist, and fits the sweeps
+* that it writes to dcgain.raw.
 
 .include phi2_bench.spice
 xcore  TOPN TOPP OUTP OUTN VCMFB VBN VBP VCP VCN IBN IBP VDD 0 ota_core
-
-.options reltol=1e-6 vntol=1n
 
 .control
 set num_threads=1
@@ -15,17 +15,6 @@ set num_threads=1
 * vectors for the fits
 save v(drv) v(outp) v(outn) v(topn) v(topp) v(vcms)
 save v(xcore.xpp) v(xcore.xpn) v(xcore.xnp) v(xcore.xnn)
-save @n.xcore.xota.xm1.nsg13_lv_nmos[vds]  @n.xcore.xota.xm1.nsg13_lv_nmos[vdss]
-save @n.xcore.xota.xm2.nsg13_lv_nmos[vds]  @n.xcore.xota.xm2.nsg13_lv_nmos[vdss]
-save @n.xcore.xota.xm3.nsg13_lv_nmos[vds]  @n.xcore.xota.xm3.nsg13_lv_nmos[vdss]
-save @n.xcore.xota.xm4.nsg13_lv_pmos[vds]  @n.xcore.xota.xm4.nsg13_lv_pmos[vdss]
-save @n.xcore.xota.xm5.nsg13_lv_pmos[vds]  @n.xcore.xota.xm5.nsg13_lv_pmos[vdss]
-save @n.xcore.xota.xm6.nsg13_lv_pmos[vds]  @n.xcore.xota.xm6.nsg13_lv_pmos[vdss]
-save @n.xcore.xota.xm7.nsg13_lv_pmos[vds]  @n.xcore.xota.xm7.nsg13_lv_pmos[vdss]
-save @n.xcore.xota.xm8.nsg13_lv_nmos[vds]  @n.xcore.xota.xm8.nsg13_lv_nmos[vdss]
-save @n.xcore.xota.xm9.nsg13_lv_nmos[vds]  @n.xcore.xota.xm9.nsg13_lv_nmos[vdss]
-save @n.xcore.xota.xm10.nsg13_lv_nmos[vds] @n.xcore.xota.xm10.nsg13_lv_nmos[vdss]
-save @n.xcore.xota.xm11.nsg13_lv_nmos[vds] @n.xcore.xota.xm11.nsg13_lv_nmos[vdss]
 
 * coarse sweep over the whole swing
 dc vdrive -0.56 0.56 0.004

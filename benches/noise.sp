@@ -14,28 +14,25 @@ xcore  TOPN TOPP OUTP OUTN VCMFB VBN VBP VCP VCN IBN IBP VDD 0 ota_core
 * temperature
 btemp  TK    0     v = temper + 273.15
 
-* input capacitance of the OTA
-* A copy of the OTA with every pin held at the core's own node voltage by an
-* ideal source, so its operating point matches and its noise reaches no
-* output. Only its inputs carry the differential probe.
+* input capacitance of the OTA core
+* A copy of the core with every pin held at the core's own node voltage by
+* an ideal source, so its operating point matches and its noise reaches no
+* output. Only its inputs carry the differential probe. The copy is of the
+* whole core, so that its input wiring counts in either view.
 bpinp  PINPB 0     v = v(TOPN)
 bpinn  PINNB 0     v = v(TOPP)
 vpinp  PINP  PINPB dc 0 ac 1
 vpinn  PINN  PINNB dc 0 ac 1 180
 bpoutp POUTP 0     v = v(OUTP)
 bpoutn POUTN 0     v = v(OUTN)
-bpxpp  PXPP  0     v = v(xcore.xpp)
-bpxpn  PXPN  0     v = v(xcore.xpn)
-bpxnp  PXNP  0     v = v(xcore.xnp)
-bpxnn  PXNN  0     v = v(xcore.xnn)
-bpgpp  PGPP  0     v = v(xcore.gpp)
-bpgpn  PGPN  0     v = v(xcore.gpn)
-bpgnp  PGNP  0     v = v(xcore.gnp)
-bpgnn  PGNN  0     v = v(xcore.gnn)
 bpcmfb PCMFB 0     v = v(VCMFB)
 bpvbn  PVBN  0     v = v(VBN)
 bpvbp  PVBP  0     v = v(VBP)
-xprobe PINP PINN POUTP POUTN PXPP PXPN PXNP PXNN PGPP PGPN PGNP PGNN PCMFB PVBN PVBP VDD 0 ota
+bpvcp  PVCP  0     v = v(VCP)
+bpvcn  PVCN  0     v = v(VCN)
+bpibn  PIBN  0     v = v(IBN)
+bpibp  PIBP  0     v = v(IBP)
+xprobe PINP PINN POUTP POUTN PCMFB PVBN PVBP PVCP PVCN PIBN PIBP VDD 0 ota_core
 
 .control
 set num_threads=1
@@ -44,20 +41,8 @@ set num_threads=1
 op
 let temp_k = v(tk)
 let cm_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcms))
-let sat_xm2_mv = 1e3 * (@n.xcore.xota.xm2.nsg13_lv_nmos[vds] - @n.xcore.xota.xm2.nsg13_lv_nmos[vdss])
-let sat_xm3_mv = 1e3 * (@n.xcore.xota.xm3.nsg13_lv_nmos[vds] - @n.xcore.xota.xm3.nsg13_lv_nmos[vdss])
-let sat_xm4_mv = 1e3 * (@n.xcore.xota.xm4.nsg13_lv_pmos[vds] - @n.xcore.xota.xm4.nsg13_lv_pmos[vdss])
-let sat_xm5_mv = 1e3 * (@n.xcore.xota.xm5.nsg13_lv_pmos[vds] - @n.xcore.xota.xm5.nsg13_lv_pmos[vdss])
-let sat_xm6_mv = 1e3 * (@n.xcore.xota.xm6.nsg13_lv_pmos[vds] - @n.xcore.xota.xm6.nsg13_lv_pmos[vdss])
-let sat_xm7_mv = 1e3 * (@n.xcore.xota.xm7.nsg13_lv_pmos[vds] - @n.xcore.xota.xm7.nsg13_lv_pmos[vdss])
-let sat_xm8_mv = 1e3 * (@n.xcore.xota.xm8.nsg13_lv_nmos[vds] - @n.xcore.xota.xm8.nsg13_lv_nmos[vdss])
-let sat_xm9_mv = 1e3 * (@n.xcore.xota.xm9.nsg13_lv_nmos[vds] - @n.xcore.xota.xm9.nsg13_lv_nmos[vdss])
-let sat_xm10_mv = 1e3 * (@n.xcore.xota.xm10.nsg13_lv_nmos[vds] - @n.xcore.xota.xm10.nsg13_lv_nmos[vdss])
-let sat_xm11_mv = 1e3 * (@n.xcore.xota.xm11.nsg13_lv_nmos[vds] - @n.xcore.xota.xm11.nsg13_lv_nmos[vdss])
 print temp_k
 print cm_mv
-print sat_xm2_mv sat_xm3_mv sat_xm4_mv sat_xm5_mv sat_xm6_mv sat_xm7_mv
-print sat_xm8_mv sat_xm9_mv sat_xm10_mv sat_xm11_mv
 
 * top-plate capacitances at 1 MHz
 * Each probe source drives 1 V, so a capacitance is its current's imaginary

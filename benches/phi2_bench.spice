@@ -2,7 +2,8 @@
 * phi2_bench.spice        Static amplify phase around the OTA core
 * ----------------------------------------------------------------------
 * The deck that includes this file places the core between the network's
-* nodes TOPN TOPP OUTP OUTN VCMFB and the bias outputs.
+* nodes TOPN TOPP OUTP OUTN VCMFB and the bias outputs. The core itself
+* comes from the netlist that signoff hands over, schematic or extracted.
 * The switches are left out: in a static phi2 the bootstrap nodes have no
 * DC level. Each capacitor of the network gets a noiseless 100 Mohm in
 * parallel, in series with a source at the voltage that the settled loop
@@ -12,7 +13,6 @@
 * act as about 0.33 Mohm for the pair, and 100 Mohm would let the 0.16 nA
 * that leaks into VCMFB at 105 C move the output common mode by 8 mV.
 
-.include ../spice/ota_core.spice
 .param vdd=1.2 vcm=0.6 ibias=10u code=4
 
 * supplies and references

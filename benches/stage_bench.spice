@@ -5,7 +5,6 @@
 * sources VINP_S, VINN_S, CLK_S, RST_S, DHI_S and DLO_S. The next stage is a
 * second ctrl clocked by the inverted clock, as a user would clock it.
 
-.include ../spice/ota_core.spice
 .include ../spice/laboost.spice
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 ibias=10u code=4
 

@@ -6,13 +6,12 @@ output around 0, +0.5 and -0.5 V. The input difference is fitted against the
 output, because the output is the well-resolved quantity of the two."""
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import raw
+from . import probe, raw
+from .spice import SimulationError, deck_from, run, signoff_files
 
 WINDOW = 0.010
 MIN_POINTS = 11
@@ -21,10 +20,13 @@ RAW = "dcgain.raw"
 
 POINTS = {"zero": 0.0, "high": 0.5, "low": -0.5}
 
-# headroom devices of the OTA, model instance per device
-STACKS = {"xm4": "pmos", "xm5": "pmos", "xm6": "pmos", "xm7": "pmos",
-          "xm8": "nmos", "xm9": "nmos", "xm10": "nmos", "xm11": "nmos"}
-OTHERS = {"xm1": "nmos", "xm2": "nmos", "xm3": "nmos"}
+# The fits need tighter tolerances than the sign-off header sets, so these
+# options follow the header, where they win.
+OPTIONS = ".options reltol=1e-6 vntol=1n"
+
+# headroom devices of the OTA
+STACKS = ["xm4", "xm5", "xm6", "xm7", "xm8", "xm9", "xm10", "xm11"]
+OTHERS = ["xm1", "xm2", "xm3"]
 
 # booster inputs, positive and negative
 BOOSTERS = {"boost_p": ("v(xcore.xpp)", "v(xcore.xpn)"), "boost_n": ("v(xcore.xnp)", "v(xcore.xnn)")}
@@ -34,8 +36,13 @@ class DcGainError(Exception):
     """The sweeps are missing, short or do not reach a fit window."""
 
 
-def device(name, kind, quantity):
-    return f"v(@n.xcore.xota.{name}.nsg13_lv_{kind}[{quantity}])"
+def device(found, name, quantity):
+    """The vector of one quantity of a role's device, from {role: probe}."""
+    return f"v({found[name]}[{quantity}])"
+
+
+def saves(found):
+    return [f".save {found[name]}[vds] {found[name]}[vdss]" for name in [*OTHERS, *STACKS]]
 
 
 def sweeps(path):
@@ -69,8 +76,8 @@ def fit(output, values, centre, window=WINDOW):
     return value, slope
 
 
-def figures(data):
-    """The bench's figures, in print order, from the joined sweeps."""
+def figures(data, probes):
+    """The bench's figures, in print order, from the joined sweeps and {role: probe}."""
     output = vector(data, "v(outp)") - vector(data, "v(outn)")
     difference = vector(data, "v(topn)") - vector(data, "v(topp)")
     common = (vector(data, "v(outp)") + vector(data, "v(outn)")) / 2 - vector(data, "v(vcms)")
@@ -99,8 +106,8 @@ def figures(data):
     found["cm_abs_mv"] = abs(found["cm_mv"])
 
     # saturation margins
-    for name, kind in {**STACKS, **OTHERS}.items():
-        margin = vector(data, device(name, kind, "vds")) - vector(data, device(name, kind, "vdss"))
+    for name in [*STACKS, *OTHERS]:
+        margin = vector(data, device(probes, name, "vds")) - vector(data, device(probes, name, "vdss"))
         for point, centre in POINTS.items():
             found[f"sat_{name}_{point}_mv"] = 1e3 * fit(output, margin, centre)[0]
     found["margin_zero_mv"] = min(found[f"sat_{name}_zero_mv"] for name in STACKS)
@@ -113,20 +120,17 @@ def figures(data):
     return found
 
 
-def main(argv):
-    if len(argv) > 1:
-        path = Path(argv[1])
-    elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / RAW
-    else:
-        sys.exit("dcgain: SIGNOFF_DIR is not set and no raw file was given")
+def main():
     try:
-        found = figures(sweeps(path))
-    except (raw.RawError, DcGainError) as error:
+        _, netlist, folder = signoff_files()
+        probes = probe.probes(netlist.read_text())
+        run(deck_from("dcgain.sp", folder, [OPTIONS, *saves(probes)]))
+        found = figures(sweeps(folder / RAW), probes)
+    except (probe.ProbeError, SimulationError, raw.RawError, DcGainError) as error:
         sys.exit(f"dcgain: {error}")
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    main()

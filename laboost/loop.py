@@ -5,10 +5,12 @@
 Tv = -V(driver side) / V(gate side) with a series voltage, and Ti = I(into the
 driver) / I(into the gate side) with a shunt current."""
 
+import dataclasses
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+from . import probe
 from .spice import SimulationError, deck_from, run, signoff_files
 
 CODES = range(8)
@@ -18,47 +20,53 @@ WORKERS = 2
 LOOPS = {
     "pm": (["vmainp", "vmainn"], ["topn", "topp"], ["topn_g", "topp_g"]),
     "cm_pm": (["vcmfbp"], ["vcmfb"], ["vcmfb_g"]),
-    "boost_p_pm": (["vboostpp", "vboostpn"], ["gpp", "gpn"], ["gpp_g", "gpn_g"]),
-    "boost_n_pm": (["vboostnp", "vboostnn"], ["gnp", "gnn"], ["gnp_g", "gnn_g"]),
-    "boost_p_cm_pm": (["v.xbp.vcmloop"], ["xbp.cmc"], ["xbp.cmc_g"]),
-    "boost_n_cm_pm": (["v.xbn.vcmloop"], ["xbn.cmc"], ["xbn.cmc_g"]),
+    "boost_p_pm": (["v.xcore.vboostpp", "v.xcore.vboostpn"], ["xcore.gpp", "xcore.gpn"], ["xcore.gpp_g", "xcore.gpn_g"]),
+    "boost_n_pm": (["v.xcore.vboostnp", "v.xcore.vboostnn"], ["xcore.gnp", "xcore.gnn"], ["xcore.gnp_g", "xcore.gnn_g"]),
+    "boost_p_cm_pm": (["v.xcore.vcmloopp"], ["xcore.xbp_cmc"], ["xcore.xbp_cmc_g"]),
+    "boost_n_cm_pm": (["v.xcore.vcmloopn"], ["xcore.xbn_cmc"], ["xcore.xbn_cmc_g"]),
 }
 FIGURES = {"pm_deg": ["pm"], "cm_pm_deg": ["cm_pm"], "boost_pm_deg": ["boost_p_pm", "boost_n_pm"],
            "boost_cm_pm_deg": ["boost_p_cm_pm", "boost_n_cm_pm"]}
-BOOSTERS = ("booster_p", "booster_n")
+
+# cuts in the flat core: net, break source, block whose gates move
+# Each boosting loop opens at the gates of the main cascodes, so the
+# booster's own sense gates on that net stay on its driver side. Each
+# booster common-mode loop opens at the gates on CMC, all but the diode's.
+CUTS = {
+    "gpp": ("vboostpp", "ota"), "gpn": ("vboostpn", "ota"),
+    "gnp": ("vboostnp", "ota"), "gnn": ("vboostnn", "ota"),
+    "xbp_cmc": ("vcmloopp", "booster_p"), "xbn_cmc": ("vcmloopn", "booster_n"),
+}
 
 # booster loops against the main loop, by unity-gain frequency
 RATIOS = {"ratio_p": "boost_p_pm", "ratio_n": "boost_n_pm"}
 
 # headroom devices of the OTA: input pair, sources, cascodes, sinks
-STACKS = {"xm2": "nmos", "xm3": "nmos", "xm4": "pmos", "xm5": "pmos", "xm6": "pmos", "xm7": "pmos",
-          "xm8": "nmos", "xm9": "nmos", "xm10": "nmos", "xm11": "nmos"}
+STACKS = ["xm2", "xm3", "xm4", "xm5", "xm6", "xm7", "xm8", "xm9", "xm10", "xm11"]
 MAIN_LOOP = "main_loop.txt"
 
 
 class LoopError(Exception):
-    """A code's run lacks a figure."""
+    """A code's run lacks a figure, or a loop cannot be opened."""
 
 
-def open_common_mode(text):
-    """The netlist with each booster's control net CMC cut at the gates it drives (the diode stays)."""
-    out, inside = [], None
-    for line in text.split("\n"):
-        words = line.split()
-        if words[:1] == [".subckt"] and len(words) > 1:
-            inside = words[1].lower()
-        elif words[:1] == [".ends"]:
-            if inside in BOOSTERS:
-                out += ["vcmloop CMC_G CMC dc 0 ac 0", "icmloop 0 CMC_G dc 0 ac 0"]
-            inside = None
-        elif inside in BOOSTERS and len(words) > 4 and words[0][0] in "xX" and words[2] == "CMC" and words[1] != "CMC":
-            words[2] = "CMC_G"
-            line = " ".join(words)
-        out.append(line)
-    opened = "\n".join(out)
-    if opened.count("CMC_G") < 2 * len(BOOSTERS) + 2:
-        raise SimulationError("the boosters have no gates on a net CMC to open their common-mode loop at")
-    return opened
+def cut(part):
+    """The element with its gate moved to the gate side of a cut, where one applies."""
+    gate = part.nodes[1] if part.kind else ""
+    if gate not in CUTS or part.block != CUTS[gate][1] or gate in (part.nodes[0], part.nodes[2]):
+        return part
+    return dataclasses.replace(part, nodes=(part.nodes[0], f"{gate}_g", *part.nodes[2:]))
+
+
+def open_core(text):
+    """The netlist with ota_core written flat and its boosting and booster common-mode loops cut."""
+    parts = [cut(part) for part in probe.flatten(text)]
+    for net in CUTS:
+        if not any(part.kind and part.nodes[1] == f"{net}_g" for part in parts):
+            raise LoopError(f"the loop at {net} cannot be opened: no gate of its block is on that net of the core")
+    sources = [line for net, (source, _) in CUTS.items()
+               for line in (f"{source} {net}_g {net} dc 0 ac 0", f"i{source[1:]} 0 {net}_g dc 0 ac 0")]
+    return probe.flat(text, parts=parts, extra=sources)
 
 
 def side(sources, value, part):
@@ -68,16 +76,14 @@ def side(sources, value, part):
     return lines
 
 
-def operating_point():
-    lines = ["op", "let cm_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcms))"]
-    for name, kind in STACKS.items():
-        device = f"@n.xota.{name}.nsg13_lv_{kind}"
-        lines.append(f"let sat_{name}_mv = 1e3 * ({device}[vds] - {device}[vdss])")
-    return lines + ["print cm_mv", *(f"print sat_{name}_mv" for name in STACKS)]
+def operating_point(found):
+    lines = ["op", "let cm_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcms))", "print cm_mv"]
+    return lines + probe.margins(found, STACKS)
 
 
-def analyses():
-    lines = [".control", "set num_threads=1", *operating_point()]
+def analyses(found):
+    """The control section, with {role: probe} of the core's devices."""
+    lines = [".control", "set num_threads=1", *operating_point(found)]
     for index, (name, (sources, drivers, gates)) in enumerate(LOOPS.items()):
         currents = [re.sub(r"(^|\.)v", r"\1i", source) for source in sources]
         difference = lambda nodes: f"(v({nodes[0]}) - v({nodes[1]}))" if len(nodes) == 2 else f"v({nodes[0]})"
@@ -136,8 +142,9 @@ def ratio_at(figures, loop):
 def main():
     _, netlist, folder = signoff_files()
     opened = folder / "cells_open.spice"
-    opened.write_text(open_common_mode(netlist.read_text()))
-    control = analyses()
+    text = netlist.read_text()
+    opened.write_text(open_core(text))
+    control = analyses(probe.probes(text, written=True))
     with ThreadPoolExecutor(WORKERS) as pool:
         found = dict(zip(CODES, pool.map(lambda code: one_code(code, folder, opened, control), CODES)))
     figures = summary(found)
@@ -157,5 +164,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, LoopError) as error:
+    except (SimulationError, LoopError, probe.ProbeError) as error:
         sys.exit(f"loop: {error}")

@@ -11,6 +11,7 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+from . import probe
 from .spice import ROOT, VALUE, SimulationError, deck_from, run, signoff_files
 
 CODES = range(8)
@@ -18,9 +19,12 @@ WORKERS = 2
 BOLTZMANN = 1.380649e-23
 TOLERANCE = 0.01
 
-# instance path of each block, as the generators name it
-BLOCKS = {"ota": "xcore.xota.", "booster_p": "xcore.xbp.", "booster_n": "xcore.xbn.", "bias": "xbias.",
-          "cmfb": "xcmfb."}
+# blocks, and the instance paths of those outside the core
+# Devices of the core are assigned by their nets (laboost/probe.py), since
+# the extracted core is flat.
+CORE = "xcore."
+OUTER = {"bias": "xbias.", "cmfb": "xcmfb."}
+BLOCKS = ["ota", "booster_p", "booster_n", *OUTER]
 SHARES = [*BLOCKS, "other", "sampled"]
 
 # headroom devices of the OTA: input pair, sources, cascodes, sinks
@@ -63,19 +67,27 @@ def generators(text):
     """
     entries = [(match[1].lower(), float(match[2])) for match in map(GENERATOR.match, text.split("\n")) if match]
     names = {name for name, _ in entries}
-    totals = {name for name in names if any(other.startswith(name + "_") for other in names)}
+    stems = {name[:index] for name in names for index, letter in enumerate(name) if letter == "_"}
+    totals = names & stems
     return [(name, value) for name, value in entries if name not in totals]
 
 
-def block(name):
+def block(name, core):
+    """The block of a generator, from {device path in the core: block}."""
     path = name.partition(".")[2]
-    return next((block for block, prefix in BLOCKS.items() if path.startswith(prefix)), "other")
+    if path.startswith(CORE):
+        parts = path.split(".")
+        owner = next((core[key] for end in range(2, len(parts)) if (key := ".".join(parts[:end]) + ".") in core), None)
+        if owner is None:
+            raise NoiseError(f"the generator {name} is in the core but on none of its devices")
+        return owner
+    return next((block for block, prefix in OUTER.items() if path.startswith(prefix)), "other")
 
 
-def block_powers(text):
+def block_powers(text, core):
     powers = dict.fromkeys([*BLOCKS, "other"], 0.0)
     for name, value in generators(text):
-        powers[block(name)] += value**2
+        powers[block(name, core)] += value**2
     return powers
 
 
@@ -89,8 +101,8 @@ def sampled_power(kelvin, cs, cf, cp):
     return 2 * BOLTZMANN * kelvin * (cs + cf + cp) / cf**2
 
 
-def code_figures(text):
-    """The figures of one code's run, from its log."""
+def code_figures(text, core):
+    """The figures of one code's run, from its log and {device path in the core: block}."""
     values = {match[1].lower(): float(match[2]) for match in map(VALUE.match, text.split("\n")) if match}
     missing = [name for name in PRINTED if name not in values]
     if missing:
@@ -100,7 +112,7 @@ def code_figures(text):
 
     # amplify phase, by block
     amplify = values["onoise_total"] ** 2
-    powers = block_powers(text)
+    powers = block_powers(text, core)
     summed = sum(powers.values())
     if abs(summed - amplify) > TOLERANCE * amplify:
         raise NoiseError(f"the generators add to {math.sqrt(summed) * 1e6:.4g} uV, "
@@ -140,20 +152,27 @@ def summary(found):
     return figures
 
 
-def one_code(code, folder, probes):
-    deck = deck_from("noise.sp", folder / f"code{code}", [f".param code={code}", *probes])
+def operating_point(found):
+    """A second control section: the saturation margins at the operating point."""
+    return [".control", "op", *probe.margins(found, STACKS), ".endc"]
+
+
+def one_code(code, folder, after, core):
+    deck = deck_from("noise.sp", folder / f"code{code}", [f".param code={code}", *after])
     run(deck)
     try:
-        return code_figures(deck.with_suffix(".log").read_text(errors="replace"))
+        return code_figures(deck.with_suffix(".log").read_text(errors="replace"), core)
     except NoiseError as error:
         raise NoiseError(f"code {code}: {error}") from None
 
 
 def main():
-    _, _, folder = signoff_files()
-    probes = replicas((ROOT / "benches" / "phi2_bench.spice").read_text())
+    _, netlist, folder = signoff_files()
+    text = netlist.read_text()
+    core = probe.blocks(text)
+    after = [*replicas((ROOT / "benches" / "phi2_bench.spice").read_text()), *operating_point(probe.probes(text))]
     with ThreadPoolExecutor(WORKERS) as pool:
-        found = dict(zip(CODES, pool.map(lambda code: one_code(code, folder, probes), CODES)))
+        found = dict(zip(CODES, pool.map(lambda code: one_code(code, folder, after, core), CODES)))
 
     # every code
     columns = ["out_uv", "amplify_uv", "sampled_uv", *(f"share_{name}_pct" for name in SHARES), "cp_ff", "cm_mv",
@@ -170,5 +189,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, NoiseError) as error:
+    except (SimulationError, NoiseError, probe.ProbeError) as error:
         sys.exit(f"noise: {error}")

@@ -9,12 +9,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from laboost import dcgain, raw
+from laboost import dcgain, probe, raw
 from laboost.dcgain import DcGainError, device
 
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "dcgain.toml").read_text())["transfer"]
 VCM = 0.6
 VCMI = 0.62
+PROBES = probe.probes((Path(__file__).parent / "cases" / "probe_extracted.spice").read_text())
 
 
 def coefficients(case):
@@ -34,10 +35,9 @@ def vectors(case, output):
         "v(xcore.xnp)": 0.2 + case["boost_n_v"] / 2 - 0.003 * output, "v(xcore.xnn)": 0.2 - case["boost_n_v"] / 2 - 0.003 * output,
     }
     for name, (zero, slope) in case["margins"].items():
-        kind = "pmos" if name in ("xm4", "xm5", "xm6", "xm7") else "nmos"
         saturation = 0.15 + 0.02 * output
-        found[device(name, kind, "vdss")] = saturation
-        found[device(name, kind, "vds")] = saturation + zero + slope * output
+        found[device(PROBES, name, "vdss")] = saturation
+        found[device(PROBES, name, "vds")] = saturation + zero + slope * output
     return found
 
 
@@ -64,7 +64,7 @@ def sweeps_like_the_deck(case, fine=True):
 @pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
 def test_known_transfer(tmp_path, case):
     write_raw(tmp_path / "dcgain.raw", sweeps_like_the_deck(case))
-    found = dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"))
+    found = dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES)
 
     # gains and the lower side
     for point in ("zero", "high", "low"):
@@ -111,7 +111,7 @@ def test_swapped_inputs_flip_signs(tmp_path):
     for plot in plots:
         plot["v(topn)"], plot["v(topp)"] = plot["v(topp)"], plot["v(topn)"]
     write_raw(tmp_path / "dcgain.raw", plots)
-    found = dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"))
+    found = dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES)
     assert found["offset_mv"] == pytest.approx(-1e3 * case["offset_v"], abs=1e-4)
     assert found["gain_zero_vv"] == pytest.approx(-case["gain_zero"], rel=1e-3)
 
@@ -119,7 +119,7 @@ def test_swapped_inputs_flip_signs(tmp_path):
 def test_coarse_sweep_alone_fails(tmp_path):
     write_raw(tmp_path / "dcgain.raw", sweeps_like_the_deck(CASES[0], fine=False))
     with pytest.raises(DcGainError, match="points within"):
-        dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"))
+        dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES)
 
 
 def test_missing_vector_fails(tmp_path):
@@ -128,7 +128,7 @@ def test_missing_vector_fails(tmp_path):
         del plot["v(topp)"]
     write_raw(tmp_path / "dcgain.raw", plots)
     with pytest.raises(DcGainError, match="no vector v\\(topp\\)"):
-        dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"))
+        dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES)
 
 
 def test_truncated_file_fails(tmp_path):
@@ -139,8 +139,25 @@ def test_truncated_file_fails(tmp_path):
         dcgain.sweeps(tmp_path / "dcgain.raw")
 
 
-def test_missing_file_exits(tmp_path, capsys):
+def test_missing_device_vector_fails(tmp_path):
+    plots = sweeps_like_the_deck(CASES[0])
+    for plot in plots:
+        del plot[device(PROBES, "xm9", "vds")]
+    write_raw(tmp_path / "dcgain.raw", plots)
+    with pytest.raises(DcGainError, match="x18.nsg13_lv_nmos\\[vds\\]"):
+        dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES)
+
+
+def test_saves_name_every_role():
+    cards = dcgain.saves(PROBES)
+    assert len(cards) == len(probe.ROLES)
+    for role in probe.ROLES:
+        assert f".save {PROBES[role]}[vds] {PROBES[role]}[vdss]" in cards
+
+
+def test_run_outside_signoff_exits(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(SystemExit) as stop:
-        dcgain.main(["dcgain", str(tmp_path / "dcgain.raw")])
-    assert "no such file" in str(stop.value.code)
+        dcgain.main()
+    assert "run this bench through signoff" in str(stop.value.code)
     assert capsys.readouterr().out == ""

@@ -7,11 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from laboost import loop
-from laboost.loop import LoopError, analyses, summary
+from laboost import loop, probe
+from laboost.loop import LoopError, analyses, open_core, summary
 from laboost.spice import VALUE
 
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "loop.toml").read_text())
+SCHEMATIC = (Path(__file__).parent / "cases" / "probe_schematic.spice").read_text()
+EXTRACTED = (Path(__file__).parent / "cases" / "probe_extracted.spice").read_text()
 
 
 def log_text(code):
@@ -79,10 +81,61 @@ def test_main_loop_without_unity_fails():
 
 
 def test_analyses_print_operating_point_and_write_main_loop():
-    lines = analyses()
+    found = probe.probes(EXTRACTED)
+    lines = analyses(found)
     assert lines[:3] == [".control", "set num_threads=1", "op"]
     assert "print cm_mv" in lines
-    for name, kind in loop.STACKS.items():
-        assert any(f"@n.xota.{name}.nsg13_lv_{kind}[vdss]" in line for line in lines)
+    for name in loop.STACKS:
+        assert any(f"{found[name]}[vdss]" in line for line in lines)
+        assert f"print sat_{name}_mv" in lines
     written = lines.index(f"wrdata {loop.MAIN_LOOP} magnitude phase")
     assert lines.index("print pm_deg pm_unity_mhz") < written < lines.index("* cm_pm")
+
+
+def gates(text):
+    """{device: gate} of the flat core in an opened netlist."""
+    return {part.name: part.nodes[1] for part in probe.flatten(text) if part.kind}
+
+
+def test_extracted_core_opens_at_the_named_nets():
+    opened = gates(open_core(EXTRACTED))
+
+    # boosting loops: every finger of the main cascodes, not the booster's sense gate
+    for device in ("x11", "x12"):
+        assert opened[device] == "gpp_g"
+    for device, net in {"x13": "gpn_g", "x14": "gpn_g", "x15": "gnp_g", "x16": "gnp_g", "x17": "gnn_g"}.items():
+        assert opened[device] == net
+    assert opened["x24"] == "gpp"
+
+    # booster common mode: the diode keeps its gate
+    assert opened["x25"] == "xbp_cmc"
+    assert opened["x26"] == opened["x27"] == "xbp_cmc_g"
+    assert opened["x28"] == "xbn_cmc"
+    assert opened["x29"] == opened["x30"] == "xbn_cmc_g"
+
+
+def test_schematic_core_opens_the_same_way():
+    text = open_core(SCHEMATIC)
+    opened = gates(text)
+    assert opened["xota_xm6"] == "gpp_g" and opened["xota_xm9"] == "gnn_g"
+    assert opened["xbp_xmsa1"] == "gpp"
+    assert opened["xbn_xmd"] == "xbn_cmc" and opened["xbn_xm11"] == "xbn_cmc_g"
+    lines = text.split("\n")
+    for source, net in [("vboostpp", "gpp"), ("vcmloopn", "xbn_cmc")]:
+        assert f"{source} {net}_g {net} dc 0 ac 0" in lines
+        assert f"i{source[1:]} 0 {net}_g dc 0 ac 0" in lines
+
+
+def test_every_loop_source_is_in_the_core():
+    lines = open_core(EXTRACTED).split("\n")
+    for name, (sources, drivers, gates_) in loop.LOOPS.items():
+        for source, driver, gate in zip(sources, drivers, gates_):
+            if source.startswith("v.xcore."):
+                local = source.removeprefix("v.xcore.")
+                assert f"{local} {gate.removeprefix('xcore.')} {driver.removeprefix('xcore.')} dc 0 ac 0" in lines, name
+
+
+def test_loop_that_cannot_be_opened_fails():
+    text = "\n".join(line for line in EXTRACTED.split("\n") if line.split()[:1] not in (["X26"], ["X27"]))
+    with pytest.raises(LoopError, match="xbp_cmc cannot be opened"):
+        open_core(text)

@@ -9,11 +9,13 @@ from pathlib import Path
 
 import pytest
 
-from laboost import noise
+from laboost import noise, probe
 from laboost.noise import NoiseError, code_figures, replicas, summary
 
 RUNS = {run["name"]: run for run in tomllib.loads((Path(__file__).parent / "cases" / "noise.toml").read_text())["run"]}
 BENCH = Path(__file__).parent.parent / "benches" / "phi2_bench.spice"
+CORE = probe.blocks((Path(__file__).parent / "cases" / "probe_schematic.spice").read_text())
+FLAT = probe.blocks((Path(__file__).parent / "cases" / "probe_extracted.spice").read_text())
 
 
 def powers(run):
@@ -42,7 +44,7 @@ def log_text(run):
 @pytest.mark.parametrize("name", RUNS)
 def test_shares_add_up(name):
     run = RUNS[name]
-    found = code_figures(log_text(run))
+    found = code_figures(log_text(run), CORE)
     amplify = sum(powers(run).values())
     total = amplify + (run["sampled_uv"] * 1e-6) ** 2
 
@@ -69,8 +71,8 @@ def test_sampled_term_grows_with_top_plate_parasitics():
 
 
 def test_worst_code_selection():
-    found = {0: code_figures(log_text(RUNS["cold"])), 1: code_figures(log_text(RUNS["hot"])),
-             2: code_figures(log_text(RUNS["cold"]))}
+    found = {0: code_figures(log_text(RUNS["cold"]), CORE), 1: code_figures(log_text(RUNS["hot"]), CORE),
+             2: code_figures(log_text(RUNS["cold"]), CORE)}
     worst = max(found, key=lambda code: found[code]["out_uv"])
     figures = summary(found)
     assert figures["worst_code"] == worst
@@ -89,7 +91,7 @@ def test_worst_code_selection():
 def test_missing_figure_fails(name):
     text = "\n".join(line for line in log_text(RUNS["hot"]).split("\n") if not line.startswith(f"{name} ="))
     with pytest.raises(NoiseError, match=f"no {name}"):
-        code_figures(text)
+        code_figures(text, CORE)
 
 
 def test_truncated_log_fails():
@@ -97,15 +99,15 @@ def test_truncated_log_fails():
     lines = text.split("\n")
     first = next(index for index, line in enumerate(lines) if line.startswith("onoise_total_"))
     with pytest.raises(NoiseError, match="generators add to"):
-        code_figures("\n".join(lines[: (first + len(lines)) // 2]))
+        code_figures("\n".join(lines[: (first + len(lines)) // 2]), CORE)
     with pytest.raises(NoiseError, match="no onoise_total"):
-        code_figures("\n".join(lines[: first - 1]))
+        code_figures("\n".join(lines[: first - 1]), CORE)
 
 
 def test_zero_capacitor_fails():
     run = dict(RUNS["hot"], cf_ff=0.0)
     with pytest.raises(NoiseError, match="reads zero"):
-        code_figures(log_text(run))
+        code_figures(log_text(run), CORE)
 
 
 def test_replicas_copy_the_bench():
@@ -122,3 +124,17 @@ def test_replicas_need_every_capacitor():
     text = "\n".join(line for line in BENCH.read_text().split("\n") if not line.startswith("xwtopp"))
     with pytest.raises(NoiseError, match="xwtopp"):
         replicas(text)
+
+
+def test_flat_core_by_nets():
+    assert noise.block("onoise_total_n.xcore.x12.nsg13_lv_pmos_idid", FLAT) == "ota"
+    assert noise.block("onoise_total_n.xcore.x24.nsg13_lv_pmos_idid", FLAT) == "booster_p"
+    assert noise.block("onoise_total_n.xcore.x0.nsg13_lv_pmos_flicker", FLAT) == "booster_n"
+    assert noise.block("onoise_total_n.xcore.x1.nsg13_lv_pmos_idid", FLAT) == "ota"
+    assert noise.block("onoise_total_n.xbias.xm1.nsg13_lv_nmos_idid", FLAT) == "bias"
+    assert noise.block("onoise_total_n.xprobe.x12.nsg13_lv_pmos_idid", FLAT) == "other"
+
+
+def test_core_generator_on_no_device_fails():
+    with pytest.raises(NoiseError, match="x99"):
+        noise.block("onoise_total_n.xcore.x99.nsg13_lv_nmos_idid", FLAT)

@@ -28,9 +28,9 @@ generators = [
     ["ota",       "n.xcore.xota.xm2.nsg13_lv_nmos",   "igig",     3.0e-6],
     ["ota",       "n.xcore.xota.xm10.nsg13_lv_nmos",  "idid",     50.0e-6],
     ["ota",       "n.xcore.xota.xm1.nsg13_lv_nmos",   "idid",     1.0e-9],
-    ["booster_p", "n.xcore.xbp.xm1.nsg13_lv_pmos",    "idid",     70.0e-6],
-    ["booster_p", "n.xcore.xbp.xm1.nsg13_lv_pmos",    "flicker",  20.0e-6],
-    ["booster_n", "n.xcore.xbn.xm3.nsg13_lv_nmos",    "idid",     40.0e-6],
+    ["booster_p", "n.xcore.xbp.xm1.nsg13_lv_nmos",    "idid",     70.0e-6],
+    ["booster_p", "n.xcore.xbp.xm1.nsg13_lv_nmos",    "flicker",  20.0e-6],
+    ["booster_n", "n.xcore.xbn.xm11.nsg13_lv_pmos",    "idid",     40.0e-6],
     ["bias",      "n.xbias.xm1.nsg13_lv_nmos",        "idid",     1.5e-14],
     ["cmfb",      "r.xcmfb.xcsp.r1",                  "thermal",  2.0e-7],
     ["cmfb",      "n.xcmfb.xm1.nsg13_lv_nmos",        "idid",     8.0e-6],
@@ -54,8 +54,8 @@ least      = "xm5"
 generators = [
     ["ota",       "n.xcore.xota.xm2.nsg13_lv_nmos",   "idid",     30.0e-6],
     ["ota",       "n.xcore.xota.xm11.nsg13_lv_nmos",  "idid",     25.0e-6],
-    ["booster_p", "n.xcore.xbp.xm1.nsg13_lv_pmos",    "idid",     90.0e-6],
-    ["booster_n", "n.xcore.xbn.xm3.nsg13_lv_nmos",    "idid",     60.0e-6],
+    ["booster_p", "n.xcore.xbp.xm1.nsg13_lv_nmos",    "idid",     90.0e-6],
+    ["booster_n", "n.xcore.xbn.xm11.nsg13_lv_pmos",    "idid",     60.0e-6],
     ["bias",      "n.xbias.xm5.nsg13_lv_pmos",        "idid",     2.0e-6],
     ["cmfb",      "n.xcmfb.xm1.nsg13_lv_nmos",        "idid",     5.0e-6],
     ["other",     "r.xcfp.r1",                        "thermal",  8.0e-7],

@@ -1,66 +1,180 @@
+Laboost booster slew: ota_core fed by the trim DAC, outputs held at VCM
 * ----------------------------------------------------------------------
-* booster_slew.sp         Output slew rate of both boosting amplifiers
+* booster_slew.sp         Booster slew and settling after a trim code step
 * ----------------------------------------------------------------------
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include ../cells/booster_p.cir
-.include ../cells/booster_n.cir
-.temp 27
+* The whole ota_core runs with its outputs held at VCM, so each booster
+* regulates its fold node into the main cascode's gate, and the bias cell's
+* DAC feeds both boosters. A 0.5 V differential input step steers the whole
+* tail from one side to the other and back, so the PMOS cascode gates must
+* move, and each is timed from 20 to 80 % of its move, at code 0 (150 and
+* 250 ns) and at code 7 (1250 and 1350 ns). The NMOS cascodes carry the sink
+* current alone, so their gates barely move, and the bench prints that move
+* in place of a slew rate for booster_n.
+*
+* The trim code steps from 0 to 7 at 500 ns and back at 1600 ns, with the
+* input at rest for 600 ns after each edge. Each gate is timed into 1 mV of the
+* level that it holds over the last 20 ns before the next change, and its
+* drift from 100 ns earlier shows whether it had settled at all.
 
-.param vdd=1.2
-.param code=0
-.param ib={(2 + code) * 1u}
-.param vrefp=0.50
-.param vrefn=0.65
-.param step=0.1
+.param vdd=1.2 vcm=0.6 ibias=10u step=0.25
 
-* supply and references
-VDD   vdd   0     {vdd}
-VRP   vrp   0     {vrefp}
-VRN   vrn   0     {vrefn}
-VFP   xpp   0     {vdd - 0.15}
-VFN   xnn   0     0.15
-VOUT  out   0     {vdd / 2}
+* ---------------------------------------------------------------- supplies
+vsup   VDD   0     {vdd}
+vcms   VCMS  0     {vcm}
+ibias  VDD   IBIAS {ibias}
 
-* trim current through kit mirrors
-IREFP dp    0     {ib}
-XMDP  dp    dp    vdd   vdd  sg13_lv_pmos w=4u l=1u ng=2
-XMOP  ibp   dp    vdd   vdd  sg13_lv_pmos w=4u l=1u ng=2
-IREFN vdd   dn    {ib}
-XMDN  dn    dn    0     0    sg13_lv_nmos w=2u l=1u ng=2
-XMON  ibn   dn    0     0    sg13_lv_nmos w=2u l=1u ng=2
+* ---------------------------------------------------------------- trim code
+* code 0 until 500 ns, 7 until 1600 ns, then 0, edges of 100 ps
+vt0    T0    0     pwl(0 0 500n 0 500.1n {vdd} 1600n {vdd} 1600.1n 0)
+vt1    T1    0     pwl(0 0 500n 0 500.1n {vdd} 1600n {vdd} 1600.1n 0)
+vt2    T2    0     pwl(0 0 500n 0 500.1n {vdd} 1600n {vdd} 1600.1n 0)
 
-* differential input step, 50 ohm sources with 100 ps edges
-VSPP  spp   0     PULSE({vdd - 0.15 - step} {vdd - 0.15 + step} 100n 100p 100p 1u 2u)
-VSPN  spn   0     PULSE({vdd - 0.15 + step} {vdd - 0.15 - step} 100n 100p 100p 1u 2u)
-VSNP  snp   0     PULSE({0.15 - step} {0.15 + step} 100n 100p 100p 1u 2u)
-VSNN  snn   0     PULSE({0.15 + step} {0.15 - step} 100n 100p 100p 1u 2u)
-RSPP  spp   inpp  50
-RSPN  spn   inpn  50
-RSNP  snp   innp  50
-RSNN  snn   innn  50
+* ---------------------------------------------------------------- input steps
+vdrv   DRV   0     pwl(0 0 50n 0 50.1n {-step} 150n {-step} 150.1n {step} 250n {step} 250.1n {-step}
++                      350n {-step} 350.1n 0 1150n 0 1150.1n {-step} 1250n {-step} 1250.1n {step}
++                      1350n {step} 1350.1n {-step} 1450n {-step} 1450.1n 0)
+einp   SIP   VCMI  DRV   0  0.5
+einn   SIN   VCMI  DRV   0  -0.5
+rinp   SIP   INP   50
+rinn   SIN   INN   50
 
-* boosting amplifiers
-XBP   inpp  inpn  gpp   gpn   ibp   vrp   vdd   0     booster_p
-XBN   innp  innn  gnp   gnn   ibn   vrn   vdd   0     booster_n
+* ---------------------------------------------------------------- stage
+xbias  IBIAS T0 T1 T2 VBN VBP VCP VCN VBREF VCMI IBN IBP VDD 0 bias
+xcore  INP INN OUT OUT VBREF VBN VBP VCP VCN IBN IBP VDD 0 ota_core
+vout   OUT   VCMS  0
 
-* The loads are the main cascodes, about 95 fF of gate capacitance each in inversion.
-XLPP  out   gpp   xpp   vdd  sg13_lv_pmos w=40u l=0.3u ng=8
-XLPN  out   gpn   xpp   vdd  sg13_lv_pmos w=40u l=0.3u ng=8
-XLNP  out   gnp   xnn   0    sg13_lv_nmos w=40u l=0.3u ng=8
-XLNN  out   gnn   xnn   0    sg13_lv_nmos w=40u l=0.3u ng=8
+.save v(xcore.gpp) v(xcore.gpn) v(xcore.gnp) v(xcore.gnn)
 
-* slew through the middle 0.1 V of each edge
-.tran 50p 300n
-.meas tran tpr1 when v(gpp)='vrefp - 0.05' rise=1 td=100n
-.meas tran tpr2 when v(gpp)='vrefp + 0.05' rise=1 td=100n
-.meas tran tpf1 when v(gpn)='vrefp + 0.05' fall=1 td=100n
-.meas tran tpf2 when v(gpn)='vrefp - 0.05' fall=1 td=100n
-.meas tran tnr1 when v(gnp)='vrefn - 0.05' rise=1 td=100n
-.meas tran tnr2 when v(gnp)='vrefn + 0.05' rise=1 td=100n
-.meas tran tnf1 when v(gnn)='vrefn + 0.05' fall=1 td=100n
-.meas tran tnf2 when v(gnn)='vrefn - 0.05' fall=1 td=100n
-.meas tran slew_p_vus param='0.1 / max(tpr2 - tpr1, tpf2 - tpf1) / 1e6'
-.meas tran slew_n_vus param='0.1 / max(tnr2 - tnr1, tnf2 - tnf1) / 1e6'
-.meas tran slew_vus   param='min(slew_p_vus, slew_n_vus)'
-.end
+.control
+set num_threads=1
+tran 0.1n 2.2u
+let failed = 0
+
+* ---------------------------------------------------------------- slew
+* Slots of move: 0 to 3 booster_p at code 0, 4 to 7 booster_n at code 0,
+* 8 to 15 the same at code 7. Slots of slew: 0 to 3 booster_p at code 0,
+* 4 to 7 at code 7, left at 1e9 where a gate moves by less than 50 mV.
+let slew = vector(8)
+let slew = slew * 0 + 1e9
+let move = vector(16)
+let number = 0
+foreach output xcore.gpp xcore.gpn xcore.gnp xcore.gnn
+  let slot = 2 * number
+  foreach edge 150n 250n 1250n 1350n
+    let start = $edge - 10n
+    let settled = $edge + 80n
+    let stop = $edge + 100n
+    set start = "$&start"
+    set settled = "$&settled"
+    set stop = "$&stop"
+    let first = -1
+    let final = -1
+    meas tran first avg v($output) from=$start to=$edge
+    meas tran final avg v($output) from=$settled to=$stop
+    if first < 0 or final < 0
+      echo "booster_slew: no level of $output about $edge"
+      let failed = failed + 1
+    else
+      let move[slot] = abs(final - first)
+      if number < 2 and abs(final - first) >= 0.05
+        let low = first + 0.2 * (final - first)
+        let high = first + 0.8 * (final - first)
+        set low = "$&low"
+        set high = "$&high"
+        let tlow = -1
+        let thigh = -1
+        meas tran tlow when v($output)=$low cross=1 td=$edge
+        meas tran thigh when v($output)=$high cross=1 td=$edge
+        if tlow < 0 or thigh < tlow
+          echo "booster_slew: $output does not pass $low and $high after $edge"
+          let failed = failed + 1
+        else
+          let place = slot
+          if slot > 7
+            let place = slot - 4
+          end
+          let slew[place] = 0.6 * abs(final - first) / (thigh - tlow) / 1e6
+        end
+      end
+    end
+    let slot = slot + 1
+    if slot = 2 * number + 2
+      let slot = slot + 6
+    end
+  end
+  let number = number + 1
+end
+if vecmin(slew[0,3]) > 1e8 or vecmin(slew[4,7]) > 1e8
+  echo "booster_slew: no PMOS cascode gate moved by 50 mV"
+  let failed = failed + 1
+end
+
+* ---------------------------------------------------------------- code step
+* Slots 0 to 3 hold the step from code 0 to 7, 4 to 7 the step back.
+let settle = vector(8)
+let glitch = vector(8)
+let drift = vector(8)
+let number = 0
+foreach output xcore.gpp xcore.gpn xcore.gnp xcore.gnn
+  let slot = number
+  foreach edge 500n 1600n
+    let early = $edge + 480n
+    let late = $edge + 500n
+    let rest = $edge + 580n
+    let until = $edge + 600n
+    set early = "$&early"
+    set late = "$&late"
+    set rest = "$&rest"
+    set until = "$&until"
+    let final = -1
+    let before = -1
+    meas tran final avg v($output) from=$rest to=$until
+    meas tran before avg v($output) from=$early to=$late
+    let distance = abs(v($output) - final)
+    let peak = -1
+    meas tran peak max distance from=$edge to=$until
+    if peak < 0 or before < 0 or final < 0
+      echo "booster_slew: no level of $output after $edge"
+      let failed = failed + 1
+    else
+      let glitch[slot] = peak
+      let drift[slot] = abs(final - before)
+      if peak >= 1e-3
+        let last = -1
+        meas tran last when distance=1e-3 cross=last from=$edge to=$until
+        if last < 0
+          echo "booster_slew: $output does not settle after $edge"
+          let failed = failed + 1
+        else
+          let settle[slot] = last - $edge
+        end
+      end
+    end
+    let slot = slot + 4
+  end
+  let number = number + 1
+end
+
+if failed > 0
+  echo "booster_slew: $&failed measures did not run"
+  quit 1
+end
+let slew_p_vus = vecmin(slew[0,3])
+let slew_p_code7_vus = vecmin(slew[4,7])
+let move_p_mv = 1e3 * vecmax(move[0,3])
+let move_n_mv = 1e3 * vecmax(move[4,7])
+if vecmax(move[8,11]) > move_p_mv / 1e3
+  let move_p_mv = 1e3 * vecmax(move[8,11])
+end
+if vecmax(move[12,15]) > move_n_mv / 1e3
+  let move_n_mv = 1e3 * vecmax(move[12,15])
+end
+let settle_up_ns = 1e9 * vecmax(settle[0,3])
+let settle_down_ns = 1e9 * vecmax(settle[4,7])
+let glitch_up_mv = 1e3 * vecmax(glitch[0,3])
+let glitch_down_mv = 1e3 * vecmax(glitch[4,7])
+let drift_up_mv = 1e3 * vecmax(drift[0,3])
+let drift_down_mv = 1e3 * vecmax(drift[4,7])
+print slew_p_vus slew_p_code7_vus move_p_mv move_n_mv
+print settle_up_ns settle_down_ns glitch_up_mv glitch_down_mv drift_up_mv drift_down_mv
+.endc

@@ -2,22 +2,23 @@
 
 The headroom budget was set at ss, -40 C, where the OTA meets it. At ss, 105 C the stacked devices need about
 50 mV more: the PSP saturation voltage does not fall below about 0.15 V at 105 C even in weak inversion, so
-the two devices of each stack needed 0.37 V against the 0.32 V left at 1.14 V with the outputs at VCM +- 0.25 V.
-With the incremental gain read at +-0.5 V (dcgain bench, fits of a few mV), sample 5 at ss_hot gave 69.6 dB
-against the 72 dB row. Its cascodes lost 50 to 78 mV of margin at the swing, while the sources and sinks sat
-about 10 mV above Vdsat.
+the two devices of each stack need about 0.37 V against the 0.32 V left at 1.14 V with the outputs at
+VCM +- 0.25 V. At 0.5 V differential output the cascodes lose 50 to 78 mV of margin, while the sources and
+sinks sit about 10 mV above Vdsat.
 
-## Fix
+The row gain_swing (72 dB at +-0.5 V, ten mismatch samples at every corner) is judged by the incremental gain
+from a fit of a few mV of output at +-0.5 V, the lower side. Three attempts are recorded, one a note.
 
-The sinks were widened from 90 to 150 um (gm/Id near 14), which lowers their Vdsat, and the triode device that
-sets the sink Vds in the bias cell was widened from 0.42 to 0.65 um, so that the sink Vds fell from about 0.20
-to 0.15 V and the cascodes kept the difference. The cascodes were widened (PMOS 240 to 360 um, NMOS 105 to
-160 um, replicas in the bias cell to the same density) for a lower Vdsat in weak inversion, and the PMOS
-source Vds was moved down by the same means (triode 0.5 to 0.6 um).
+| attempt | note | change | worst gain at +-0.5 V, ss_hot |
+|---|---|---|---|
+| 1 | this note | larger booster input pairs (offset), CMFB node reset only while RST_N is low | 69.6 dB (schematic) |
+| 2 | 18 | wider sinks and cascodes, sink Vds lowered from 0.20 to 0.15 V | 73.4 dB (schematic), 71.3 dB (extracted) |
+| 3 | 19 | the split moved further toward the cascodes, and more area against mismatch | 74.1 dB (schematic), sources below Vdsat at zero |
 
-`signoff sim --corner C signoff/laboost.toml dcgain` with ten samples then gave a worst gain at +-0.5 V of
-73.4 dB at ss_hot (sample 5), 80.7 dB at ss_cold, 82.9 dB at tt and 86.6 dB at ff_cold, with the gain at zero
-at least 85.4 dB and the output common mode within 7.4 mV of VCM. The margin at ss_hot is 1.4 dB, short of the
-3 dB aimed at. The remaining loss is in the cascodes (about -40 mV at the swing) and in the sample-to-sample
-spread of the sink margin (-3 to +26 mV at zero). The noise cost of the wider sinks was offset by the wider
-cascodes, whose gate capacitance filters the boosters' noise (note 02).
+## Attempt 1
+
+The booster input pairs were enlarged (booster_p 3.6/0.5 um, booster_n 12/0.5 um at one pin current), so
+that the booster offsets, which move each cascode's source node, fell to within +-3.9 mV. The CMFB reset
+switch now acts only while RST_N is low, so the output common mode of the static benches stays within 10 mV of
+VCM. `signoff sim --corner ss_hot signoff/laboost.toml dcgain` (ten samples) then gave 69.6 dB at sample 5,
+with the NMOS cascode of the low output 74 mV and the PMOS cascode of the high output 50 mV below Vdsat.

@@ -11,13 +11,14 @@ density was high.
 ## Fix
 
 The boosters got larger input pairs (booster_p 3.6/0.5 um, booster_n 12/0.5 um at one pin current) and
-long-channel fold devices (L = 3 um), and then run at three (booster_p) and two (booster_n) times their pin
+long-channel fold devices (L = 3 um), and then run at six (booster_p) and two (booster_n) times their pin
 current with every device widened by the same factor, which also places the trim range around the main loop's
-crossover (note 04). The wider OTA cascodes of note 13 load the boosters with more gate capacitance, which
+crossover (note 04) and lets booster_p slew at 50 V/us or more (note 22). The wider OTA cascodes of note 13 load the boosters with more gate capacitance, which
 narrows the band in which the booster noise reaches the output.
 
 The noise bench now runs all eight codes and includes the OTA input and wire capacitance in the kT/C term.
-`signoff sim --corner C signoff/laboost.toml noise` gave, at 105 C, 193.3 uV at tt (code 0), 190.7 uV at ss
-(code 0) and 198.0 uV at ff (code 7). At ff, 105 C the shares of the output noise power are 48 % OTA, 14 %
-booster_p, 7 % booster_n and 31 % sampled kT/C. The margin at ff is 1 %, and the OTA's PMOS sources are the
-largest single contributor.
+`signoff sim --schematic --corner C signoff/laboost.toml noise` gave, at 105 C, 193.5 uV at tt, 190.5 uV at
+ss and 198.7 uV at ff, each at its worst code. At ff, 105 C about half of the output noise power is the OTA's
+own, 30 % is the sampled kT/C and the rest the boosters, and the OTA's PMOS sources are the largest single
+contributor. The margin at ff is under 1 %, so the wiring capacitance of the drawn core on the fold nodes, which
+turns booster noise into output current, decides the extracted figure (note 17).

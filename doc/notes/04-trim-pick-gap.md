@@ -11,3 +11,31 @@ the code range. The DAC step is now 0.6 uA, which moves the optimum to
 codes 6 and 7. At tt the procedure picks code 7 (24.9 ns) and the fastest
 is code 6 (22.3 ns), a gap of 2.6 ns. Code 4 now settles the 1 V step in
 35 ns, still on the slow side of the optimum.
+
+## Trim range on the plateau
+
+At the first landing the procedure picked code 7 at every corner, and at ss_hot the stage stood on a cliff:
+codes 0 and 1 never settled the 1 V step. The loop bench put the booster loops' crossover at about half of the
+main loop's at code 7. booster_p now mirrors six and booster_n two times the DAC current, which puts their
+crossovers at 1.5 to 2.5 (booster_p) and 0.6 to 1.5 (booster_n) times the main loop's over the eight codes at
+tt (`signoff sim --schematic --corner tt signoff/laboost.toml loop`).
+
+The trim bench (`signoff sim --schematic --corner C signoff/laboost.toml trim`, final value 310 to 330 ns
+after the flip) then gives:
+
+| code | settle, tt | settle, ss_hot | difference, tt | difference, ss_hot |
+|---|---|---|---|---|
+| 0 | 27.36 ns | 36.10 ns | 5.1 uV | 59.2 uV |
+| 1 | 23.24 ns | 31.00 ns | 0.4 uV | 14.1 uV |
+| 2 | 22.12 ns | 29.16 ns | 2.1 uV | 2.5 uV |
+| 3 | 21.64 ns | 28.29 ns | 2.3 uV | 1.6 uV |
+| 4 | 21.40 ns | 27.84 ns | 1.9 uV | 2.5 uV |
+| 5 | 21.27 ns | 27.54 ns | 1.3 uV | 2.0 uV |
+| 6 | 21.21 ns | 27.32 ns | 0.7 uV | 0.9 uV |
+| 7 | 21.16 ns | 27.14 ns | 0.3 uV | 0.4 uV |
+
+The procedure picks code 7 at both corners, which is also the fastest, so the gap is zero, and every code
+settles within 45 ns. From code 3 up the settling time is within 0.7 ns of the fastest: the main loop sets it,
+and the doublet no longer does. The fastest code is still the last one, by 0.05 ns at tt and 0.18 ns at
+ss_hot, so the optimum of the technique lies above the range. Moving it inside codes 1 to 6 needs still more
+booster current, which the power row (2.32 mW at tt, code 7) does not allow. This stays open.

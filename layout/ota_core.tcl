@@ -20,40 +20,40 @@ set devices {
         XM11  n 150u  1u    30  XNN   VCMFB VSS   VSS
     }
     xbp {
-        XMN0  n 12u   2u    2   XN1   IB    VSS   VSS
-        XMN1  n 12u   2u    2   VBP   IB    XN1   VSS
-        XMN2  n 10.2u 2u    2   XN2   IB    VSS   VSS
-        XMN3  n 10.2u 2u    2   VBPC  IB    XN2   VSS
-        XMQ1  p 0.9u  4u    1   NQ    VBPC  VDD   VDD
-        XMQ2  p 2.7u  0.5u  1   VBPC  VBPC  NQ    VDD
-        XMP0  p 3u    3u    1   YP    VBP   VDD   VDD
-        XMP1  p 2.7u  0.5u  1   VBP   VBPC  YP    VDD
-        XMP2  p 3u    3u    1   YN    VBP   VDD   VDD
-        XMP3  p 2.7u  0.5u  1   VBNC  VBPC  YN    VDD
-        XMQ4  n 3u    2u    1   VBNC  VBNC  NQN   VSS
-        XMQ3  n 1.05u 2u    1   NQN   VBNC  VSS   VSS
+        XMN0  n 24u   2u    2   XN1   IB    VSS   VSS
+        XMN1  n 24u   2u    2   VBP   IB    XN1   VSS
+        XMN2  n 20.4u 2u    2   XN2   IB    VSS   VSS
+        XMN3  n 20.4u 2u    2   VBPC  IB    XN2   VSS
+        XMQ1  p 1.8u  4u    1   NQ    VBPC  VDD   VDD
+        XMQ2  p 5.4u  0.5u  1   VBPC  VBPC  NQ    VDD
+        XMP0  p 6u    3u    1   YP    VBP   VDD   VDD
+        XMP1  p 5.4u  0.5u  1   VBP   VBPC  YP    VDD
+        XMP2  p 6u    3u    1   YN    VBP   VDD   VDD
+        XMP3  p 5.4u  0.5u  1   VBNC  VBPC  YN    VDD
+        XMQ4  n 6u    2u    1   VBNC  VBNC  NQN   VSS
+        XMQ3  n 2.1u  2u    1   NQN   VBNC  VSS   VSS
         XMB0  n 8u    2u    4   XB    IB    VSS   VSS
         XMB1  n 4u    2u    4   IB    VBNC  XB    VSS
-        XMT0  n 60u   2u    10  TAIL  IB    VSS   VSS
-        XM1   n 10.8u 0.5u  4   FOLDN INP   TAIL  VSS
-        XM2   n 10.8u 0.5u  4   FOLDP INN   TAIL  VSS
-        XM3   p 42u   3u    14  FOLDP VBP   VDD   VDD
-        XM4   p 42u   3u    14  FOLDN VBP   VDD   VDD
-        XM5   p 18u   0.5u  3   OUTP  VBPC  FOLDP VDD
-        XM6   p 18u   0.5u  3   OUTN  VBPC  FOLDN VDD
-        XM7   n 21u   2u    7   OUTP  VBNC  SNKP  VSS
-        XM8   n 21u   2u    7   OUTN  VBNC  SNKN  VSS
-        XM9   n 42u   2u    7   SNKP  IB    VSS   VSS
-        XM10  n 42u   2u    7   SNKN  IB    VSS   VSS
-        XMCA  p 3u    3u    1   CMA   VBP   VDD   VDD
-        XMCB  p 3u    3u    1   CMB   VBP   VDD   VDD
-        XMSA1 p 6u    1u    2   VSS   OUTP  CMA   CMA
-        XMSA2 p 6u    1u    2   CMC   VREF  CMA   CMA
-        XMSB1 p 6u    1u    2   VSS   OUTN  CMB   CMB
-        XMSB2 p 6u    1u    2   CMC   VREF  CMB   CMB
-        XMD   n 1.5u  1u    1   CMC   CMC   VSS   VSS
-        XM11  n 3u    1u    2   FOLDP CMC   VSS   VSS
-        XM12  n 3u    1u    2   FOLDN CMC   VSS   VSS
+        XMT0  n 120u  2u    10  TAIL  IB    VSS   VSS
+        XM1   n 21.6u 0.5u  4   FOLDN INP   TAIL  VSS
+        XM2   n 21.6u 0.5u  4   FOLDP INN   TAIL  VSS
+        XM3   p 84u   3u    14  FOLDP VBP   VDD   VDD
+        XM4   p 84u   3u    14  FOLDN VBP   VDD   VDD
+        XM5   p 36u   0.5u  3   OUTP  VBPC  FOLDP VDD
+        XM6   p 36u   0.5u  3   OUTN  VBPC  FOLDN VDD
+        XM7   n 42u   2u    7   OUTP  VBNC  SNKP  VSS
+        XM8   n 42u   2u    7   OUTN  VBNC  SNKN  VSS
+        XM9   n 84u   2u    7   SNKP  IB    VSS   VSS
+        XM10  n 84u   2u    7   SNKN  IB    VSS   VSS
+        XMCA  p 6u    3u    1   CMA   VBP   VDD   VDD
+        XMCB  p 6u    3u    1   CMB   VBP   VDD   VDD
+        XMSA1 p 12u   1u    2   VSS   OUTP  CMA   CMA
+        XMSA2 p 12u   1u    2   CMC   VREF  CMA   CMA
+        XMSB1 p 12u   1u    2   VSS   OUTN  CMB   CMB
+        XMSB2 p 12u   1u    2   CMC   VREF  CMB   CMB
+        XMD   n 3u    1u    1   CMC   CMC   VSS   VSS
+        XM11  n 6u    1u    2   FOLDP CMC   VSS   VSS
+        XM12  n 6u    1u    2   FOLDN CMC   VSS   VSS
     }
     xbn {
         XMN0  p 27.2u 2u    2   XN1   IB    VDD   VDD
@@ -107,60 +107,92 @@ set instances {
 
 set ports {INP INN OUTP OUTN VCMFB VBN VBP VCP VCN IBN IBP VDD VSS}
 
+# ---------------------------------------------------------------- floorplan
+# Blocks from left to right with the height of their lowest row. Each
+# booster is split into a signal column beside the cascodes whose gates it
+# drives and a bias column on the outside.
+
+set blocks {
+    pbias     60.0
+    pbooster   0.0
+    ota        0.0
+    nbooster   0.0
+    nbias     20.0
+}
+
+# High-impedance nets get the tracks next to their devices.
+
+set quiet {XPP XPN XNP XNN GPP GPN GNP GNN xbp_FOLDP xbp_FOLDN xbn_FOLDP xbn_FOLDN}
+
 # ---------------------------------------------------------------- rows
-# Rows from the bottom up: cell, body net and units. A unit DEV:N takes N
-# fingers of DEV, DEV alone takes them all, and -:N is a dummy of N fingers
-# sized as the first device of the row and tied to the body net.
+# Rows of each block from the bottom up: block, cell, body net and units.
+# A unit DEV:N takes N fingers of DEV, DEV alone takes them all, and -:N is
+# a dummy of N fingers sized as the first device of the row and tied to
+# the body net.
 
 set rows {
-    xota n VSS  {-:2 XM1:10 XM1:10 XM1:10 XM1:10 XM1:10 XM1:10 -:2}
-    xota n VSS  {-:2 XM2:12 XM3:12 XM3:12 XM2:12 -:2}
-    xota n VSS  {-:2 XM3:12 XM2:12 XM2:12 XM3:12 -:2}
-    xota n VSS  {-:2 XM10:5 XM11:5 XM11:5 XM10:5 XM10:5 XM11:5 XM11:5 XM10:5
-                 XM10:5 XM11:5 XM11:5 XM10:5 -:2}
-    xota n VSS  {-:2 XM8:5 XM9:5 XM9:5 XM8:5 XM8:5 XM9:5 XM9:5 XM8:5
-                 XM8:5 XM9:5 XM9:5 XM8:5 -:2}
-    xota p VDD  {-:2 XM4:10 XM5:10 XM5:10 XM4:10 XM4:10 XM5:10 XM5:10 XM4:10
-                 XM4:10 XM5:10 XM5:10 XM4:10 -:2}
-    xota p VDD  {-:2 XM6:5 XM7:5 XM7:5 XM6:5 XM6:5 XM7:5 XM7:5 XM6:5
-                 XM6:5 XM7:5 XM7:5 XM6:5 -:2}
+    pbias    xbp  p VDD  {XMQ1 XMQ2 XMP0 XMP1 XMP2 XMP3 XMCA XMCB}
+    pbias    xbp  n VSS  {XMN0 XMN1 XMN2 XMN3}
+    pbias    xbp  n VSS  {XMB0 XMB1 XMQ4 XMQ3 XMD}
 
-    xbp  n VSS  {-:1 XM1:1 XM2:1 XM2:1 XM1:1 XM1:1 XM2:1 XM2:1 XM1:1 -:1}
-    xbp  n VSS  {XMT0 XMN0 XMN1 XMN2 XMN3 XMQ4 XMQ3 XMB0 XMB1 XMD XM11 XM12}
-    xbp  n VSS  {-:1 XM9:1 XM10:1 XM10:1 XM9:1 XM9:1 XM10:1 XM10:1 XM9:1
-                 XM9:1 XM10:1 XM10:1 XM9:1 XM9:1 XM10:1 -:1}
-    xbp  n VSS  {-:1 XM7:1 XM8:1 XM8:1 XM7:1 XM7:1 XM8:1 XM8:1 XM7:1
-                 XM7:1 XM8:1 XM8:1 XM7:1 XM7:1 XM8:1 -:1}
-    xbp  p VDD  {-:1 XM3:7 XM4:7 XM4:7 XM3:7 -:1}
-    xbp  p VDD  {-:1 XM5:1 XM6:1 XM6:1 XM5:1 XM5:1 XM6:1 -:1
-                 XMQ1 XMQ2 XMP0 XMP1 XMP2 XMP3 XMCA XMCB}
-    xbp  p CMA  {XMSA1:1 XMSA2:1 XMSA2:1 XMSA1:1}
-    xbp  p CMB  {XMSB1:1 XMSB2:1 XMSB2:1 XMSB1:1}
+    pbooster xbp  n VSS  {XMT0}
+    pbooster xbp  p VDD  {-:1 XM3:4 XM4:7 XM3:3 -:1}
+    pbooster xbp  p VDD  {-:1 XM4:4 XM3:7 XM4:3 -:1}
+    pbooster xbp  n VSS  {-:1 XM1:1 XM2:1 XM2:1 XM1:1 XM1:1 XM2:1 XM2:1 XM1:1 -:1 XM11 XM12}
+    pbooster xbp  p VDD  {-:1 XM5:1 XM6:1 XM6:1 XM5:1 XM5:1 XM6:1 -:1}
+    pbooster xbp  n VSS  {-:1 XM7:1 XM8:1 XM8:1 XM7:1 XM7:1 XM8:1 XM8:1 XM7:1
+                          XM7:1 XM8:1 XM8:1 XM7:1 XM7:1 XM8:1 -:1}
+    pbooster xbp  p CMA  {XMSA1:1 XMSA2:1 XMSA2:1 XMSA1:1}
+    pbooster xbp  p CMB  {XMSB1:1 XMSB2:1 XMSB2:1 XMSB1:1}
+    pbooster xbp  n VSS  {-:1 XM9:1 XM10:1 XM10:1 XM9:1 XM9:1 XM10:1 XM10:1 XM9:1
+                          XM9:1 XM10:1 XM10:1 XM9:1 XM9:1 XM10:1 -:1}
 
-    xbn  n VSS  {-:1 XM3:7 XM4:7 XM4:7 XM3:7 -:1}
-    xbn  n VSS  {-:1 XM5:1 XM6:1 XM6:1 XM5:1 XM5:1 XM6:1 XM6:1 XM5:1 -:1
-                 XMQ1 XMQ2 XMP0 XMP1 XMP2 XMP3 XMCA XMCB}
-    xbn  n VSS  {XMSA1 XMSA2 XMSB1 XMSB2}
-    xbn  p TAIL {-:1 XM1:2 XM2:2 XM2:2 XM1:2 XM1:2 XM2:2 XM2:2 XM1:2 -:1}
-    xbn  p VDD  {-:1 XM9:1 XM10:1 XM10:1 XM9:1 XM9:1 XM10:1 XM10:1 XM9:1
-                 XM9:1 XM10:1 XM10:1 XM9:1 XM9:1 XM10:1 -:1}
-    xbn  p VDD  {-:1 XM7:1 XM8:1 XM8:1 XM7:1 XM7:1 XM8:1 XM8:1 XM7:1
-                 XM7:1 XM8:1 XM8:1 XM7:1 XM7:1 XM8:1 -:1}
-    xbn  p VDD  {XMT0 XMN0 XMN1 XMN2 XMN3 XMQ4 XMQ3 XMB0 XMB1 XMD XM11 XM12}
+    ota      xota n VSS  {-:2 XM1:10 XM1:10 XM1:10 XM1:10 XM1:10 XM1:10 -:2}
+    ota      xota n VSS  {-:2 XM2:12 XM3:12 XM3:12 XM2:12 -:2}
+    ota      xota n VSS  {-:2 XM3:12 XM2:12 XM2:12 XM3:12 -:2}
+    ota      xota n VSS  {-:2 XM10:5 XM11:5 XM11:5 XM10:5 XM10:5 XM11:5 XM11:5 XM10:5
+                          XM10:5 XM11:5 XM11:5 XM10:5 -:2}
+    ota      xota n VSS  {-:2 XM8:5 XM9:5 XM9:5 XM8:5 XM8:5 XM9:5 XM9:5 XM8:5
+                          XM8:5 XM9:5 XM9:5 XM8:5 -:2}
+    ota      xota p VDD  {-:2 XM4:10 XM5:10 XM5:10 XM4:10 XM4:10 XM5:10 XM5:10 XM4:10
+                          XM4:10 XM5:10 XM5:10 XM4:10 -:2}
+    ota      xota p VDD  {-:2 XM6:5 XM7:5 XM7:5 XM6:5 XM6:5 XM7:5 XM7:5 XM6:5
+                          XM6:5 XM7:5 XM7:5 XM6:5 -:2}
+
+    nbooster xbn  p VDD  {XMT0}
+    nbooster xbn  p TAIL {-:1 XM1:2 XM2:2 XM2:2 XM1:2 XM1:2 XM2:2 XM2:2 XM1:2 -:1}
+    nbooster xbn  n VSS  {-:1 XM3:4 XM4:7 XM3:3 -:1}
+    nbooster xbn  n VSS  {-:1 XM4:4 XM3:7 XM4:3 -:1}
+    nbooster xbn  n VSS  {-:1 XM5:1 XM6:1 XM6:1 XM5:1 XM5:1 XM6:1 XM6:1 XM5:1 -:1}
+    nbooster xbn  p VDD  {-:1 XM7:1 XM8:1 XM8:1 XM7:1 XM7:1 XM8:1 XM8:1 XM7:1
+                          XM7:1 XM8:1 XM8:1 XM7:1 XM7:1 XM8:1 -:1 XM11 XM12}
+    nbooster xbn  n VSS  {XMSA1 XMSA2 XMSB1 XMSB2}
+    nbooster xbn  p VDD  {-:1 XM9:1 XM10:1 XM10:1 XM9:1 XM9:1 XM10:1 XM10:1 XM9:1
+                          XM9:1 XM10:1 XM10:1 XM9:1 XM9:1 XM10:1 -:1}
+
+    nbias    xbn  p VDD  {XMN0 XMN1 XMN2 XMN3}
+    nbias    xbn  p VDD  {XMB0 XMB1 XMQ4 XMQ3 XMD}
+    nbias    xbn  n VSS  {XMQ1 XMQ2 XMP0 XMP1 XMP2 XMP3 XMCA XMCB}
 }
 
 # ---------------------------------------------------------------- geometry
-# Lengths in um. Tracks run on Metal3, straps on Metal2 and spines on Metal4.
+# Lengths in um. Tracks run on Metal3, straps on Metal2, spines on Metal4
+# and bridges between blocks on Metal5.
 
 set unit_gap      0.60
 set track_width   0.30
 set supply_width  1.00
 set track_space   0.40
+set quiet_space   1.00
 set tap_gap       0.50
+set device_gap    0.30
+set gate_gap      0.80
 set tap_height    0.30
 set well_margin   0.50
 set row_gap       1.50
-set spine_space   0.50
+set block_gap     4.00
+set spine_space   2.00
+set bridge_space  2.00
 set strap_width   0.20
 set supplies      {VDD VSS}
 
@@ -183,6 +215,65 @@ proc net_width {net} {
     global supplies supply_width track_width
     if {[lsearch $supplies $net] >= 0} {return $supply_width}
     return $track_width
+}
+
+# Net order in a track band, from the band's outer edge in.
+proc band_order {nets first} {
+    global supplies quiet
+    set ranked {}
+    foreach net $nets {
+        if {$net eq $first} {
+            set rank 0
+        } elseif {[lsearch $supplies $net] >= 0} {
+            set rank 1
+        } elseif {[lsearch $quiet $net] >= 0} {
+            set rank 3
+        } else {
+            set rank 2
+        }
+        lappend ranked [list $rank $net]
+    }
+    set order {}
+    foreach item [lsort -integer -index 0 $ranked] {lappend order [lindex $item 1]}
+    return $order
+}
+
+# Tracks of a band from the bottom up, wider apart next to a quiet net.
+# Gate tracks carry no current and are all drawn narrow.
+proc band {y nets side} {
+    global quiet track_space quiet_space track_width
+    upvar track_y track_y track_half track_half
+    set previous ""
+    foreach net $nets {
+        set half [expr {($side eq "gate" ? $track_width : [net_width $net]) / 2.0}]
+        if {$previous ne ""} {
+            set apart [expr {[lsearch $quiet $net] >= 0 || [lsearch $quiet $previous] >= 0}]
+            set y [expr {$y + ($apart ? $quiet_space : $track_space)}]
+        }
+        set track_y($net,$side) [expr {$y + $half}]
+        set track_half($net,$side) $half
+        set y [expr {$y + 2.0 * $half}]
+        set previous $net
+    }
+    return $y
+}
+
+# First free position from a preferred one, stepping out both ways.
+proc free_slot {preferred taken half space} {
+    for {set step 0} {$step < 4000} {incr step} {
+        set offset [expr {($step + 1) / 2 * 0.05 * ($step % 2 ? 1 : -1)}]
+        set position [expr {$preferred + $offset}]
+        set clear 1
+        foreach other $taken {
+            lassign $other other_position other_half
+            if {abs($position - $other_position) < $half + $other_half + $space} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {return $position}
+    }
+    error "no free slot near $preferred"
 }
 
 # ---------------------------------------------------------------- net names
@@ -217,7 +308,7 @@ box values 0 0 0 0
 set unit_count 0
 set row_list {}
 
-foreach {cell kind body units} $rows {
+foreach {row_block cell kind body units} $rows {
     set body [core_net $cell $body]
     set first ""
     foreach unit $units {
@@ -241,7 +332,7 @@ foreach {cell kind body units} $rows {
         }
         lappend placed [list $type [snap $finger_width] $length $count $terminals]
     }
-    lappend row_list [list $kind $body $placed]
+    lappend row_list [list $row_block $cell $kind $body $placed]
 }
 
 foreach key [array names left] {
@@ -253,203 +344,296 @@ foreach key [array names left] {
 set generator(n) sg13g2::sg13_lv_nmos
 set generator(p) sg13g2::sg13_lv_pmos
 
-set y 0.0
 set tracks {}
+set block_x 0.0
 
-foreach row $row_list {
-    lassign $row kind body placed
+foreach {block block_y} $blocks {
+    set y $block_y
+    set block_right $block_x
+    set block_x0($block) $block_x
 
-    # track order
-    set low_nets [list $body]
-    set high_nets {}
-    foreach unit $placed {
-        lassign [lindex $unit 4] drain gate source
-        foreach net [list $drain $source] {
-            if {[lsearch $low_nets $net] < 0} {lappend low_nets $net}
+    foreach row $row_list {
+        lassign $row row_block cell kind body placed
+        if {$row_block ne $block} continue
+
+        # track order
+        set drain_nets [list $body]
+        set source_nets {}
+        set gate_nets {}
+        foreach unit $placed {
+            lassign [lindex $unit 4] drain gate source
+            if {[lsearch $drain_nets $drain] < 0} {lappend drain_nets $drain}
+            if {[lsearch $source_nets $source] < 0} {lappend source_nets $source}
+            if {[lsearch $gate_nets $gate] < 0} {lappend gate_nets $gate}
         }
-        if {[lsearch $high_nets $gate] < 0} {lappend high_nets $gate}
-    }
+        set drain_nets [band_order $drain_nets $body]
+        set source_nets [lreverse [band_order $source_nets $body]]
+        set gate_nets [lreverse [band_order $gate_nets $body]]
+        set row_bottom $y
+        set tap_y [expr {$y + $tap_height / 2.0}]
+        set y [expr {$tap_y + $tap_height / 2.0 + $tap_gap}]
 
-    # source and drain tracks
-    foreach net $low_nets {
-        set half [expr {[net_width $net] / 2.0}]
-        set y [expr {$y + $half}]
-        set track_y($net,low) $y
-        set y [expr {$y + $half + $track_space}]
-    }
-    set tap_y [expr {$y + $tap_gap + $tap_height / 2.0}]
-    set device_y [expr {$tap_y + $tap_height / 2.0 + $tap_gap}]
+        # drain tracks below
+        set y [band $y $drain_nets drain]
+        set device_y [expr {$y + $device_gap}]
 
-    # devices
-    set x 0.0
-    set top $device_y
-    set straps {}
-    set gate_straps {}
-    foreach unit $placed {
-        lassign $unit type finger_width length count terminals
-        lassign $terminals drain gate source
-        incr unit_count
-        # Fingers under 0.3 um get a dogbone, which the generator's own gate
-        # contact would short, so their poly is contacted further up here.
-        set dogbone [expr {$finger_width < 0.3}]
-        box values [snap $x]um [snap $device_y]um [snap $x]um [snap $device_y]um
-        magic::gencell $generator($type) unit$unit_count w $finger_width l $length nf $count \
-            guard 0 topc [expr {!$dogbone}] botc 0 conn_gates 1 full_metal 1 doports 0 \
-            viasrc 100 viadrn 100 viagate 0
-        select cell unit$unit_count
-        lassign [box values] llx lly urx ury
-        select clear
+        # devices
+        set x $block_x
+        set top $device_y
+        set straps {}
+        set gate_risers {}
+        foreach unit $placed {
+            lassign $unit type finger_width length count terminals
+            lassign $terminals drain gate source
+            incr unit_count
+            # Fingers under 0.3 um get a dogbone, which the generator's own gate
+            # contact would short, so their poly is contacted further up here.
+            set dogbone [expr {$finger_width < 0.3}]
+            # Wide fingers take one Via1 at the foot of each drain stripe and at
+            # the head of each source stripe. Drains are strapped down and
+            # sources up, so no two straps of a unit run side by side.
+            set split [expr {$finger_width >= 1.0}]
+            set drain_via [lindex {100 +1} $split]
+            set source_via [lindex {100 -1} $split]
+            box values [snap $x]um [snap $device_y]um [snap $x]um [snap $device_y]um
+            magic::gencell $generator($type) unit$unit_count w $finger_width l $length nf $count \
+                guard 0 topc [expr {!$dogbone}] botc 0 conn_gates 1 full_metal 1 doports 0 \
+                viasrc $source_via viadrn $drain_via viagate 0
+            select cell unit$unit_count
+            lassign [box values] llx lly urx ury
+            select clear
 
-        # The generator starts each cell at its box and puts the first drain
-        # on the left. A PMOS cell is bounded by its own well, 0.31 um out.
-        set pitch [expr {$length + ($dogbone ? 0.44 : 0.38)}]
-        set diffusion_y [expr {$lly + ($type eq "p" ? 0.31 : 0.18)}]
-        set centre_y [expr {$diffusion_y + $finger_width / 2.0}]
-        set first_x [expr {$llx + ($type eq "p" ? 0.31 : 0.0) + 0.15}]
-        for {set stripe 0} {$stripe <= $count} {incr stripe} {
-            set stripe_x [expr {$first_x + $stripe * $pitch}]
-            set net [expr {$stripe % 2 == 0 ? $drain : $source}]
-            lappend straps [list $stripe_x $centre_y $net]
-            if {$finger_width < 0.5} {
-                rect m1 [expr {$stripe_x - 0.13}] [expr {$centre_y - 0.3}] \
-                    [expr {$stripe_x + 0.13}] [expr {$centre_y + 0.1}]
+            # The generator starts each cell at its box and puts the first drain
+            # on the left. A PMOS cell is bounded by its own well, 0.31 um out.
+            set pitch [expr {$length + ($dogbone ? 0.44 : 0.38)}]
+            set diffusion_y [expr {$lly + ($type eq "p" ? 0.31 : 0.18)}]
+            set gate_top [expr {$diffusion_y + $finger_width}]
+            set centre_y [expr {$diffusion_y + $finger_width / 2.0}]
+            set foot_y [expr {$split ? $diffusion_y + 0.4 : $centre_y}]
+            set head_y [expr {$split ? $gate_top - 0.4 : $centre_y}]
+            set first_x [expr {$llx + ($type eq "p" ? 0.31 : 0.0) + 0.15}]
+            for {set stripe 0} {$stripe <= $count} {incr stripe} {
+                set stripe_x [expr {$first_x + $stripe * $pitch}]
+                if {$stripe % 2 == 0} {
+                    lappend straps [list $stripe_x $foot_y $drain drain]
+                } else {
+                    lappend straps [list $stripe_x $head_y $source source]
+                }
+                if {$finger_width < 0.5} {
+                    rect m1 [expr {$stripe_x - 0.13}] [expr {$centre_y - 0.3}] \
+                        [expr {$stripe_x + 0.13}] [expr {$centre_y + 0.1}]
+                }
+            }
+
+            # gate contact, carried up on Metal1 past the source straps
+            set gate_x [expr {$first_x + $pitch / 2.0}]
+            if {$dogbone} {
+                set gate_y [expr {$gate_top + 0.5}]
+                rect poly [expr {$gate_x - $length / 2.0}] $gate_top \
+                    [expr {$gate_x + $length / 2.0}] [expr {$gate_y + 0.15}]
+                rect pc [expr {$gate_x - 0.08}] [expr {$gate_y - 0.08}] \
+                    [expr {$gate_x + 0.08}] [expr {$gate_y + 0.08}]
+            } else {
+                set gate_y [expr {$gate_top + 0.22}]
+            }
+            rect m1 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.105}] \
+                [expr {$gate_x + 0.15}] [expr {$gate_y + 0.35}]
+            lappend gate_risers [list $gate_x $gate_y $gate]
+            set ury [expr {max($ury, $gate_y + 0.35)}]
+            if {$ury > $top} {set top $ury}
+            set x [expr {$urx + $unit_gap}]
+        }
+        set row_right [expr {$x - $unit_gap}]
+
+        # body tap along the foot of the row
+        set tap_left [expr {$block_x - 1.2}]
+        set tap_right [expr {$row_right + 1.2}]
+        if {$kind eq "n"} {
+            set diffusion psd
+            set contact psc
+        } else {
+            set diffusion nsd
+            set contact nsc
+        }
+        rect $diffusion $tap_left [expr {$tap_y - 0.15}] $tap_right [expr {$tap_y + 0.15}]
+        rect $contact [expr {$tap_left + 0.07}] [expr {$tap_y - 0.08}] \
+            [expr {$tap_right - 0.07}] [expr {$tap_y + 0.08}]
+        rect m1 [expr {$tap_left + 0.02}] [expr {$tap_y - 0.13}] \
+            [expr {$tap_right - 0.02}] [expr {$tap_y + 0.13}]
+        foreach tap_x [list [expr {$tap_left + 0.4}] [expr {$tap_right - 0.4}]] {
+            rect via1 [expr {$tap_x - 0.1}] [expr {$tap_y - 0.1}] [expr {$tap_x + 0.1}] [expr {$tap_y + 0.1}]
+            lappend straps [list $tap_x [expr {$tap_y - 0.15}] $body drain]
+        }
+        if {$kind eq "p"} {
+            rect nwell [expr {$tap_left - $well_margin}] [expr {$tap_y - 0.15 - $well_margin}] \
+                [expr {$tap_right + $well_margin}] [expr {$top + $well_margin}]
+        }
+
+        # source tracks above, then gate tracks
+        set y [band [expr {$top + $tap_gap + 0.2}] $source_nets source]
+        set y [band [expr {$y + $gate_gap}] $gate_nets gate]
+
+        # straps to the source and drain tracks
+        foreach strap $straps {
+            lassign $strap strap_x strap_y net side
+            set half $track_half($net,$side)
+            set track $track_y($net,$side)
+            rect m2 [expr {$strap_x - $strap_width / 2.0}] [expr {min($track - $half, $strap_y)}] \
+                [expr {$strap_x + $strap_width / 2.0}] [expr {max($track + $half, $strap_y)}]
+            rect via2 [expr {$strap_x - 0.1}] [expr {$track - 0.1}] \
+                [expr {$strap_x + 0.1}] [expr {$track + 0.1}]
+            lappend track_ends($net,$side) $strap_x
+        }
+
+        # gate risers with stacked vias at their tracks
+        foreach riser $gate_risers {
+            lassign $riser riser_x riser_y net
+            set track $track_y($net,gate)
+            rect m1 [expr {$riser_x - 0.15}] $riser_y [expr {$riser_x + 0.15}] [expr {$track + 0.15}]
+            rect m2 [expr {$riser_x - 0.15}] [expr {$track - 0.15}] [expr {$riser_x + 0.15}] [expr {$track + 0.35}]
+            foreach via {via1 via2} {
+                rect $via [expr {$riser_x - 0.1}] [expr {$track - 0.1}] \
+                    [expr {$riser_x + 0.1}] [expr {$track + 0.1}]
+            }
+            lappend track_ends($net,gate) $riser_x
+        }
+
+        # record this row's tracks
+        foreach side {drain source gate} {
+            foreach net [set ${side}_nets] {
+                if {![info exists track_ends($net,$side)]} continue
+                set ends [lsort -real $track_ends($net,$side)]
+                lappend tracks [list $net $block $track_y($net,$side) $track_half($net,$side) \
+                    [lindex $ends 0] [lindex $ends end]]
+                unset track_ends($net,$side)
             }
         }
-
-        # gate contact and via
-        set gate_x [expr {$first_x + $pitch / 2.0}]
-        set gate_top [expr {$diffusion_y + $finger_width}]
-        if {$dogbone} {
-            set gate_y [expr {$gate_top + 0.5}]
-            rect poly [expr {$gate_x - $length / 2.0}] $gate_top \
-                [expr {$gate_x + $length / 2.0}] [expr {$gate_y + 0.15}]
-            rect pc [expr {$gate_x - 0.08}] [expr {$gate_y - 0.08}] \
-                [expr {$gate_x + 0.08}] [expr {$gate_y + 0.08}]
-        } else {
-            set gate_y [expr {$gate_top + 0.22}]
-        }
-        rect m1 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.105}] \
-            [expr {$gate_x + 0.15}] [expr {$gate_y + 0.35}]
-        rect via1 [expr {$gate_x - 0.1}] [expr {$gate_y + 0.1}] \
-            [expr {$gate_x + 0.1}] [expr {$gate_y + 0.3}]
-        lappend gate_straps [list $gate_x [expr {$gate_y + 0.05}] $gate]
-        set ury [expr {max($ury, $gate_y + 0.35)}]
-        if {$ury > $top} {set top $ury}
-        set x [expr {$urx + $unit_gap}]
+        array unset track_y
+        array unset track_half
+        puts "row $block $kind $body: y [snap $row_bottom] to [snap $y], x [snap $block_x] to [snap $row_right]"
+        set y [expr {$y + $row_gap}]
+        if {$row_right > $block_right} {set block_right $row_right}
     }
-    set row_right [expr {$x - $unit_gap}]
-
-    # body tap under the row
-    set tap_left -1.2
-    set tap_right [expr {$row_right + 1.2}]
-    if {$kind eq "n"} {
-        set diffusion psd
-        set contact psc
-    } else {
-        set diffusion nsd
-        set contact nsc
-    }
-    rect $diffusion $tap_left [expr {$tap_y - 0.15}] $tap_right [expr {$tap_y + 0.15}]
-    rect $contact [expr {$tap_left + 0.07}] [expr {$tap_y - 0.08}] \
-        [expr {$tap_right - 0.07}] [expr {$tap_y + 0.08}]
-    rect m1 [expr {$tap_left + 0.02}] [expr {$tap_y - 0.13}] \
-        [expr {$tap_right - 0.02}] [expr {$tap_y + 0.13}]
-    foreach tap_x [list [expr {$tap_left + 0.4}] [expr {$tap_right - 0.4}]] {
-        rect via1 [expr {$tap_x - 0.1}] [expr {$tap_y - 0.1}] [expr {$tap_x + 0.1}] [expr {$tap_y + 0.1}]
-        lappend straps [list $tap_x [expr {$tap_y + 0.15}] $body]
-    }
-    if {$kind eq "p"} {
-        rect nwell [expr {$tap_left - $well_margin}] [expr {$tap_y - 0.15 - $well_margin}] \
-            [expr {$tap_right + $well_margin}] [expr {$top + $well_margin}]
-    }
-
-    # straps down to the source and drain tracks
-    foreach strap $straps {
-        lassign $strap strap_x strap_y net
-        set half [expr {[net_width $net] / 2.0}]
-        set track $track_y($net,low)
-        rect m2 [expr {$strap_x - $strap_width / 2.0}] [expr {$track - $half}] \
-            [expr {$strap_x + $strap_width / 2.0}] $strap_y
-        rect via2 [expr {$strap_x - 0.1}] [expr {$track - 0.1}] \
-            [expr {$strap_x + 0.1}] [expr {$track + 0.1}]
-        lappend track_ends($net,low) $strap_x
-    }
-
-    # gate tracks above
-    set y [expr {$top + $tap_gap + 0.2}]
-    foreach net $high_nets {
-        set half [expr {[net_width $net] / 2.0}]
-        set y [expr {$y + $half}]
-        set track_y($net,high) $y
-        set y [expr {$y + $half + $track_space}]
-    }
-    foreach strap $gate_straps {
-        lassign $strap strap_x strap_y net
-        set half [expr {[net_width $net] / 2.0}]
-        set track $track_y($net,high)
-        rect m2 [expr {$strap_x - $strap_width / 2.0}] $strap_y \
-            [expr {$strap_x + $strap_width / 2.0}] [expr {$track + $half}]
-        rect via2 [expr {$strap_x - 0.1}] [expr {$track - 0.1}] \
-            [expr {$strap_x + 0.1}] [expr {$track + 0.1}]
-        lappend track_ends($net,high) $strap_x
-    }
-
-    # record this row's tracks
-    foreach side {low high} {
-        foreach net [expr {$side eq "low" ? $low_nets : $high_nets}] {
-            set ends [lsort -real $track_ends($net,$side)]
-            lappend tracks [list $net $track_y($net,$side) [lindex $ends end]]
-            unset track_ends($net,$side)
-        }
-    }
-    array unset track_y
-    set y [expr {$y + $row_gap}]
+    set block_x [expr {$block_right + 2 * (1.2 + $well_margin) + $block_gap}]
 }
 
 # ---------------------------------------------------------------- spines
-# Each net with more than one track gets a Metal4 spine left of the rows.
+# A net gets a Metal4 spine in each block where it has two tracks or more,
+# or where it leaves the block. The spine stands where the tracks overlap,
+# at the end that faces the other blocks of the net.
 
 foreach track $tracks {
-    lassign $track net track_y track_x
-    lappend net_tracks($net) [list $track_y $track_x]
-}
-
-set spine_x -2.0
-foreach net [lsort [array names net_tracks]] {
-    set half [expr {[net_width $net] / 2.0}]
-    if {[llength $net_tracks($net)] > 1} {
-        set spine_x [expr {$spine_x - $half}]
-        set spine($net) $spine_x
-        set spine_x [expr {$spine_x - $half - $spine_space}]
+    lassign $track net block
+    lappend net_tracks($net) $track
+    if {![info exists net_blocks($net)] || [lsearch $net_blocks($net) $block] < 0} {
+        lappend net_blocks($net) $block
     }
 }
 
-foreach net [array names net_tracks] {
+# bridge heights
+set bridges {}
+foreach net [lsort [array names net_blocks]] {
+    if {[llength $net_blocks($net)] < 2} continue
+    set low -1e9
+    set high 1e9
+    foreach block $net_blocks($net) {
+        set ys {}
+        foreach track $net_tracks($net) {
+            if {[lindex $track 1] eq $block} {lappend ys [lindex $track 2]}
+        }
+        set low [expr {max($low, [tcl::mathfunc::min {*}$ys])}]
+        set high [expr {min($high, [tcl::mathfunc::max {*}$ys])}]
+    }
     set half [expr {[net_width $net] / 2.0}]
-    set ys {}
-    foreach track $net_tracks($net) {
-        lassign $track track_y track_x
-        lappend ys $track_y
-        if {[info exists spine($net)]} {
-            set start [expr {$spine($net) - $half}]
+    set bridge_y($net) [free_slot [expr {round(($low + $high) / 0.1) * 0.05}] $bridges $half $bridge_space]
+    lappend bridges [list $bridge_y($net) $half]
+}
+
+# spine places
+foreach net [lsort [array names net_blocks]] {
+    set half [expr {[net_width $net] / 2.0}]
+    foreach block $net_blocks($net) {
+        set ys {}
+        set lows {}
+        set highs {}
+        foreach track $net_tracks($net) {
+            lassign $track - track_block track_y - low high
+            if {$track_block ne $block} continue
+            lappend ys $track_y
+            lappend lows $low
+            lappend highs $high
+        }
+        set bridged [info exists bridge_y($net)]
+        if {[llength $ys] < 2 && !$bridged} continue
+        if {$bridged} {lappend ys $bridge_y($net)}
+        set bottom [expr {min([tcl::mathfunc::min {*}$ys] - $half, [tcl::mathfunc::max {*}$ys] - 0.25)}]
+        set top [expr {max([tcl::mathfunc::max {*}$ys] + $half, $bottom + 0.5)}]
+
+        set inner [tcl::mathfunc::max {*}$lows]
+        set outer [tcl::mathfunc::min {*}$highs]
+        if {$inner > $outer} {lassign [list $inner $outer] outer inner}
+        set position [lsearch $net_blocks($net) $block]
+        if {!$bridged} {
+            set preferred [expr {($inner + $outer) / 2.0}]
+        } elseif {$position == 0} {
+            set preferred $outer
+        } elseif {$position == [llength $net_blocks($net)] - 1} {
+            set preferred $inner
         } else {
-            set start -1.0
+            set preferred [expr {($inner + $outer) / 2.0}]
         }
-        rect m3 $start [expr {$track_y - $half}] [expr {$track_x + 0.2}] [expr {$track_y + $half}]
-        if {[info exists spine($net)]} {
-            set via_half [expr {$half - 0.05}]
-            rect via3 [expr {$spine($net) - $via_half}] [expr {$track_y - $via_half}] \
-                [expr {$spine($net) + $via_half}] [expr {$track_y + $via_half}]
+        set preferred [expr {round($preferred / 0.05) * 0.05}]
+
+        set taken {}
+        foreach other [array names spine_at $block,*] {
+            lassign $spine_at($other) other_x other_half other_bottom other_top
+            if {$other_bottom < $top + $spine_space && $bottom < $other_top + $spine_space} {
+                lappend taken [list $other_x $other_half]
+            }
         }
+        set spine_x [free_slot $preferred $taken $half $spine_space]
+        set spine_at($block,$net) [list $spine_x $half $bottom $top]
+        rect m4 [expr {$spine_x - $half}] $bottom [expr {$spine_x + $half}] $top
     }
-    set ys [lsort -real $ys]
-    set label_y [lindex $ys 0]
-    if {[info exists spine($net)]} {
-        rect m4 [expr {$spine($net) - $half}] [expr {[lindex $ys 0] - $half}] \
-            [expr {$spine($net) + $half}] [expr {[lindex $ys end] + $half}]
+}
+
+# ---------------------------------------------------------------- tracks
+
+foreach track $tracks {
+    lassign $track net block track_y half low high
+    set start [expr {$low - 0.2}]
+    set end [expr {$high + 0.2}]
+    if {[info exists spine_at($block,$net)]} {
+        lassign $spine_at($block,$net) spine_x spine_half
+        set start [expr {min($start, $spine_x - $spine_half)}]
+        set end [expr {max($end, $spine_x + $spine_half)}]
+        set via_half [expr {min($half, $spine_half) - 0.05}]
+        rect via3 [expr {$spine_x - $via_half}] [expr {$track_y - $via_half}] \
+            [expr {$spine_x + $via_half}] [expr {$track_y + $via_half}]
     }
-    set label_box($net) [list [expr {$start + 0.05}] [expr {$label_y - $half + 0.05}] \
-        [expr {$start + 0.25}] [expr {$label_y + $half - 0.05}]]
+    set end [expr {max($end, $start + 0.5)}]
+    rect m3 $start [expr {$track_y - $half}] $end [expr {$track_y + $half}]
+    if {![info exists label_box($net)] || $track_y < [lindex $label_box($net) 1]} {
+        set label_box($net) [list [expr {$start + 0.05}] [expr {$track_y - $half + 0.05}] \
+            [expr {$start + 0.25}] [expr {$track_y + $half - 0.05}]]
+    }
+}
+
+# ---------------------------------------------------------------- bridges
+# Metal5 joins the spines of a net that leaves its block.
+
+foreach net [lsort [array names bridge_y]] {
+    set half [expr {[net_width $net] / 2.0}]
+    set xs {}
+    foreach block $net_blocks($net) {
+        set spine_x [lindex $spine_at($block,$net) 0]
+        lappend xs $spine_x
+        set via_half [expr {$half - 0.05}]
+        rect via4 [expr {$spine_x - $via_half}] [expr {$bridge_y($net) - $via_half}] \
+            [expr {$spine_x + $via_half}] [expr {$bridge_y($net) + $via_half}]
+    }
+    rect m5 [expr {[tcl::mathfunc::min {*}$xs] - $half}] [expr {$bridge_y($net) - $half}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + $half}] [expr {$bridge_y($net) + $half}]
 }
 
 # ---------------------------------------------------------------- labels

@@ -21,13 +21,14 @@ LAYERS = [
     (10, 0, "Metal2", 0xff7f0e, 0),
     (30, 0, "Metal3", 0x9467bd, 0),
     (50, 0, "Metal4", 0x17becf, 0),
+    (67, 0, "Metal5", 0xe377c2, 0),
 ]
 
-WIDTH = 700
-HEIGHT = 1400
+WIDTH = 1600
+MARGIN = 1.05
 
 
-def plot(gds, png):
+def plot(gds, png, aspect):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -45,7 +46,7 @@ def plot(gds, png):
         props.width = 0
         view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
-    view.save_image(str(png), WIDTH, HEIGHT)
+    view.save_image(str(png), WIDTH, round(WIDTH * aspect * MARGIN))
 
 
 def main(argv):
@@ -58,7 +59,8 @@ def main(argv):
     layout.read(str(gds))
     if layout.top_cell() is None or layout.top_cell().name != "ota_core":
         sys.exit(f"plot.py: {gds} has no top cell ota_core")
-    plot(gds, png)
+    box = layout.top_cell().dbbox()
+    plot(gds, png, box.height() / box.width())
 
 
 if __name__ == "__main__":

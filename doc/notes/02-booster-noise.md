@@ -20,5 +20,5 @@ The noise bench now runs all eight codes and includes the OTA input and wire cap
 `signoff sim --schematic --corner C signoff/laboost.toml noise` gave, at 105 C, 193.5 uV at tt, 190.5 uV at
 ss and 198.7 uV at ff, each at its worst code. At ff, 105 C about half of the output noise power is the OTA's
 own, 30 % is the sampled kT/C and the rest the boosters, and the OTA's PMOS sources are the largest single
-contributor. The margin at ff is under 1 %, so the wiring capacitance of the drawn core on the fold nodes, which
-turns booster noise into output current, decides the extracted figure (note 17).
+contributor. The margin at ff is under 1 %. On the drawn core the same bench gave 192.0 uV at tt, 105 C (note 17),
+where cutting the fold nodes' wiring capacitance by half moved the figure by less than 1 uV.

@@ -32,12 +32,14 @@ XM15 ICS   VCMI  VSS VSS sg13_lv_nmos w=1.3u  l=0.5u ng=1  $ triode, puts tail V
 XC1  VCMI  VSS cap_cmim w=36u l=36u                        $ 1.9 pF against top-plate kicks
 
 * sink gate replica
-XM16 RXP   VBP   VDD VDD sg13_lv_pmos w=8u    l=0.3u ng=2  $ two source fingers, 1/30 of a side
-XM17 RXP   VCMI  RTL VSS sg13_lv_nmos w=2.5u  l=0.2u ng=1  $ one input finger
-XM18 RTL   VBN   VSS VSS sg13_lv_nmos w=4u    l=1u   ng=1  $ one tail finger
-XM19 VBREF VCP   RXP VDD sg13_lv_pmos w=12u   l=0.2u ng=1  $ one PMOS cascode finger
-XM20 VBREF VCN   RXN VSS sg13_lv_nmos w=5.33u l=0.3u ng=1  $ one NMOS cascode finger
-XM21 RXN   VBREF VSS VSS sg13_lv_nmos w=5u    l=1u   ng=1  $ one sink finger
+* Four fingers of each device, so that the replica's mismatch moves the output
+* common mode by a few mV only.
+XM16 RXP   VBP   VDD VDD sg13_lv_pmos w=32u    l=0.3u ng=8  $ eight source fingers, 2/15 of a side
+XM17 RXP   VCMI  RTL VSS sg13_lv_nmos w=10u    l=0.2u ng=4  $ four input fingers
+XM18 RTL   VBN   VSS VSS sg13_lv_nmos w=16u    l=1u   ng=4  $ four tail fingers
+XM19 VBREF VCP   RXP VDD sg13_lv_pmos w=48u    l=0.2u ng=4  $ four PMOS cascode fingers
+XM20 VBREF VCN   RXN VSS sg13_lv_nmos w=21.32u l=0.3u ng=4  $ four NMOS cascode fingers
+XM21 RXN   VBREF VSS VSS sg13_lv_nmos w=20u    l=1u   ng=4  $ four sink fingers
 
 * trim complements
 XM22 TRIM0B TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter

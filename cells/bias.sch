@@ -113,42 +113,42 @@ C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C1 w=36u l=36u model=cap_cmim spicepr
 C {lab_pin.sym} 0 770 0 0 {name=l61 lab=VCMI}
 C {lab_pin.sym} 0 830 0 0 {name=l62 lab=VSS}
 T {1.9 pF against top-plate kicks} 120 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=M16 w=8u l=0.3u ng=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=M16 w=32u l=0.3u ng=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 830 0 0 {name=l63 lab=RXP}
 C {lab_pin.sym} 680 800 0 1 {name=l64 lab=VBP}
 C {lab_pin.sym} 720 770 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 720 800 0 0 {name=l66 lab=VDD}
-T {two source fingers, 1/30 of a side} 820 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=M17 w=2.5u l=0.2u ng=1 model=sg13_lv_nmos spiceprefix=X}
+T {eight source fingers, 2/15 of a side} 820 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=M17 w=10u l=0.2u ng=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 0 {name=l67 lab=RXP}
 C {lab_pin.sym} 1380 800 0 1 {name=l68 lab=VCMI}
 C {lab_pin.sym} 1420 830 0 0 {name=l69 lab=RTL}
 C {lab_pin.sym} 1420 800 0 0 {name=l70 lab=VSS}
-T {one input finger} 1520 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M18 w=4u l=1u ng=1 model=sg13_lv_nmos spiceprefix=X}
+T {four input fingers} 1520 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M18 w=16u l=1u ng=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l71 lab=RTL}
 C {lab_pin.sym} -20 960 0 1 {name=l72 lab=VBN}
 C {lab_pin.sym} 20 990 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 20 960 0 0 {name=l74 lab=VSS}
-T {one tail finger} 120 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 960 0 0 {name=M19 w=12u l=0.2u ng=1 model=sg13_lv_pmos spiceprefix=X}
+T {four tail fingers} 120 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 960 0 0 {name=M19 w=48u l=0.2u ng=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 990 0 0 {name=l75 lab=VBREF}
 C {lab_pin.sym} 680 960 0 1 {name=l76 lab=VCP}
 C {lab_pin.sym} 720 930 0 0 {name=l77 lab=RXP}
 C {lab_pin.sym} 720 960 0 0 {name=l78 lab=VDD}
-T {one PMOS cascode finger} 820 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 960 0 0 {name=M20 w=5.33u l=0.3u ng=1 model=sg13_lv_nmos spiceprefix=X}
+T {four PMOS cascode fingers} 820 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 960 0 0 {name=M20 w=21.32u l=0.3u ng=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 930 0 0 {name=l79 lab=VBREF}
 C {lab_pin.sym} 1380 960 0 1 {name=l80 lab=VCN}
 C {lab_pin.sym} 1420 990 0 0 {name=l81 lab=RXN}
 C {lab_pin.sym} 1420 960 0 0 {name=l82 lab=VSS}
-T {one NMOS cascode finger} 1520 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=M21 w=5u l=1u ng=1 model=sg13_lv_nmos spiceprefix=X}
+T {four NMOS cascode fingers} 1520 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=M21 w=20u l=1u ng=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1090 0 0 {name=l83 lab=RXN}
 C {lab_pin.sym} -20 1120 0 1 {name=l84 lab=VBREF}
 C {lab_pin.sym} 20 1150 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 20 1120 0 0 {name=l86 lab=VSS}
-T {one sink finger} 120 1110 0 0 0.2 0.2 {}
+T {four sink fingers} 120 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1120 0 0 {name=M22 w=0.5u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1150 0 0 {name=l87 lab=TRIM0B}
 C {lab_pin.sym} 680 1120 0 1 {name=l88 lab=TRIM0}

@@ -25,7 +25,7 @@ SIGNOFF_JOBS ?= 4
 
 all: build main
 
-build: netlists ctrl
+build: netlists ctrl layout
 
 # ---------------------------------------------------------------- schematics
 # The schematics are typed out from the cell tables and committed.
@@ -55,15 +55,44 @@ build/ctrl/ctrl.spice: rtl/ctrl.sv flow/synth.ys flow/ctrl_spice.py
 	yosys -q -l build/ctrl/synth.log flow/synth.ys
 	$(PYTHON) flow/ctrl_spice.py build/ctrl/ctrl.json $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
 
+# ---------------------------------------------------------------- layout
+# The OTA core is drawn by Magic, and its LVS reference is the schematic
+# without the estimated wire loads.
+
+MAGICRC     := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE  ?= $(PYTHON)
+CORE_NETS   := spice/ota_core.spice build/netlists/ota.spice build/netlists/booster_n.spice \
+               build/netlists/booster_p.spice
+
+.PHONY: layout layout-plot
+
+layout: build/gds/ota_core.gds build/lvs/ota_core.spice
+
+build/gds/ota_core.gds: layout/ota_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota_core.tcl \
+	    > ota_core.log 2>&1 < /dev/null
+	@grep -q '^ota_core: ' build/layout/ota_core.log || { cat build/layout/ota_core.log; exit 1; }
+	mv build/layout/ota_core.gds $@
+
+build/lvs/ota_core.spice: layout/lvs_netlist.py $(CORE_NETS)
+	$(PYTHON) layout/lvs_netlist.py $@ $(CORE_NETS)
+
+layout-plot: build/gds/ota_core.gds
+	$(PYTHON_EXE) layout/plot.py build/gds/ota_core.gds doc/layout.png
+
 # ---------------------------------------------------------------- main job
 # The stage at typical, with its residue table.
 
+MAIN_OUT    := build/main
+
 main: build
-	signoff sim signoff/laboost.toml residue --corner tt
+	signoff sim --out $(MAIN_OUT) --corner tt signoff/laboost.toml residue
+	$(PYTHON) -m laboost.residue $(MAIN_OUT) tt
 
 # ---------------------------------------------------------------- checks
 
-check: build test signoff
+check: build test rules signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -76,3 +105,23 @@ signoff:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- layout rules
+# LU.b and the wide-metal spacing, measured apart from the PDK's DRC.
+
+.PHONY: rules
+
+rules: build/gds/ota_core.gds
+	$(PYTHON_EXE) layout/rules.py build/gds/ota_core.gds
+
+# ---------------------------------------------------------------- crossings
+# The shortest bench of each block at the crossings of the ranges, outside
+# the sign-off, tabled in doc/crossings.md.
+
+CROSSINGS_OUT     ?= build/crossings
+CROSSINGS_BENCHES ?=
+
+.PHONY: crossings
+
+crossings: build layout
+	$(PYTHON) crossings/crossings.py $(CROSSINGS_OUT) doc/crossings.md $(CROSSINGS_BENCHES)

@@ -26,14 +26,32 @@ vdlo   DLO_S  0 pwl(0 {vdd} 225n {vdd} 225.1n {vdd} 425n {vdd} 425.1n 0)
 .ic v(VOUTP)={vcm} v(VOUTN)={vcm}
 .options reltol=1e-5 vntol=1n
 .save V(VOUTP) V(VOUTN) V(NP1E) V(NMID) V(VREFP) V(VREFN) V(VDD) I(vsup)
+.save V(VINP_S) V(VINN_S) V(DHI_S) V(DLO_S)
 
 .control
+set num_threads=1
 tran 20p 503n
+
+* inputs as sampled, decisions and references in each amplify phase
+let vin = v(vinp_s) - v(vinn_s)
+let dec = (v(dhi_s) + v(dlo_s)) / v(vdd) - 1
+let ref = v(vrefp) - v(vrefn)
+meas tran in1 find vin at=145n
+meas tran in2 find vin at=245n
+meas tran in3 find vin at=345n
+meas tran in4 find vin at=445n
+meas tran dec1 find dec at=190n
+meas tran dec2 find dec at=290n
+meas tran dec3 find dec at=390n
+meas tran dec4 find dec at=490n
+meas tran ref1 find ref at=199.7n
+meas tran ref2 find ref at=299.7n
+meas tran ref3 find ref at=399.7n
+meas tran ref4 find ref at=499.7n
 
 * outputs at the end of each amplify phase, and as the next stage takes
 * them, when its top-plate switches open
 let out = v(voutp) - v(voutn)
-let ref = v(vrefp) - v(vrefn)
 meas tran out1 find out at=199.7n
 meas tran out2 find out at=299.7n
 meas tran out3 find out at=399.7n
@@ -43,8 +61,6 @@ meas tran held1 find out when v(np1e)=v(nmid) fall=3
 meas tran held2 find out when v(np1e)=v(nmid) fall=4
 meas tran held3 find out when v(np1e)=v(nmid) fall=5
 meas tran held4 find out when v(np1e)=v(nmid) fall=6
-meas tran ref2 find ref at=299.7n
-meas tran ref4 find ref at=499.7n
 meas tran supply avg i(vsup) from=100n to=500n
 
 meas tran volts avg v(vdd) from=100n to=500n

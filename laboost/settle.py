@@ -17,22 +17,36 @@ def value_at(time, signal, when):
     return float(np.interp(when, time, signal))
 
 
-def settling_time(time, signal, start, end, tolerance=1e-4, final_span=1e-9, hold=5e-9, initial=None):
+def final_value(time, signal, window):
+    """Mean of signal over window = (from, to), which must lie inside the record and hold two points."""
+    first, last = window
+    if not time[0] <= first < last <= time[-1]:
+        raise SettleError(f"final window {first:.4g} to {last:.4g} s lies outside the record")
+    inside = (time >= first) & (time <= last)
+    if inside.sum() < 2:
+        raise SettleError("too few points in the final window")
+    return float(np.mean(signal[inside]))
+
+
+def settling_time(time, signal, start, end, tolerance=1e-4, final_span=1e-9, hold=5e-9, initial=None,
+                  final_window=None):
     """Time from start until signal stays within tolerance x step of its final value up to end.
 
-    The final value is the mean over the last final_span before end, and the step is measured from initial, or
-    from the value at start. The band must hold for at least hold seconds before end, or the record is too short to tell.
+    The final value is the mean over final_window, or else over the last final_span before end, and the step is
+    measured from initial, or from the value at start. The band must hold for at least hold seconds before end, or
+    the record is too short to tell.
     """
     time, signal = np.asarray(time, float), np.asarray(signal, float)
     if time.ndim != 1 or time.shape != signal.shape or len(time) < 3:
         raise SettleError("time and signal must be equal one-dimensional records")
     if not time[0] <= start < end <= time[-1]:
         raise SettleError(f"window {start:.4g} to {end:.4g} s lies outside the record")
+    if final_window is None:
+        final_window = (end - final_span, end)
+    if final_window[0] <= start:
+        raise SettleError("the final window must lie after the start")
+    final = final_value(time, signal, final_window)
     window = (time >= start) & (time <= end)
-    tail = (time >= end - final_span) & (time <= end)
-    if tail.sum() < 2:
-        raise SettleError("too few points in the final span")
-    final = float(signal[tail].mean())
     step = final - (value_at(time, signal, start) if initial is None else initial)
     if step == 0:
         raise SettleError("the window holds no step")

@@ -8,70 +8,132 @@ transient then flips the decision to make the 1 V step whose settling time
 is the code's figure. One 10 MS/s run follows at the chosen code."""
 
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import raw
-from .settle import SettleError, best, settling_time, value_at
+import numpy as np
+
+from . import probe, raw
+from .settle import SettleError, best, final_value, settling_time, value_at
 from .spice import SimulationError, deck_from, run, signoff_files
 
 CODES = range(8)
 WORKERS = 2
 
 # procedure timing
-PHASE_START = 470e-9
+PHASE_START = 170e-9
 EARLY_READ = PHASE_START + 30e-9
 LATE_READ = PHASE_START + 90e-9
 
-# the 1 V step
-FLIP = 650e-9
-STEP_END = 720e-9
+# the 1 V step, with its final value read over 310 to 330 ns after the flip
+FLIP = 350e-9
+STOP = 680e-9
+FINAL = (660e-9, 680e-9)
+CHECKS = {"err35_uv": 35e-9, "err45_uv": 45e-9}
+
+# quiet end of the warm-up amplify phase, zero output
+QUIET = (105e-9, 118e-9)
+CORE = "xdut.xcore"
+TAIL = "xm1"
+SOURCES = ("xm4", "xm5")
+MEAN = re.compile(r"^\s*(i_\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s+from=")
 
 # tolerances of the normal and the check runs
-# The check tightens the absolute tolerances ten times. reltol stays at 1e-5,
-# because the stage's operating point does not converge at 1e-6.
-NORMAL = ()
-TIGHT = (".options vntol=0.1n abstol=1e-13 chgtol=1e-15",)
+# The check tightens the absolute tolerances ten times and leaves reltol at
+# the header's 1e-4. It compares procedure differences alone, so its run
+# stops after the late read.
+TIGHT = (".options vntol=0.1n abstol=1e-13 chgtol=1e-15", f".param stop={(LATE_READ + 5e-9) * 1e9:.0f}n")
 
 
-def one_code(code, folder, tolerance=NORMAL):
-    """(procedure difference in V, settling time of the 1 V step in s) of one code."""
-    deck = deck_from("trim_step.sp", folder, [f".param code={code}", *tolerance])
+def current_probes(netlist):
+    """{role: drain current probe of each finger} of the tail and the two PMOS sources, in either view of the core."""
+    elements = probe.flatten(netlist.read_text())
+    return {role: [f"{probe.path(CORE, part)}[ids]" for part in probe.fingers(elements, role)]
+            for role in (TAIL, *SOURCES)}
+
+
+def current_cards(currents):
+    """Cards that save each finger's current and print its mean over the quiet window as i_ROLE_N."""
+    cards = []
+    for role, names in currents.items():
+        for index, name in enumerate(names):
+            cards += [f".save {name}", f".meas tran i_{role}_{index} avg {name} from={QUIET[0]:g} to={QUIET[1]:g}"]
+    return cards
+
+
+def source_margin(log, currents):
+    """The smaller PMOS source current less the tail current, each summed over its fingers, from the run's log."""
+    printed = {match[1].lower(): float(match[2]) for match in map(MEAN.match, log.split("\n")) if match}
+    total = {}
+    for role, names in currents.items():
+        wanted = [f"i_{role}_{index}" for index in range(len(names))]
+        missing = [name for name in wanted if name not in printed]
+        if missing:
+            raise SettleError(f"the run printed no {', '.join(missing[:3])}")
+        total[role] = sum(abs(printed[name]) for name in wanted)
+    return min(total[role] for role in SOURCES) - total[TAIL]
+
+
+def procedure_difference(time, out):
+    return abs(value_at(time, out, LATE_READ) - value_at(time, out, EARLY_READ))
+
+
+def step_figures(time, out):
+    """Settling time of the 1 V step in s, and the distance from the final value at each check time in uV."""
+    final = final_value(time, out, FINAL)
+    try:
+        settle = settling_time(time, out, FLIP, STOP, final_window=FINAL)
+    except SettleError:
+        settle = math.inf
+    errors = {name: abs(value_at(time, out, FLIP + after) - final) * 1e6 for name, after in CHECKS.items()}
+    return settle, errors
+
+
+def one_code(code, folder, currents):
+    """Figures of one code from a whole run."""
+    deck = deck_from("trim_step.sp", folder, [f".param code={code}", *current_cards(currents)])
     run(deck)
     plot = raw.last(deck.parent / "trim_step.raw")
     time, out = plot["time"], plot["v(voutp)"] - plot["v(voutn)"]
-    difference = abs(value_at(time, out, LATE_READ) - value_at(time, out, EARLY_READ))
-    try:
-        settle = settling_time(time, out, FLIP, STEP_END)
-    except SettleError:
-        settle = math.inf
-    return difference, settle
+    settle, errors = step_figures(time, out)
+    margin = source_margin(deck.with_suffix(".log").read_text(errors="replace"), currents)
+    return {"difference": procedure_difference(time, out), "settle": settle, "margin": margin, **errors}
+
+
+def tight_difference(code, folder):
+    deck = deck_from("trim_step.sp", folder, [f".param code={code}", *TIGHT])
+    run(deck)
+    plot = raw.last(deck.parent / "trim_step.raw")
+    return procedure_difference(plot["time"], plot["v(voutp)"] - plot["v(voutn)"])
 
 
 def main():
-    _, _, folder = signoff_files()
+    _, netlist, folder = signoff_files()
+    currents = current_probes(netlist)
     with ThreadPoolExecutor(WORKERS) as pool:
-        found = dict(zip(CODES, pool.map(lambda code: one_code(code, folder / f"code{code}"), CODES)))
+        found = dict(zip(CODES, pool.map(lambda code: one_code(code, folder / f"code{code}", currents), CODES)))
 
     # every code, as the tester and the bench see it
-    print("code  difference_uv  settle_ns")
-    for code, (difference, settle) in found.items():
-        print(f"{code:4d}  {difference * 1e6:13.2f}  {settle * 1e9:9.3f}")
-    differences = {code: difference for code, (difference, _) in found.items()}
-    settles = {code: settle for code, (_, settle) in found.items()}
+    print("code  difference_uv  settle_ns  err35_uv  err45_uv  margin_ua")
+    for code, each in found.items():
+        print(f"{code:4d}  {each['difference'] * 1e6:13.2f}  {each['settle'] * 1e9:9.3f}  {each['err35_uv']:8.1f}"
+              f"  {each['err45_uv']:8.1f}  {each['margin'] * 1e6:9.2f}")
+    differences = {code: each["difference"] for code, each in found.items()}
+    settles = {code: each["settle"] for code, each in found.items()}
     picked, _ = best(differences)
     fastest, fastest_settle = best(settles)
 
-    # the two leading codes again at tighter tolerance
+    # the chosen code at 10 MS/s, beside the two leading codes at tighter tolerance
     leading = sorted(differences, key=differences.get)[:2]
     with ThreadPoolExecutor(WORKERS) as pool:
-        tight = dict(zip(leading, pool.map(lambda code: one_code(code, folder / f"tight{code}", TIGHT)[0], leading)))
+        residue = pool.submit(run, deck_from("residue.sp", folder / "residue", [f".param code={picked}"]))
+        checks = {code: pool.submit(tight_difference, code, folder / f"tight{code}") for code in leading}
+        tight = {code: check.result() for code, check in checks.items()}
+        figures = residue.result()
     print("tight rerun: " + ", ".join(f"code {code} {value * 1e6:.2f} uV" for code, value in tight.items()))
     if best(tight)[0] != picked:
         sys.exit(f"trim: the pick moves from code {picked} to {best(tight)[0]} at tighter tolerance")
-
-    # the chosen code at 10 MS/s
-    figures = run(deck_from("residue.sp", folder / "residue", [f".param code={picked}"]))
     if "error_uv" not in figures:
         sys.exit("trim: the 10 MS/s run printed no error_uv")
 
@@ -79,11 +141,14 @@ def main():
     print(f"settle_ns = {settles[picked] * 1e9:.4f}")
     print(f"gap_ns = {(settles[picked] - fastest_settle) * 1e9:.4f}")
     print(f"best_code = {fastest}")
+    print(f"err35_uv = {found[picked]['err35_uv']:.2f}")
+    print(f"err45_uv = {found[picked]['err45_uv']:.2f}")
+    print(f"source_margin_ua = {min(each['margin'] for each in found.values()) * 1e6:.3f}")
     print(f"error_uv = {figures['error_uv']:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, SettleError, raw.RawError) as error:
+    except (SimulationError, SettleError, raw.RawError, probe.ProbeError, OSError) as error:
         sys.exit(f"trim: {error}")

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from laboost import raw
-from laboost.settle import SettleError, best, settling_time, worst
+from laboost.settle import SettleError, best, final_value, settling_time, worst
 
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "settle.toml").read_text())
 
@@ -86,6 +86,42 @@ def test_unsettled_window_is_infinite():
     time = np.linspace(0, case["end_s"], case["points"])
     signal, exact = response(case, time)
     assert math.isinf(settling_time(time, signal, case["start_s"], case["start_s"] + exact * 0.6))
+
+
+def tail_response(case, time):
+    """A first-order step with a slow tail below the band, and its settling time to 1e-4 of the true final value."""
+    after = np.clip(time - case["start_s"], 0, None)
+    error = lambda t: case["amplitude"] * np.exp(-t / case["tau_s"]) + case["slow_v"] * np.exp(-t / case["slow_tau_s"])
+    signal = case["amplitude"] - error(after)
+    band = 1e-4 * (case["amplitude"] + case["slow_v"])
+    low, high = 0.0, case["end_s"] - case["start_s"]
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if error(middle) > band else (low, middle)
+    return signal, high
+
+
+def test_late_final_window_finds_the_tail():
+    case = CASES["tail"]
+    time = np.linspace(0, case["end_s"], case["points"])
+    signal, exact = tail_response(case, time)
+    late = settling_time(time, signal, case["start_s"], case["end_s"], final_window=tuple(case["final_s"]))
+    assert late == pytest.approx(exact, abs=20e-12)
+    early = settling_time(time, signal, case["start_s"], case["early_s"])
+    assert abs(early - exact) > 1e-9
+
+
+def test_final_window_must_fit_the_record():
+    case = CASES["tail"]
+    time = np.linspace(0, case["end_s"], case["points"])
+    signal, _ = tail_response(case, time)
+    assert final_value(time, signal, (case["end_s"] - 1e-9, case["end_s"])) == pytest.approx(case["amplitude"], abs=1e-6)
+    with pytest.raises(SettleError, match="outside the record"):
+        final_value(time, signal, (case["end_s"] - 1e-9, case["end_s"] + 1e-9))
+    with pytest.raises(SettleError, match="too few points"):
+        final_value(time, signal, (100e-9, 100.001e-9))
+    with pytest.raises(SettleError, match="after the start"):
+        settling_time(time, signal, case["start_s"], case["end_s"], final_window=(0.0, 10e-9))
 
 
 def test_worst_and_best_in_both_orders():

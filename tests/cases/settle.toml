@@ -36,3 +36,16 @@ points     = 16001
 # worst-case picking: unequal values, given in both orders
 [picking]
 settle_ns  = {code0 = 31.5, code1 = 29.25, code2 = 40.75}
+
+# first order with a slow tail of 60 uV, tau 3 ns and 50 ns: the tail sits
+# near the 100 uV band, so an early final value moves the settling time
+[tail]
+amplitude  = 1.0
+tau_s      = 3e-9
+slow_v     = 60e-6
+slow_tau_s = 50e-9
+start_s    = 20e-9
+early_s    = 60e-9
+end_s      = 420e-9
+final_s    = [340e-9, 420e-9]
+points     = 80001

@@ -66,7 +66,11 @@ CORE_NETS   := spice/ota_core.spice build/netlists/ota.spice build/netlists/boos
 
 .PHONY: layout layout-plot
 
-layout: build/gds/ota_core.gds build/lvs/ota_core.spice
+layout: build/gds/ota_core.gds build/lvs/ota_core.spice build/merged/ota_core.spice
+
+build/merged/ota_core.spice: build/gds/ota_core.gds build/lvs/ota_core.spice laboost/merge.py
+	signoff extract signoff/ota_core.toml ota_core
+	$(PYTHON) -m laboost.merge build/extracted/ota_core.spice $@
 
 build/gds/ota_core.gds: layout/ota_core.tcl
 	@rm -rf build/layout && mkdir -p build/layout build/gds

@@ -24,7 +24,9 @@ vdhi   DHI_S  0 pwl(0 0 225n 0 225.1n {vdd} 325n {vdd} 325.1n 0)
 vdlo   DLO_S  0 pwl(0 {vdd} 225n {vdd} 225.1n {vdd} 425n {vdd} 425.1n 0)
 
 .ic v(VOUTP)={vcm} v(VOUTN)={vcm}
-.options reltol=1e-5 vntol=1n
+* The header's reltol of 1e-4 holds: at 1e-5 the operating point at ss, -40 C
+* does not converge.
+.options vntol=1n
 .save V(VOUTP) V(VOUTN) V(NP1E) V(NMID) V(VREFP) V(VREFN) V(VDD) I(vsup)
 .save V(VINP_S) V(VINN_S) V(DHI_S) V(DLO_S)
 

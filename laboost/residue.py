@@ -73,7 +73,8 @@ def render(rows, found):
 
 
 def log_of(out, corner):
-    logs = sorted(Path(out).glob(f"spec/residue/{corner}_sample_*/run.log"))
+    folder = Path(out) / "spec" / "residue"
+    logs = sorted(folder.glob(f"{corner}/run.log")) + sorted(folder.glob(f"{corner}_sample_*/run.log"))
     if len(logs) != 1:
         raise ResidueError(f"{out}: {len(logs)} residue logs at {corner}, one expected")
     return logs[0]

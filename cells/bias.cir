@@ -50,9 +50,7 @@ XM26 TRIM2B TRIM2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter
 XM27 TRIM2B TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum inverter
 
 * booster_n current, sunk
-* Each DAC gives (5 + code) x 0.6 uA. The fixed part of five LSBs keeps the
-* boosters' noise and slew at code 0 within their limits.
-XM28 IBN   IBIAS VSS VSS sg13_lv_nmos w=2.7u  l=2u   ng=5  $ 3 uA fixed part, five LSBs
+XM28 IBN   IBIAS VSS VSS sg13_lv_nmos w=1.08u l=2u   ng=2  $ 1.2 uA fixed part
 XM29 NB0   IBIAS VSS VSS sg13_lv_nmos w=0.54u l=2u   ng=1  $ 0.6 uA slice, one LSB
 XM30 IBN   TRIM0 NB0 VSS sg13_lv_nmos w=1u    l=0.13u ng=1 $ slice switch
 XM31 NB1   IBIAS VSS VSS sg13_lv_nmos w=1.08u l=2u   ng=2  $ 1.2 uA slice
@@ -63,7 +61,7 @@ XM34 IBN   TRIM2 NB2 VSS sg13_lv_nmos w=1u    l=0.13u ng=1 $ slice switch
 * booster_p current, sourced
 XM35 DACP  IBIAS VSS VSS sg13_lv_nmos w=2.7u  l=2u   ng=5  $ 3 uA, one LSB a PMOS finger
 XM36 DACP  DACP  VDD VDD sg13_lv_pmos w=5u    l=1u   ng=5  $ PMOS DAC reference, 0.6 uA a finger
-XM37 IBP   DACP  VDD VDD sg13_lv_pmos w=5u    l=1u   ng=5  $ 3 uA fixed part, five LSBs
+XM37 IBP   DACP  VDD VDD sg13_lv_pmos w=2u    l=1u   ng=2  $ 1.2 uA fixed part
 XM38 PB0   DACP  VDD VDD sg13_lv_pmos w=1u    l=1u   ng=1  $ 0.6 uA slice, one LSB
 XM39 IBP   TRIM0B PB0 VDD sg13_lv_pmos w=1u   l=0.13u ng=1 $ slice switch
 XM40 PB1   DACP  VDD VDD sg13_lv_pmos w=2u    l=1u   ng=2  $ 1.2 uA slice

@@ -185,12 +185,12 @@ C {lab_pin.sym} -20 1440 0 1 {name=l108 lab=TRIM2}
 C {lab_pin.sym} 20 1470 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 20 1440 0 0 {name=l110 lab=VSS}
 T {minimum inverter} 120 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1440 0 0 {name=M28 w=2.7u l=2u ng=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1440 0 0 {name=M28 w=1.08u l=2u ng=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1410 0 0 {name=l111 lab=IBN}
 C {lab_pin.sym} 680 1440 0 1 {name=l112 lab=IBIAS}
 C {lab_pin.sym} 720 1470 0 0 {name=l113 lab=VSS}
 C {lab_pin.sym} 720 1440 0 0 {name=l114 lab=VSS}
-T {3 uA fixed part, five LSBs} 820 1430 0 0 0.2 0.2 {}
+T {1.2 uA fixed part} 820 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1440 0 0 {name=M29 w=0.54u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1410 0 0 {name=l115 lab=NB0}
 C {lab_pin.sym} 1380 1440 0 1 {name=l116 lab=IBIAS}
@@ -239,12 +239,12 @@ C {lab_pin.sym} -20 1920 0 1 {name=l144 lab=DACP}
 C {lab_pin.sym} 20 1890 0 0 {name=l145 lab=VDD}
 C {lab_pin.sym} 20 1920 0 0 {name=l146 lab=VDD}
 T {PMOS DAC reference, 0.6 uA a finger} 120 1910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1920 0 0 {name=M37 w=5u l=1u ng=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1920 0 0 {name=M37 w=2u l=1u ng=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1950 0 0 {name=l147 lab=IBP}
 C {lab_pin.sym} 680 1920 0 1 {name=l148 lab=DACP}
 C {lab_pin.sym} 720 1890 0 0 {name=l149 lab=VDD}
 C {lab_pin.sym} 720 1920 0 0 {name=l150 lab=VDD}
-T {3 uA fixed part, five LSBs} 820 1910 0 0 0.2 0.2 {}
+T {1.2 uA fixed part} 820 1910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1920 0 0 {name=M38 w=1u l=1u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1950 0 0 {name=l151 lab=PB0}
 C {lab_pin.sym} 1380 1920 0 1 {name=l152 lab=DACP}

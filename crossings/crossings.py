@@ -7,6 +7,7 @@ cells carry signoff's figure and status, and nothing is judged here."""
 
 import shutil
 import subprocess
+import os
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -18,7 +19,7 @@ CONFIG = Path("crossings/crossings.toml")
 # and the others two at a time.
 BENCHES = ["residue", "dcgain", "startup", "switch_ron", "loop", "noise"]
 PAIRED = {"loop", "noise"}
-SLOTS = 2
+SLOTS = int(os.environ.get("CROSSINGS_SLOTS", "2"))
 
 STATUS = {"met": "PASS", "missed": "FAIL"}
 

@@ -22,3 +22,14 @@ ss and 198.7 uV at ff, each at its worst code. At ff, 105 C about half of the ou
 own, 30 % is the sampled kT/C and the rest the boosters, and the OTA's PMOS sources are the largest single
 contributor. The margin at ff is under 1 %. On the drawn core the same bench gave 192.0 uV at tt, 105 C (note 17),
 where cutting the fold nodes' wiring capacitance by half moved the figure by less than 1 uV.
+
+## Attempts on the drawn core
+
+On the drawn core, with the parallel fingers merged (`signoff sim --corner C signoff/laboost.toml noise`), the
+worst code moves to code 0 and the figure at ff, 105 C is 201.0 uV (tt 195.5 uV, ss 192.2 uV): booster_p
+carries 12.5 % and booster_n 6.9 % of the output noise power at code 0 against 6.2 and 4.4 % at code 7. Three
+attempts are recorded for the row: the larger booster input pairs of the first landing (242 to 248 uV), the
+boosters and cascodes of this note and note 18 (201.0 uV on the drawn core), and a fixed DAC part of five LSBs
+instead of two, which gave 197.9 uV at ff, 105 C but cut the gain at zero output at ss_hot from 84.1 to
+74.9 dB, because the boosters' own gain falls at the higher current. The last was not kept, and the row stays
+in signoff/pending with 201.0 uV.

@@ -78,13 +78,15 @@ run that covers it now. A finding whose run needs later work says so.
      - Booster slewing was neither budgeted nor modelled.
      - high
      - Booster slew of at least 40 V/us at code 0.
-     - Block bench booster_slew prints the slew of both boosters. Modelling
-       it waits for the model bench.
+     - Block bench booster_slew prints booster_p's slew and booster_n's gate
+       move (RV6). Met on the schematic. Modelling it waits for the model
+       bench.
    * - DR9
      - The noise budget had no margin at ff, 105 C.
      - medium
      - Sources and sinks at lower gm/Id than the input pair.
-     - Bench noise at every corner at 105 C.
+     - Bench noise at every corner at 105 C. Not met on the drawn core
+       (RV4).
    * - DR10
      - CI time did not add up.
      - medium
@@ -116,7 +118,8 @@ cases. Each case that held for the plan is entered below in the same form.
      - Once the core is drawn, the trim, loop, noise and residue benches run
        with the extracted ota_core in the stage at every corner, under the
        same limits.
-     - Not built yet: the core has no layout. Listed in signoff/pending.
+     - The core is drawn; dcgain, loop, noise, residue, startup and trim run
+       the extracted core in signoff/laboost.toml at every corner (RV3).
    * - SR2
      - A next stage clocked by the inverted CLK opened its sampling switch
        after this stage's phi2 had ended, so the feedback switch kicked the
@@ -136,3 +139,95 @@ cases. Each case that held for the plan is entered below in the same form.
        break-before-make falls below 0.3 ns at the slow or fast corner, and
        the stage must be simulated with the routed ctrl and its parasitics.
      - Not built yet: the flow of ctrl is open. Listed in signoff/pending.
+
+3. Findings on the first landing
+================================
+
+The first landing of the whole stage was reviewed against the locked rows at every corner and against its
+own benches. Each finding below names the case that was run or read on that landing, the fix, and the run or
+test that covers it now. A finding that is not closed is marked open and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 32 30
+
+   * - Item
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV1
+     - The CMFB start-up leak (two 0.15/40 um triode devices) was far stronger than the 100 MOhm capacitor
+       fixtures, so VCMFB was pinned to VBREF in the static benches. dcgain at tt gave an output common mode
+       of 0.493 to 0.624 V over ten samples (VCM 0.600 V), and sample 5 fell to about 64 dB at +-0.5 V.
+     - The CMFB node is tied to VBREF by a switch only while RST_N is low. In the static benches VCMFB gets
+       0.5 MOhm to a source that senses the output common mode without loading the outputs. dcgain, noise
+       and loop print the output common mode and fail beyond 10 mV from VCM.
+     - Own rows static_cm (dcgain, ten samples at every corner), noise_cm and loop_cm. Planted fault
+       replica_sink (tests/faults/circuit-replica-sink.patch) is caught by static_cm.
+   * - RV2
+     - The gain at +-0.5 V was a chord from zero: 82.4 dB at ss_hot where the slope at 0.5 V gave 75.8 dB.
+     - laboost/dcgain.py fits the incremental gain over a few mV of output at 0 and at +-0.5 V and reports
+       the lower side.
+     - tests/test_dcgain.py: a known cubic transfer, both orders of the two sides, a truncated file.
+   * - RV3
+     - gain_swing read 70.05 dB at ss_hot, sample 5, while doc/notes/13 had left the headroom open.
+     - dcgain prints every sample's margins (Vds - Vdsat of the four stacks) and both boosters' offsets.
+       Wider sinks and cascodes, and the sink Vds lowered to 0.15 V (notes 13, 18, 19).
+     - Open. Rows gain_zero and gain_swing, dcgain at every corner with ten samples. Best figure 71.4 dB at
+       ss_hot on the drawn core (73.4 dB on the schematic), after three recorded attempts; the 3 dB aimed
+       at is not reached.
+   * - RV4
+     - The noise bench ran code 4 while the trim picks code 7, and read 242 to 248 uV.
+     - The noise bench runs all eight codes, reports the worst, prints each block's share of the output
+       noise power, and counts the OTA input and wire capacitance in the kT/C term. Larger booster input
+       pairs, long-channel fold devices, and booster currents scaled up (note 02).
+     - Open. Row noise at every corner at 105 C; tests/test_noise.py. 201.0 uV at ff, 105 C on the drawn
+       core after three recorded attempts (note 02).
+   * - RV5
+     - The trim range lay below the optimum booster bandwidth: the procedure picked code 7 at every corner,
+       and at ss_hot codes 0 and 1 never settled.
+     - booster_p mirrors six and booster_n two times the DAC current. The loop bench prints each booster's
+       crossover over the main loop's for every code.
+     - Open in part. Bench loop (ratio_p, ratio_n) and bench trim: every code settles within 45 ns and the
+       pick's neighbours are within 1 ns of it, but the fastest code is still code 7 (note 04).
+   * - RV6
+     - The booster slew bench modelled a 1 uA step and 12 um2 loads from a fixed kit path.
+     - benches/booster_slew.sp feeds the boosters from the bias cell's DAC, loads them with the drawn core,
+       and takes the kit from the sign-off header.
+     - Bench booster_slew. DR8 is met: booster_p slews at 60.9 V/us at tt and 50.2 V/us at ss_hot at code 0
+       (schematic view, note 22). DR9 is not met: the noise row reads 201.0 uV at ff, 105 C on the drawn
+       core.
+   * - RV7
+     - The PMOS sources carry about the tail's current at ff and 105 C, so on the full step one cascode
+       starves.
+     - The trim bench prints the current of the PMOS sources less the tail's at zero output, the lowest over
+       the eight codes, with the drawn core's fingers found by their nets.
+     - Open in part. Own row source_margin at every corner (35 uA at ss_hot). The trim bench is not run at the
+       crossing ff, 1.14 V, 105 C, because make crossings leaves it out for its length.
+   * - RV8
+     - The final value of the 1 V step was read 70 ns after the flip; at ss_hot, code 7 the settling time
+       hinged on a few uV of it (29.8 against 42.7 ns).
+     - The final value is read 310 to 330 ns after the flip, in a run no longer than before, started from a
+       settled state; the bench prints the error at 35 and 45 ns (note 15).
+     - Bench trim (rows settle, settle_stretch, trim_gap); tests/test_settle.py, tests/test_trim.py.
+   * - RV9
+     - The phase margin above 90 degrees tells nothing about the doublet.
+     - The row stays; doc/bode.png shows the gain-of-two loop at tt for codes 0, 4 and 7, made by
+       doc/plots/bode.py from the loop bench.
+     - Bench loop.
+   * - RV10
+     - Stale words: 5 MOhm in cells/cmfb.cir, old slices and currents in note 12, the chord gain shown met
+       at tt alone in the README.
+     - Corrected in cells/cmfb.cir, note 12 and the README.
+     - Read on this landing.
+   * - RV11
+     - `make` ended with one line of figures, not the residue table.
+     - `make` prints a table of the four cycles (input, decision, ideal output, output held by the next
+       stage, error) and the power, from laboost/residue.py.
+     - `make main`; tests/test_residue.py.
+   * - RV12
+     - .ci/run stopped when a tool was missing.
+     - .ci/run installs each missing tool with apt-get and fails plainly where the served version lacks
+       what the project needs (ngspice with OSDI PSP, Yosys with read_slang, xschem that netlists, iverilog
+       with -g2012).
+     - .ci/run on a clean clone.

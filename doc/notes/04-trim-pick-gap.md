@@ -39,3 +39,9 @@ settles within 45 ns. From code 3 up the settling time is within 0.7 ns of the f
 and the doublet no longer does. The fastest code is still the last one, by 0.05 ns at tt and 0.18 ns at
 ss_hot, so the optimum of the technique lies above the range. Moving it inside codes 1 to 6 needs still more
 booster current, which the power row (2.32 mW at tt, code 7) does not allow. This stays open.
+
+On the drawn core, in the clean-clone CI run of `make check` (bench trim, signoff/laboost.toml), the procedure
+picks code 7 at tt (20.85 ns), code 2 at ss_hot (27.42 ns), code 3 at ss_cold (24.65 ns) and code 1 at ff_cold
+(17.32 ns), with gaps to the fastest code of 0, 1.07, 0.24 and 0.38 ns. The fastest code is code 4 at ff_cold,
+inside the range, and code 7 at the other corners, within 0.5 ns of codes 4 to 6. Every code settles within
+45 ns at every corner, the slowest being code 0 at ss_hot (32.37 ns).

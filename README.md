@@ -6,8 +6,9 @@ NMOS-input folded cascode whose four cascodes are gain-boosted by two fully diff
 amplifiers. A 3-bit trim of the boosting amplifiers' bias current sets their bandwidth, and a tester procedure
 chooses the code.
 
-This revision is the first cut of the whole stage in transistors. It works at the typical corner. Several
-rows of the specification are still open, and the OTA core is not drawn yet (section 6).
+This revision runs every bench of the stage on the drawn and extracted OTA core at every corner. Most rows of
+the specification are met. The output noise at ff, 105 C and the gain at +-0.5 V at ss, 105 C miss by about
+1 %, and the Python model and the flow of ctrl are not built yet (section 6).
 
 ## 1 Design
 
@@ -43,44 +44,66 @@ The blocks are listed below. Leaf cells are xschem schematics, typed out by `cel
 
 ## 2 Results
 
-All figures come from transistor schematics with estimated wire loads (kit wire capacitors) and the kit's
-junction areas, simulated in ngspice by the named bench of `signoff/laboost.toml`. No layout has been
-extracted yet. The figures below come from the CI run of `make check` on a clean clone, and each names the
-bench and corner that made it.
+All figures below come from the clean-clone CI run of `make check` (`.ci/run`) on this revision, unless a row
+names another run. The OTA core (ota with both boosters) is simulated as drawn: Magic's extraction of the layout
+with its wiring capacitance, its parallel fingers merged into one device each (`laboost/merge.py`). The bias
+cell, CMFB, switches and ctrl are schematics with estimated wire loads and the kit's junction areas. Corners are
+tt (1.20 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C), with the kit's
+slow or fast capacitor and resistor corners beside the slow and fast transistors.
 
-The rows of the specification are listed below with the worst figure over the corners or mismatch samples that
-each row is judged at. Corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C) and
-ff_cold (1.26 V, -40 C), with the kit's slow or fast capacitor and resistor corners beside the slow and fast
-transistors.
+The rows of the specification are listed below with the worst figure over the corners or mismatch samples at
+which each row is judged.
 
-| row | limit | worst figure | run (bench, corner) | status |
-|---|---|---|---|---|
-| DC gain at zero output | >= 80 dB | 88.1 dB | dcgain, tt, 10 mismatch samples | met |
-| DC gain at +-0.5 V output | >= 72 dB | 76.6 dB | dcgain, tt, 10 mismatch samples | met |
-| DC gain of the OTA core at zero output | >= 80 dB | 84.6 dB (ss_hot) | dcgain in ota_core.toml, every corner | met on the schematic, not drawn |
-| settling of the 1 V step to 0.01 % at the trimmed code | <= 45 ns | 29.8 ns | trim, ss_hot (25.0 ns at tt, 26.6 ns at ss_cold, 19.6 ns at ff_cold) | met |
-| trimmed code against the best code | <= 3 ns | 2.5 ns | trim, tt (1.8 ns at ff_cold, 0 at ss_hot and ss_cold) | met |
-| residue error at the trimmed code, 10 MS/s | <= 488 uV | 128 uV | trim, ss_hot (49 uV at tt, 57 uV at ss_cold, 21 uV at ff_cold) | met |
-| residue error at typical, code 4, 10 MS/s | <= 244 uV | 52.3 uV | residue, tt | met |
-| power at 10 MS/s | <= 2.5 mW | 1.68 mW | residue, tt | met |
-| phase margin of the gain-of-two loop, every code | >= 60 deg | 91.3 deg | loop, ff_cold | met |
-| phase margin of the boosting loops, every code | >= 45 deg | 82.3 deg | loop, ff_cold | met |
-| phase margin of the boosters' common-mode loops | >= 45 deg | 62.0 deg | loop, ff_cold | met |
-| phase margin of the OTA's common-mode loop | >= 45 deg | 100.5 deg | loop, ss_cold | met |
-| booster rail margin after a supply ramp | >= 100 mV | 464 mV | startup, tt, 4 mismatch samples | met |
-| output noise at 105 C, .noise plus kT/C (estimate) | <= 200 uV | 248 uV | noise, ff_cold at 105 C (242 uV at tt) | missed |
-| SFDR (model) | >= 72 dBc | none | the model is not built | open |
-| model settling against transistors | <= 10 % | none | the model is not built | open |
-| logic bench failures and unknowns after reset | 0 | 0 and 0 | logic (Icarus, typical delays) | met |
-| setup, hold and route of ctrl | >= 0 ns, 0 | none | the flow is not built | open |
-| bootswitch R_on and its spread (own rows) | <= 100, <= 7 ohm | 34.9, 4.4 ohm | switch_ron, ss_hot and ss_cold | met |
-| offset, one sigma (reported) | none | 1.66 mV | dcgain, tt, 10 mismatch samples | reported |
-| settling within 35 ns (stretch) | <= 35 ns | 29.8 ns | trim, ss_hot | met |
+| row | limit | worst figure | bench, corner | view | status |
+|---|---|---|---|---|---|
+| DC gain at zero output | >= 80 dB | 84.1 dB | dcgain, ss_hot, 10 samples a corner | drawn core | met |
+| DC gain at +-0.5 V output (incremental) | >= 72 dB | 71.4 dB | dcgain, ss_hot sample 9 (80.9 dB at tt) | drawn core | missed, open |
+| DC gain of the OTA core at zero output | >= 80 dB | met at every corner | dcgain in ota_core.toml | drawn core, Magic's netlist | met |
+| settling of the 1 V step to 0.01 % at the trimmed code | <= 45 ns | 27.4 ns | trim, ss_hot (20.9 ns at tt, 17.3 ns at ff_cold) | drawn core | met |
+| trimmed code against the fastest code | <= 3 ns | 1.07 ns | trim, ss_hot | drawn core | met |
+| residue error at the trimmed code, 10 MS/s | <= 488 uV | 102 uV | trim, tt (8.7 uV at ff_cold) | drawn core | met |
+| residue error at typical, code 4, 10 MS/s | <= 244 uV | 42.3 uV | residue, tt | drawn core | met |
+| power at 10 MS/s | <= 2.5 mW | 2.20 mW | residue, tt | drawn core | met |
+| phase margin of the gain-of-two loop, every code | >= 60 deg | 86.9 deg | loop, ff_cold | drawn core | met |
+| phase margin of the boosting loops, every code | >= 45 deg | 49.7 deg | loop, ss_cold | drawn core, loops cut in the flat netlist | met |
+| phase margin of the boosters' common-mode loops | >= 45 deg | 52.5 deg | loop, ff_cold | drawn core, loops cut in the flat netlist | met |
+| phase margin of the OTA's common-mode loop | >= 45 deg | 85.6 deg | loop, ss_cold | drawn core | met |
+| booster rail margin after a supply ramp | >= 100 mV | 377 mV | startup, ss_hot, 4 samples a corner | drawn core | met |
+| output noise at 105 C, .noise plus kT/C (estimate), worst code | <= 200 uV | 201.0 uV | noise, ff_cold at 105 C, code 0 (195.5 uV at tt) | drawn core | missed, open |
+| SFDR (model) | >= 72 dBc | none | the model is not built | - | open |
+| model settling against transistors | <= 10 % | none | the model is not built | - | open |
+| logic bench failures and unknowns after reset | 0 | 0 and 0 | logic (Icarus, typical delays) | RTL | met |
+| setup, hold and route of ctrl | >= 0 ns, 0 | none | the flow is not built | - | open |
+| bootswitch R_on and its spread (own rows) | <= 100, <= 7 ohm | 34.9, 4.4 ohm | switch_ron, ss_hot and ss_cold | schematic | met |
+| output common mode of the static benches (own rows) | <= 10 mV | 6.7 mV | dcgain, loop, noise, ff_cold | drawn core | met |
+| PMOS source current over the tail (own row) | >= 0 uA | 35.4 uA | trim, ss_hot | drawn core | met |
+| settling within 35 ns (stretch) | <= 35 ns | 27.4 ns | trim, ss_hot | drawn core | met |
+| offset, one sigma (reported) | none | 1.29 mV | dcgain, tt, 10 samples | drawn core | reported |
+| area of the OTA core (reported) | none | 55,514 um2 | ota_core.toml, bounding box | layout | reported |
 
-The loop bench also gives the gain-of-two loop's unity-gain frequency, 67 MHz at ss_hot and 87 MHz at tt. The trim
-procedure picks code 7 at every corner. At tt code 6 settles 2.5 ns faster, and code 4, the nominal code of
-the residue row, settles the 1 V step in 34.9 ns. One whole-stage transient of the
-residue bench (503 ns at reltol 1e-5) took about 5 minutes of CPU at ss_hot, and so did the same run at tt.
+The layout of the OTA core, drawn by `layout/ota_core.tcl` through Magic's own device generators, is shown
+below (`make layout-plot`). It has a common-centroid input pair with dummies, interdigitated source, cascode,
+sink and booster input pairs, substrate and well ties in every row, and every port labelled on metal. The kit's
+DRC finds no error, LVS matches, and the own rule script (`make rules`, LU.b and the wide-metal spacing) finds
+no violation (farthest N+ area 15.4 um from a tie).
+
+![OTA core layout](doc/layout.png)
+
+The gain-of-two loop at tt for codes 0, 4 and 7 is plotted in doc/bode.png (doc/plots/bode.py, from the loop
+bench). The loop bench prints each booster's crossover over the main loop's, the normalised bandwidth of the
+reference paper (section III), where the optimum lies near a booster bandwidth equal to the main amplifier's
+gain-bandwidth product, a ratio of about 2.2 here since the loop's feedback factor is about 0.45. booster_p spans
+1.4 to 2.5 times the main loop's crossover over the eight codes at ss_hot (1.6 to 2.5 at tt) and booster_n 0.45
+to 1.1 times. The trim procedure picks code 7 at tt, 2 at ss_hot, 3 at ss_cold and 1 at ff_cold, all on a plateau
+of the settling time within about 1 ns of the fastest code (doc/notes/04-trim-pick-gap.md).
+
+The stage was also run at the crossings of the ranges (`make crossings`, outside CI); the table is in
+doc/crossings.md. At ff, 1.14 V, 105 C the gain, the noise and the residue miss their rows, and with slow
+transistors against fast passives at 105 C the noise misses; these are listed as open.
+
+The findings of the design reviews, with their failing cases, fixes and covering runs, are in
+doc/design_review.rst (DR1 to DR10 on the plan, SR1 to SR3 from a second review, RV1 to RV12 on the first
+landing). The design failures met on the way, each with its cause and fix, are in doc/notes/.
 
 ## 3 Pins
 
@@ -95,7 +118,7 @@ The macro's pins are listed below.
 | CLK | in | 10 MHz, 50 % duty, high for sampling (phi1) |
 | RST_N | in | low holds phi1 with every reference switch off |
 | DEC_HI, DEC_LO | in | thermometer decision: 00 is -1, 01 and 10 are 0, 11 is +1 |
-| TRIM2..TRIM0 | in | booster current code k, I = (2 + k) x 0.6 uA to each booster |
+| TRIM2..TRIM0 | in | booster current code k, I = (2 + k) x 0.6 uA into each booster's reference, which booster_p mirrors six times and booster_n twice |
 | VDD, VSS | supply | 1.14 to 1.26 V |
 
 The amplify phase ends about 1 ns after CLK rises (0.8 ns at ff_cold, 1.5 ns at ss_hot), one delay tap after
@@ -114,9 +137,11 @@ means that everything that failed is on the list of open items, `signoff/pending
 | `make` | builds the netlists and the synthesised ctrl from source, then runs the stage at typical and prints its residue table |
 | `make check` | runs the tests of the measurement code, then `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` installs what it uses, builds from source and runs `make check` with an empty HOME, then prints the
-open items. A whole CI run on a clean clone took 41 minutes on 8 cores, most of it in the four corners of the
-trim bench, which is over the 30 minutes that CI aims at.
+`.ci/run` installs the tools it uses where they are missing, checks that each can do what the project needs,
+builds from source and runs `make check` with an empty HOME, then prints the open items. `make check` also
+draws the OTA core, extracts it and runs the own rule script. A whole CI run on a clean clone took 42 minutes on
+8 cores, 40 of them in signoff/laboost.toml and most of that in the trim bench at four corners on the drawn core.
+That is over the 30 minutes that CI aims at, and is listed as open.
 
 ## 5 Files
 
@@ -125,14 +150,19 @@ trim bench, which is over the 30 minutes that CI aims at.
 | cells/ | cell tables, their xschem schematics, and draw.py that types the schematics out |
 | spice/ | the levels ota_core and laboost, and the ngspice start-up file |
 | rtl/, flow/ | ctrl in SystemVerilog, its Yosys script and the converter to a SPICE netlist of kit cells |
+| layout/ | Magic script of the OTA core, LVS reference filter, layout plot and the own rule script (LU.b, wide metal) |
+| crossings/ | configuration and script of `make crossings`, outside CI |
 | benches/ | ngspice benches |
-| laboost/ | Python: raw-file reader, settling time, trim procedure, loop and trim commands |
+| laboost/ | Python: raw-file reader, fits and measurements of the benches, trim procedure, finger merging |
 | signoff/ | configurations, locked limits and the open items |
 | tests/ | tests of the measurement code, with their cases |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, crossings table, layout and Bode plots |
 
 ## 6 Open items
 
 `signoff/pending` lists every row that is not met and every part that is not built, with its reason and best
-figure. The main ones are the output noise (section 2), the Python model with its SFDR row, the logic bench and
-flow of ctrl, the layout of the OTA core with its extracted runs, and the planted faults.
+figure. The rows still missed are the output noise at ff, 105 C (201.0 uV, doc/notes/02-booster-noise.md) and
+the gain at +-0.5 V at ss_hot (71.4 dB, doc/notes/13-headroom-at-ss-hot.md, 18 and 19), each after three recorded
+attempts. Not built yet are the Python model with its SFDR row, the OpenROAD flow of ctrl and the stage with the
+routed ctrl, with their planted faults. Also open are the trim range against the technique's optimum (RV5), the
+source margin at the fast, hot crossing (RV7), the crossings that miss rows, and the CI time.

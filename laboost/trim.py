@@ -12,8 +12,6 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
-
 from . import probe, raw
 from .settle import SettleError, best, final_value, settling_time, value_at
 from .spice import SimulationError, deck_from, run, signoff_files

@@ -3,7 +3,8 @@
 At the crossing of fast transistors with the low supply and the hot end (`make crossings`, doc/crossings.md),
 the drawn core gives 64.3 dB of gain at zero output and 53.8 dB at +-0.5 V, the residue at code 4 reads
 962 uV against 488 uV, and the noise 200.8 uV against 200 uV. At the locked fast corner (1.26 V, -40 C) the
-same benches give 87.0 dB, 83.6 dB and 26 uV.
+dcgain bench gives at least 87.0 dB and 83.6 dB over its ten samples, and the trim bench a residue of 8.7 uV at
+its trimmed code.
 
 The cause has not been traced in this revision. The bench prints the stacks' saturation margins, which are the
 first place to read. The case stays listed in signoff/pending under the key crossings and is not mended.

@@ -58,7 +58,7 @@ which each row is judged.
 |---|---|---|---|---|---|
 | DC gain at zero output | >= 80 dB | 84.1 dB | dcgain, ss_hot, 10 samples a corner | drawn core | met |
 | DC gain at +-0.5 V output (incremental) | >= 72 dB | 71.4 dB | dcgain, ss_hot sample 9 (80.9 dB at tt) | drawn core | missed, open |
-| DC gain of the OTA core at zero output | >= 80 dB | 85.7 dB | dcgain in ota_core.toml, ss_hot (rerun of that configuration on the clean clone) | drawn core, Magic's netlist | met |
+| DC gain of the OTA core at zero output | >= 80 dB | 85.7 dB | dcgain in ota_core.toml, ss_hot | drawn core, Magic's netlist | met |
 | settling of the 1 V step to 0.01 % at the trimmed code | <= 45 ns | 27.4 ns | trim, ss_hot (20.9 ns at tt, 17.3 ns at ff_cold) | drawn core | met |
 | trimmed code against the fastest code | <= 3 ns | 1.07 ns | trim, ss_hot | drawn core | met |
 | residue error at the trimmed code, 10 MS/s | <= 488 uV | 102 uV | trim, tt (8.7 uV at ff_cold) | drawn core | met |
@@ -139,8 +139,8 @@ means that everything that failed is on the list of open items, `signoff/pending
 
 `.ci/run` installs the tools it uses where they are missing, checks that each can do what the project needs,
 builds from source and runs `make check` with an empty HOME, then prints the open items. `make check` also
-draws the OTA core, extracts it and runs the own rule script. A whole CI run on a clean clone took 42 minutes on
-8 cores, 40 of them in signoff/laboost.toml and most of that in the trim bench at four corners on the drawn core.
+draws the OTA core, extracts it and runs the own rule script. A whole CI run on a clean clone took 47 minutes on
+8 cores, 43 of them in signoff/laboost.toml and most of that in the trim bench at four corners on the drawn core.
 That is over the 30 minutes that CI aims at, and is listed as open.
 
 ## 5 Files

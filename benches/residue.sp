@@ -32,7 +32,8 @@ vdlo   DLO_S  0 pwl(0 {vdd} 225n {vdd} 225.1n {vdd} 425n {vdd} 425.1n 0)
 
 .control
 set num_threads=1
-tran 20p 503n
+* A 100 ps step limit reads the error within 0.4 uV of 20 ps (note 24).
+tran 100p 503n
 
 * inputs as sampled, decisions and references in each amplify phase
 let vin = v(vinp_s) - v(vinn_s)

@@ -21,7 +21,8 @@ vdlo   DLO_S  0 pwl(0 0 0.5u {vdd})
 .save V(VDD) V(xdut.xcore.GPP) V(xdut.xcore.GPN) V(xdut.xcore.GNP) V(xdut.xcore.GNN)
 
 .control
-tran 100p 1u
+* A 1 ns step limit reads the rail margin within 0.1 mV of 100 ps (note 24).
+tran 1n 1u
 
 * distance of each booster output from the nearer rail
 let dpp = v(xdut.xcore.gpp)

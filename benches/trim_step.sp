@@ -14,8 +14,8 @@ Laboost trim step: the tester's 100 ns phase, then the 1 V decision flip
 
 .include stage_bench.spice
 
-.param stop=680n
-.csparam stop={stop}
+.param stop=680n tmax=100p
+.csparam stop={stop} tmax={tmax}
 
 * ---------------------------------------------------------------- stimulus
 * cycle        phi1         phi2
@@ -39,6 +39,7 @@ vdlo   DLO_S  0 pwl(0 {vdd} 350n {vdd} 350.1n 0)
 
 .control
 set num_threads=1
-tran 20p $&stop 0 20p
+* A 100 ps step limit reads the settling time within 0.03 ns of 20 ps (note 24).
+tran $&tmax $&stop 0 $&tmax
 write trim_step.raw v(voutp) v(voutn)
 .endc

@@ -12,7 +12,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from . import probe
-from .spice import ROOT, VALUE, SimulationError, deck_from, run, signoff_files
+from .spice import ROOT, SimulationError, deck_from, printed, run_logged, signoff_files
 
 CODES = range(8)
 WORKERS = 2
@@ -103,7 +103,7 @@ def sampled_power(kelvin, cs, cf, cp):
 
 def code_figures(text, core):
     """The figures of one code's run, from its log and {device path in the core: block}."""
-    values = {match[1].lower(): float(match[2]) for match in map(VALUE.match, text.split("\n")) if match}
+    values = printed(text)
     missing = [name for name in PRINTED if name not in values]
     if missing:
         raise NoiseError(f"the log has no {missing[0]}")
@@ -159,9 +159,9 @@ def operating_point(found):
 
 def one_code(code, folder, after, core):
     deck = deck_from("noise.sp", folder / f"code{code}", [f".param code={code}", *after])
-    run(deck)
+    _, log = run_logged(deck)
     try:
-        return code_figures(deck.with_suffix(".log").read_text(errors="replace"), core)
+        return code_figures(log, core)
     except NoiseError as error:
         raise NoiseError(f"code {code}: {error}") from None
 

@@ -8,7 +8,9 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*{NUMBER}\s*$")
+MEASURED = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*{NUMBER}\s+(?:from|at|targ|trig)=")
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|"
                      r"^\s*\w+\s*=\s*failed|meas.*failed!")
 
@@ -42,8 +44,23 @@ def deck_from(bench, folder, after=(), netlist=None):
     return path
 
 
+def printed(text):
+    """{name: value} of the lines that a run printed, .meas results of a transient included."""
+    found = {}
+    for line in text.split("\n"):
+        match = VALUE.match(line) or MEASURED.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found
+
+
 def run(deck, timeout_s=3600):
     """Run ngspice in the deck's folder; return {name: value} of the lines it printed."""
+    return run_logged(deck, timeout_s)[0]
+
+
+def run_logged(deck, timeout_s=3600):
+    """Run ngspice in the deck's folder; return {name: value} of the lines it printed, and its log."""
     log = deck.with_suffix(".log")
     with open(log, "w") as stream:
         try:
@@ -55,4 +72,4 @@ def run(deck, timeout_s=3600):
     failed = [line.strip() for line in text.split("\n") if FAILURE.search(line)]
     if done.returncode or failed:
         raise SimulationError(f"{deck}: {failed[0] if failed else f'exit code {done.returncode}'}; see {log}")
-    return {match[1].lower(): float(match[2]) for match in map(VALUE.match, text.split("\n")) if match}
+    return printed(text), text

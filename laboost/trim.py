@@ -8,7 +8,6 @@ transient then flips the decision to make the 1 V step whose settling time
 is the code's figure. One 10 MS/s run follows at the chosen code."""
 
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -35,13 +34,13 @@ QUIET = (105e-9, 118e-9)
 CORE = "xdut.xcore"
 TAIL = "xm1"
 SOURCES = ("xm4", "xm5")
-MEAN = re.compile(r"^\s*(i_\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s+from=")
 
 # tolerances of the normal and the check runs
-# The check tightens the absolute tolerances ten times and leaves reltol at
-# the header's 1e-4. It compares procedure differences alone, so its run
-# stops after the late read.
-TIGHT = (".options vntol=0.1n abstol=1e-13 chgtol=1e-15", f".param stop={(LATE_READ + 5e-9) * 1e9:.0f}n")
+# The check tightens the absolute tolerances ten times and halves the step
+# limit, and leaves reltol at the header's 1e-4. It compares procedure
+# differences alone, so its run stops after the late read.
+TIGHT = (".options vntol=0.1n abstol=1e-13 chgtol=1e-15",
+         f".param stop={(LATE_READ + 5e-9) * 1e9:.0f}n tmax=50p")
 
 
 def current_probes(netlist):
@@ -60,9 +59,8 @@ def current_cards(currents):
     return cards
 
 
-def source_margin(log, currents):
-    """The smaller PMOS source current less the tail current, each summed over its fingers, from the run's log."""
-    printed = {match[1].lower(): float(match[2]) for match in map(MEAN.match, log.split("\n")) if match}
+def source_margin(printed, currents):
+    """The smaller PMOS source current less the tail current, each summed over its fingers, from the run's figures."""
     total = {}
     for role, names in currents.items():
         wanted = [f"i_{role}_{index}" for index in range(len(names))]
@@ -91,11 +89,11 @@ def step_figures(time, out):
 def one_code(code, folder, currents):
     """Figures of one code from a whole run."""
     deck = deck_from("trim_step.sp", folder, [f".param code={code}", *current_cards(currents)])
-    run(deck)
+    printed = run(deck)
     plot = raw.last(deck.parent / "trim_step.raw")
     time, out = plot["time"], plot["v(voutp)"] - plot["v(voutn)"]
     settle, errors = step_figures(time, out)
-    margin = source_margin(deck.with_suffix(".log").read_text(errors="replace"), currents)
+    margin = source_margin(printed, currents)
     return {"difference": procedure_difference(time, out), "settle": settle, "margin": margin, **errors}
 
 

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from laboost import trim
+from laboost.spice import printed
 from laboost.settle import SettleError
 
 CASE = tomllib.loads((Path(__file__).parent / "cases" / "trim.toml").read_text())["step"]
@@ -88,11 +89,11 @@ def test_source_margin_from_log():
         lines += [f"i_{role}_{index}{' ' * 12}=  {value:.6e} from=  1.050000e-07 to=  1.180000e-07"
                   for index, value in enumerate(pair)]
     log = "\n".join(lines)
-    assert trim.source_margin(log, currents) == pytest.approx(0.605e-3 - 0.57e-3)
+    assert trim.source_margin(printed(log), currents) == pytest.approx(0.605e-3 - 0.57e-3)
     cards = trim.current_cards(currents)
     assert ".save tail1" in cards and any(card.startswith(".meas tran i_xm5_1 avg right1 from=") for card in cards)
     with pytest.raises(SettleError, match="i_xm5_1"):
-        trim.source_margin(log.replace("i_xm5_1", "i_xm5_9"), currents)
+        trim.source_margin(printed(log.replace("i_xm5_1", "i_xm5_9")), currents)
 
 
 def test_current_probes_in_both_views(tmp_path):

@@ -20,10 +20,21 @@ XM7  VCP   IBIAS VSS VSS sg13_lv_nmos w=5u    l=2u   ng=5  $ 5 uA
 XM8  VCP   VCP   PCS VDD sg13_lv_pmos w=6u    l=0.2u ng=1  $ cascode density, sets the fold node level
 XM9  PCS   VCP   VDD VDD sg13_lv_pmos w=0.6u  l=0.3u ng=1  $ triode, puts source Vds near 0.19 V
 
+* fold node ceiling
+* At fast, hot corners the PMOS cascode's Vsg is small, and PCS alone would
+* leave booster_p's output cascode in triode. XM48 pulls PCS, and with it the
+* fold node, down only where three diodes and its own Vgs fall below PCS,
+* which at 1.14 V happens at ff, 105 C and not at ss.
+XM44 CL3   VBP   VDD VDD sg13_lv_pmos w=4u    l=0.3u ng=1  $ one source finger, about 11 uA
+XM45 CL1   CL1   VSS VSS sg13_lv_nmos w=11u   l=1u   ng=1  $ diode, moderate inversion
+XM46 CL2   CL2   CL1 VSS sg13_lv_nmos w=11u   l=1u   ng=1  $ diode, as XM45
+XM47 CL3   CL3   CL2 VSS sg13_lv_nmos w=11u   l=1u   ng=1  $ diode, as XM45
+XM48 PCS   PCS   CL3 VSS sg13_lv_nmos w=64u   l=1u   ng=1  $ weak inversion for a sharp knee, 55 nA at ss, 105 C
+
 * NMOS cascode gate
 XM10 VCN   VBP   VDD VDD sg13_lv_pmos w=2u    l=0.3u ng=1  $ 5 uA
 XM11 VCN   VCN   NCS VSS sg13_lv_nmos w=2.67u l=0.3u ng=1  $ cascode density
-XM12 NCS   VCN   VSS VSS sg13_lv_nmos w=0.65u l=1u   ng=1  $ triode, puts sink Vds near 0.15 V
+XM12 NCS   VCN   VSS VSS sg13_lv_nmos w=0.5u  l=1u   ng=1  $ triode, sink Vds 13 to 25 mV above Vdsat
 
 * input common mode
 XM13 VCMI  VBP   VDD VDD sg13_lv_pmos w=12u   l=0.3u ng=3  $ 30 uA for a low output impedance

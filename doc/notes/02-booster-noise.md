@@ -33,3 +33,11 @@ boosters and cascodes of this note and note 18 (201.0 uV on the drawn core), and
 instead of two, which gave 197.9 uV at ff, 105 C but cut the gain at zero output at ss_hot from 84.1 to
 74.9 dB, because the boosters' own gain falls at the higher current. The last was not kept, and the row stays
 in signoff/pending with 201.0 uV.
+
+## Met with the bias levels of note 23
+
+The bias cell of note 23 puts the sinks 13 to 25 mV above their saturation voltage and holds the fold node
+below a ceiling at fast, hot corners, so the boosters' cascodes no longer sit near triode. With it the noise
+bench gives 195.7 uV at ff, 105 C (worst code), 187.0 uV at ss_hot and ss_cold and 189.9 uV at
+tt (`signoff sim --corner C signoff/laboost.toml noise`, drawn core). The row is met and has left the
+pending list. The margin at ff is 2 %.

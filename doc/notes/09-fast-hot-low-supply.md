@@ -8,3 +8,12 @@ its trimmed code.
 
 The cause has not been traced in this revision. The bench prints the stacks' saturation margins, which are the
 first place to read. The case stays listed in signoff/pending under the key crossings and is not mended.
+
+## Mended
+
+The cause was traced in note 23: at this crossing both boosters had their output cascodes in triode, because
+the cascode gate references VCP and VCN sat high where the MOS drops are small. The bias cell now holds the
+fold node below a ceiling that acts only at fast, hot corners, and the sinks a step further above their
+saturation voltage. The dcgain bench at this crossing gives 81.6 dB at zero output, the noise bench 195.0 uV
+and the residue at code 4 274.9 uV. The gain at +-0.5 V stays short (57.2 dB), as each stack has about 0.32 V
+at 1.14 V. The crossings table (doc/crossings.md) holds the figures of the last `make crossings`.

@@ -15,10 +15,10 @@ from pathlib import Path
 
 CONFIG = Path("crossings/crossings.toml")
 
-# The loop and noise scripts run two simulations at once, so they run alone
-# and the others two at a time.
-BENCHES = ["residue", "dcgain", "startup", "switch_ron", "loop", "noise"]
-PAIRED = {"loop", "noise"}
+# The loop, noise and trim scripts run two simulations at once, so they take
+# two slots each.
+BENCHES = ["residue", "dcgain", "startup", "switch_ron", "loop", "noise", "trim"]
+PAIRED = {"loop", "noise", "trim"}
 SLOTS = int(os.environ.get("CROSSINGS_SLOTS", "2"))
 
 STATUS = {"met": "PASS", "missed": "FAIL"}
@@ -42,8 +42,8 @@ def run_all(out, corners, benches):
     paired = [(bench, corner) for bench in benches if bench in PAIRED for corner in corners]
     with ThreadPoolExecutor(SLOTS) as pool:
         list(pool.map(lambda job: simulate(out, *job), single))
-    for job in paired:
-        simulate(out, *job)
+    with ThreadPoolExecutor(max(1, SLOTS // 2)) as pool:
+        list(pool.map(lambda job: simulate(out, *job), paired))
 
 
 def read_table(path):
@@ -108,8 +108,9 @@ def document(config, tables):
         "",
         *corner_rows(config["corner"]),
         "",
-        "The trim bench is too long for this table and is not run here. The residue bench is one transient",
-        "at trim code 4, and the noise bench runs at 105 C at every crossing, as the locked noise row does.",
+        "The trim bench runs the tester's procedure over the eight codes and one 10 MS/s transient at the",
+        "code that it picks. The residue bench is one transient at trim code 4, and the noise bench runs at",
+        "105 C at every crossing, as the locked noise row does.",
         "",
         "## 2. Results",
         "",

@@ -15,8 +15,9 @@ corners. The crossings are the following.
 | ss_fast_rc | ss | bcs, bcs | 1.14 | 105 | 0.570 | 0.820 | 0.320 |
 | ff_slow_rc | ff | wcs, wcs | 1.26 | -40 | 0.630 | 0.880 | 0.380 |
 
-The trim bench is too long for this table and is not run here. The residue bench is one transient
-at trim code 4, and the noise bench runs at 105 C at every crossing, as the locked noise row does.
+The trim bench runs the tester's procedure over the eight codes and one 10 MS/s transient at the
+code that it picks. The residue bench is one transient at trim code 4, and the noise bench runs at
+105 C at every crossing, as the locked noise row does.
 
 ## 2. Results
 
@@ -26,17 +27,21 @@ writes. A row with no figure failed to run.
 
 | Row | Limit | ss_cold | ff_hot_low | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|---|
-| gain_zero | >= 80 dB | 93.17 PASS | 64.265 FAIL | 85.693 PASS | 90.814 PASS |
-| gain_swing | >= 72 dB | 90.822 PASS | 53.782 FAIL | 77.168 PASS | 89.019 PASS |
-| static_cm | <= 10 mV | 0.0005 PASS | 1.9803 PASS | 0.2982 PASS | 1.8212 PASS |
-| loop_pm | >= 60 deg | 88.809 PASS | 85.647 PASS | 86.229 PASS | 87.433 PASS |
-| boost_pm | >= 45 deg | 52.212 PASS | 63.249 PASS | 58.877 PASS | 53.939 PASS |
-| boost_cm_pm | >= 45 deg | 64.354 PASS | 69.703 PASS | 71.787 PASS | 59.528 PASS |
-| cm_pm | >= 45 deg | 89.722 PASS | 101.6 PASS | 99.089 PASS | 94.675 PASS |
-| loop_cm | <= 10 mV | 0.735 PASS | 2.3863 PASS | 0.9949 PASS | 3.393 PASS |
-| noise | <= 200 uV rms | 188.2 PASS | 200.75 FAIL | 204.64 FAIL | 181.19 PASS |
-| noise_cm | <= 10 mV | 0.735 PASS | 2.3863 PASS | 0.995 PASS | 3.3929 PASS |
+| gain_zero | >= 80 dB | 94.481 PASS | 81.561 PASS | 87.124 PASS | 92.842 PASS |
+| gain_swing | >= 72 dB | 92.138 PASS | 57.178 FAIL | 77.67 PASS | 91.038 PASS |
+| static_cm | <= 10 mV | 0.3051 PASS | 1.9496 PASS | 0.2318 PASS | 1.5543 PASS |
+| loop_pm | >= 60 deg | 88.403 PASS | 85.775 PASS | 85.597 PASS | 87.659 PASS |
+| boost_pm | >= 45 deg | 52.201 PASS | 62.165 PASS | 58.822 PASS | 53.563 PASS |
+| boost_cm_pm | >= 45 deg | 61.89 PASS | 70.701 PASS | 70.891 PASS | 57.711 PASS |
+| cm_pm | >= 45 deg | 88.788 PASS | 99.786 PASS | 97.287 PASS | 94.441 PASS |
+| loop_cm | <= 10 mV | 0.7614 PASS | 1.9805 PASS | 0.4304 PASS | 2.7972 PASS |
+| noise | <= 200 uV rms | 184.13 PASS | 194.96 PASS | 200.78 FAIL | 176.67 PASS |
+| noise_cm | <= 10 mV | 0.7613 PASS | 1.9805 PASS | 0.4305 PASS | 2.7972 PASS |
 | switch_ron | <= 100 ohm | 31.444 PASS | 30.368 PASS | 36.039 PASS | 21.393 PASS |
 | switch_ron_spread | <= 7 ohm | 4.3877 PASS | 1.5967 PASS | 3.0224 PASS | 1.107 PASS |
-| startup | >= 100 mV | 391.25 PASS | 372.29 PASS | 348.48 PASS | 405.46 PASS |
-| main | <= 488 uV | 44.794 PASS | 961.55 FAIL | 89.722 PASS | 26.228 PASS |
+| startup | >= 100 mV | 410.56 PASS | 406.22 PASS | 393.42 PASS | 428.68 PASS |
+| main | <= 488 uV | 41.285 PASS | 274.87 PASS | 80.244 PASS | 19.151 PASS |
+| settle | <= 45 ns | 25.011 PASS | 28.003 PASS | 23.472 PASS | 20.141 PASS |
+| trim_gap | <= 3 ns | 0.3977 PASS | 1.2417 PASS | 0.1964 PASS | 0.0805 PASS |
+| main_trimmed | <= 488 uV | 39.779 PASS | 274.87 PASS | 98.249 PASS | 87.271 PASS |
+| source_margin | >= 0 uA | 80.056 PASS | 11.924 PASS | 36.004 PASS | 52.032 PASS |

@@ -85,14 +85,14 @@ run that covers it now. A finding whose run needs later work says so.
      - The noise budget had no margin at ff, 105 C.
      - medium
      - Sources and sinks at lower gm/Id than the input pair.
-     - Bench noise at every corner at 105 C. Not met on the drawn core
-       (RV4).
+     - Bench noise at every corner at 105 C. Met on the drawn core (RV4).
    * - DR10
      - CI time did not add up.
      - medium
      - One transient per code plus one full-rate run, two workers a
        command, short decks.
-     - CI wall time, recorded in the README.
+     - CI wall time, recorded in the README: 17 minutes on a clean clone
+       (note 24).
 
 2. Cases from a second review
 =============================
@@ -172,38 +172,40 @@ test that covers it now. A finding that is not closed is marked open and stands 
    * - RV3
      - gain_swing read 70.05 dB at ss_hot, sample 5, while doc/notes/13 had left the headroom open.
      - dcgain prints every sample's margins (Vds - Vdsat of the four stacks) and both boosters' offsets.
-       Wider sinks and cascodes, and the sink Vds lowered to 0.15 V (notes 13, 18, 19).
-     - Open. Rows gain_zero and gain_swing, dcgain at every corner with ten samples. Best figure 71.4 dB at
-       ss_hot on the drawn core (73.4 dB on the schematic), after three recorded attempts; the 3 dB aimed
+       Wider sinks and cascodes, the sink Vds lowered to 0.15 V, then raised 13 to 25 mV above Vdsat with a
+       ceiling on the fold node at fast, hot corners (notes 13, 18, 19, 23).
+     - Open. Rows gain_zero and gain_swing, dcgain at every corner with ten samples. Best figure 71.5 dB at
+       ss_hot sample 7 on the drawn core (CI run of d8e8e68), after four recorded attempts; the 3 dB aimed
        at is not reached.
    * - RV4
      - The noise bench ran code 4 while the trim picks code 7, and read 242 to 248 uV.
      - The noise bench runs all eight codes, reports the worst, prints each block's share of the output
        noise power, and counts the OTA input and wire capacitance in the kT/C term. Larger booster input
        pairs, long-channel fold devices, and booster currents scaled up (note 02).
-     - Open. Row noise at every corner at 105 C; tests/test_noise.py. 201.0 uV at ff, 105 C on the drawn
-       core after three recorded attempts (note 02).
+     - Closed. Row noise at every corner at 105 C; tests/test_noise.py. 195.7 uV at ff, 105 C on the drawn
+       core (CI run of d8e8e68), met with the bias levels of note 23 (note 02).
    * - RV5
      - The trim range lay below the optimum booster bandwidth: the procedure picked code 7 at every corner,
        and at ss_hot codes 0 and 1 never settled.
      - booster_p mirrors six and booster_n two times the DAC current. The loop bench prints each booster's
        crossover over the main loop's for every code.
      - Open in part. Bench loop (ratio_p, ratio_n) and bench trim: every code settles within 45 ns and the
-       pick's neighbours are within 1 ns of it, but the fastest code is still code 7 (note 04).
+       pick is within 0.3 ns of the fastest code. The fastest code lies inside the range at tt (code 5) and
+       ff_cold (code 4), but is still code 7 at ss_hot and ss_cold (note 04).
    * - RV6
      - The booster slew bench modelled a 1 uA step and 12 um2 loads from a fixed kit path.
      - benches/booster_slew.sp feeds the boosters from the bias cell's DAC, loads them with the drawn core,
        and takes the kit from the sign-off header.
      - Bench booster_slew. DR8 is met: booster_p slews at 60.9 V/us at tt and 50.2 V/us at ss_hot at code 0
-       (schematic view, note 22). DR9 is not met: the noise row reads 201.0 uV at ff, 105 C on the drawn
+       (schematic view, note 22). DR9 is met: the noise row reads 195.7 uV at ff, 105 C on the drawn
        core.
    * - RV7
      - The PMOS sources carry about the tail's current at ff and 105 C, so on the full step one cascode
        starves.
      - The trim bench prints the current of the PMOS sources less the tail's at zero output, the lowest over
        the eight codes, with the drawn core's fingers found by their nets.
-     - Open in part. Own row source_margin at every corner (35 uA at ss_hot). The trim bench is not run at the
-       crossing ff, 1.14 V, 105 C, because make crossings leaves it out for its length.
+     - Closed. Own row source_margin at every corner (35.7 uA at ss_hot, CI run of d8e8e68), and the same
+       row at the crossings, where the trim bench now runs: 11.9 uA at ff, 1.14 V, 105 C (doc/crossings.md).
    * - RV8
      - The final value of the 1 V step was read 70 ns after the flip; at ss_hot, code 7 the settling time
        hinged on a few uV of it (29.8 against 42.7 ns).

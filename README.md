@@ -7,8 +7,8 @@ amplifiers. A 3-bit trim of the boosting amplifiers' bias current sets their ban
 chooses the code.
 
 This revision runs every bench of the stage on the drawn and extracted OTA core at every corner. Most rows of
-the specification are met. The output noise at ff, 105 C and the gain at +-0.5 V at ss, 105 C miss by about
-1 %, and the Python model and the flow of ctrl are not built yet (section 6).
+the specification are met. The gain at +-0.5 V at ss, 105 C misses by 0.5 dB in one mismatch sample of ten, and
+the Python model and the flow of ctrl are not built yet (section 6).
 
 ## 1 Design
 
@@ -44,8 +44,8 @@ The blocks are listed below. Leaf cells are xschem schematics, typed out by `cel
 
 ## 2 Results
 
-All figures below come from the clean-clone CI run of `make check` (`.ci/run`) on this revision, unless a row
-names another run. The OTA core (ota with both boosters) is simulated as drawn: Magic's extraction of the layout
+All figures below come from the clean-clone CI run of `make check` (`.ci/run`) of commit d8e8e68, unless a
+row names another run. The OTA core (ota with both boosters) is simulated as drawn: Magic's extraction of the layout
 with its wiring capacitance, its parallel fingers merged into one device each (`laboost/merge.py`). The bias
 cell, CMFB, switches and ctrl are schematics with estimated wire loads and the kit's junction areas. Corners are
 tt (1.20 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C), with the kit's
@@ -56,29 +56,29 @@ which each row is judged.
 
 | row | limit | worst figure | bench, corner | view | status |
 |---|---|---|---|---|---|
-| DC gain at zero output | >= 80 dB | 84.1 dB | dcgain, ss_hot, 10 samples a corner | drawn core | met |
-| DC gain at +-0.5 V output (incremental) | >= 72 dB | 71.4 dB | dcgain, ss_hot sample 9 (80.9 dB at tt) | drawn core | missed, open |
-| DC gain of the OTA core at zero output | >= 80 dB | 85.7 dB | dcgain in ota_core.toml, ss_hot | drawn core, Magic's netlist | met |
-| settling of the 1 V step to 0.01 % at the trimmed code | <= 45 ns | 27.4 ns | trim, ss_hot (20.9 ns at tt, 17.3 ns at ff_cold) | drawn core | met |
-| trimmed code against the fastest code | <= 3 ns | 1.07 ns | trim, ss_hot | drawn core | met |
-| residue error at the trimmed code, 10 MS/s | <= 488 uV | 102 uV | trim, tt (8.7 uV at ff_cold) | drawn core | met |
-| residue error at typical, code 4, 10 MS/s | <= 244 uV | 42.3 uV | residue, tt | drawn core | met |
-| power at 10 MS/s | <= 2.5 mW | 2.20 mW | residue, tt | drawn core | met |
-| phase margin of the gain-of-two loop, every code | >= 60 deg | 86.9 deg | loop, ff_cold | drawn core | met |
+| DC gain at zero output | >= 80 dB | 85.7 dB | dcgain, ss_hot, 10 samples a corner | drawn core | met |
+| DC gain at +-0.5 V output (incremental) | >= 72 dB | 71.5 dB | dcgain, ss_hot sample 7 (82.4 dB at tt) | drawn core | missed, open |
+| DC gain of the OTA core at zero output | >= 80 dB | 87.1 dB | dcgain in ota_core.toml, ss_hot | drawn core, Magic's netlist | met |
+| settling of the 1 V step to 0.01 % at the trimmed code | <= 45 ns | 26.1 ns | trim, ss_hot (20.6 ns at tt, 16.6 ns at ff_cold) | drawn core | met |
+| trimmed code against the fastest code | <= 3 ns | 0.27 ns | trim, ss_hot | drawn core | met |
+| residue error at the trimmed code, 10 MS/s | <= 488 uV | 91.2 uV | trim, tt (11.1 uV at ff_cold) | drawn core | met |
+| residue error at typical, code 4, 10 MS/s | <= 244 uV | 38.2 uV | residue, tt | drawn core | met |
+| power at 10 MS/s | <= 2.5 mW | 2.22 mW | residue, tt | drawn core | met |
+| phase margin of the gain-of-two loop, every code | >= 60 deg | 86.9 deg | loop, ss_hot | drawn core | met |
 | phase margin of the boosting loops, every code | >= 45 deg | 49.7 deg | loop, ss_cold | drawn core, loops cut in the flat netlist | met |
-| phase margin of the boosters' common-mode loops | >= 45 deg | 52.5 deg | loop, ff_cold | drawn core, loops cut in the flat netlist | met |
-| phase margin of the OTA's common-mode loop | >= 45 deg | 85.6 deg | loop, ss_cold | drawn core | met |
-| booster rail margin after a supply ramp | >= 100 mV | 377 mV | startup, ss_hot, 4 samples a corner | drawn core | met |
-| output noise at 105 C, .noise plus kT/C (estimate), worst code | <= 200 uV | 201.0 uV | noise, ff_cold at 105 C, code 0 (195.5 uV at tt) | drawn core | missed, open |
+| phase margin of the boosters' common-mode loops | >= 45 deg | 50.7 deg | loop, ff_cold | drawn core, loops cut in the flat netlist | met |
+| phase margin of the OTA's common-mode loop | >= 45 deg | 85.0 deg | loop, ss_cold | drawn core | met |
+| booster rail margin after a supply ramp | >= 100 mV | 352 mV | startup, ss_cold sample 1, 4 samples a corner | drawn core | met |
+| output noise at 105 C, .noise plus kT/C (estimate), worst code | <= 200 uV | 195.7 uV | noise, ff_cold at 105 C, code 0 (189.9 uV at tt) | drawn core | met |
 | SFDR (model) | >= 72 dBc | none | the model is not built | - | open |
 | model settling against transistors | <= 10 % | none | the model is not built | - | open |
 | logic bench failures and unknowns after reset | 0 | 0 and 0 | logic (Icarus, typical delays) | RTL | met |
 | setup, hold and route of ctrl | >= 0 ns, 0 | none | the flow is not built | - | open |
 | bootswitch R_on and its spread (own rows) | <= 100, <= 7 ohm | 34.9, 4.4 ohm | switch_ron, ss_hot and ss_cold | schematic | met |
-| output common mode of the static benches (own rows) | <= 10 mV | 6.7 mV | dcgain, loop, noise, ff_cold | drawn core | met |
-| PMOS source current over the tail (own row) | >= 0 uA | 35.4 uA | trim, ss_hot | drawn core | met |
-| settling within 35 ns (stretch) | <= 35 ns | 27.4 ns | trim, ss_hot | drawn core | met |
-| offset, one sigma (reported) | none | 1.29 mV | dcgain, tt, 10 samples | drawn core | reported |
+| output common mode of the static benches (own rows) | <= 10 mV | 4.1 mV | dcgain, loop, noise, ff_cold | drawn core | met |
+| PMOS source current over the tail (own row) | >= 0 uA | 35.7 uA | trim, ss_hot | drawn core | met |
+| settling within 35 ns (stretch) | <= 35 ns | 26.1 ns | trim, ss_hot | drawn core | met |
+| offset, one sigma (reported) | none | 1.47 mV | dcgain, tt, 10 samples | drawn core | reported |
 | area of the OTA core (reported) | none | 55,514 um2 | ota_core.toml, bounding box | layout | reported |
 
 The layout of the OTA core, drawn by `layout/ota_core.tcl` through Magic's own device generators, is shown
@@ -93,13 +93,15 @@ The gain-of-two loop at tt for codes 0, 4 and 7 is plotted in doc/bode.png (doc/
 bench). The loop bench prints each booster's crossover over the main loop's, the normalised bandwidth of the
 reference paper (section III), where the optimum lies near a booster bandwidth equal to the main amplifier's
 gain-bandwidth product, a ratio of about 2.2 here since the loop's feedback factor is about 0.45. booster_p spans
-1.4 to 2.5 times the main loop's crossover over the eight codes at ss_hot (1.6 to 2.5 at tt) and booster_n 0.45
-to 1.1 times. The trim procedure picks code 7 at tt, 2 at ss_hot, 3 at ss_cold and 1 at ff_cold, all on a plateau
-of the settling time within about 1 ns of the fastest code (doc/notes/04-trim-pick-gap.md).
+1.4 to 2.5 times the main loop's crossover over the eight codes at ss_hot (1.5 to 2.5 at tt) and booster_n 0.46
+to 1.2 times. The trim procedure picks code 7 at tt, 4 at ss_hot, 2 at ss_cold and 3 at ff_cold, all on a plateau
+of the settling time within 0.3 ns of the fastest code, which is code 5 at tt, 4 at ff_cold and 7 at ss_hot and
+ss_cold (doc/notes/04-trim-pick-gap.md).
 
 The stage was also run at the crossings of the ranges (`make crossings`, outside CI); the table is in
-doc/crossings.md. At ff, 1.14 V, 105 C the gain, the noise and the residue miss their rows, and with slow
-transistors against fast passives at 105 C the noise misses; these are listed as open.
+doc/crossings.md, and includes the trim bench. At ff, 1.14 V, 105 C the gain at +-0.5 V misses its row
+(57.2 dB), and with slow transistors against fast passives at 105 C the noise misses (200.8 uV); both are listed
+as open. The source current over the tail is 11.9 uA at ff, 1.14 V, 105 C, the lowest of the crossings.
 
 The findings of the design reviews, with their failing cases, fixes and covering runs, are in
 doc/design_review.rst (DR1 to DR10 on the plan, SR1 to SR3 from a second review, RV1 to RV12 on the first
@@ -139,9 +141,10 @@ means that everything that failed is on the list of open items, `signoff/pending
 
 `.ci/run` installs the tools it uses where they are missing, checks that each can do what the project needs,
 builds from source and runs `make check` with an empty HOME, then prints the open items. `make check` also
-draws the OTA core, extracts it and runs the own rule script. A whole CI run on a clean clone took 47 minutes on
-8 cores, 43 of them in signoff/laboost.toml and most of that in the trim bench at four corners on the drawn core.
-That is over the 30 minutes that CI aims at, and is listed as open.
+draws the OTA core, extracts it and runs the own rule script. The CI run of commit d8e8e68 on a clean clone took
+17 minutes on 8 cores (1026 s), 15 of them in signoff/laboost.toml, most of that in the trim bench at four
+corners on the drawn core. The step limits of the stage transients were chosen against runs at a five times
+shorter step (doc/notes/24-transient-step-limits.md).
 
 ## 5 Files
 
@@ -161,8 +164,7 @@ That is over the 30 minutes that CI aims at, and is listed as open.
 ## 6 Open items
 
 `signoff/pending` lists every row that is not met and every part that is not built, with its reason and best
-figure. The rows still missed are the output noise at ff, 105 C (201.0 uV, doc/notes/02-booster-noise.md) and
-the gain at +-0.5 V at ss_hot (71.4 dB, doc/notes/13-headroom-at-ss-hot.md, 18 and 19), each after three recorded
-attempts. Not built yet are the Python model with its SFDR row, the OpenROAD flow of ctrl and the stage with the
-routed ctrl, with their planted faults. Also open are the trim range against the technique's optimum (RV5), the
-source margin at the fast, hot crossing (RV7), the crossings that miss rows, and the CI time.
+figure. The row still missed is the gain at +-0.5 V at ss_hot (71.5 dB, doc/notes/13-headroom-at-ss-hot.md, 18,
+19 and 23), after four recorded attempts. Not built yet are the Python model with its SFDR row, the OpenROAD
+flow of ctrl and the stage with the routed ctrl, with their planted faults. Also open are the trim range against
+the technique's optimum (RV5) and the two crossings that miss rows.

@@ -45,3 +45,9 @@ picks code 7 at tt (20.85 ns), code 2 at ss_hot (27.42 ns), code 3 at ss_cold (2
 (17.32 ns), with gaps to the fastest code of 0, 1.07, 0.24 and 0.38 ns. The fastest code is code 4 at ff_cold,
 inside the range, and code 7 at the other corners, within 0.5 ns of codes 4 to 6. Every code settles within
 45 ns at every corner, the slowest being code 0 at ss_hot (32.37 ns).
+
+With the bias levels of note 23, the clean-clone CI run of commit d8e8e68 gives the following picks. The
+procedure picks code 7 at tt (20.57 ns), 4 at ss_hot (26.15 ns), 2 at ss_cold (24.39 ns) and 3 at ff_cold
+(16.64 ns), with gaps to the fastest code of 0.03, 0.27, 0.25 and 0.03 ns. The fastest code is now inside the
+range at tt (code 5) and ff_cold (code 4), and still code 7 at ss_hot and ss_cold, where codes 4 to 6 are within
+0.27 ns of it. The slowest code at any corner is code 0 at ss_hot (31.22 ns).

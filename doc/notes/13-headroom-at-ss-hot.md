@@ -7,13 +7,14 @@ VCM +- 0.25 V. At 0.5 V differential output the cascodes lose 50 to 78 mV of mar
 sinks sit about 10 mV above Vdsat.
 
 The row gain_swing (72 dB at +-0.5 V, ten mismatch samples at every corner) is judged by the incremental gain
-from a fit of a few mV of output at +-0.5 V, the lower side. Three attempts are recorded, one a note.
+from a fit of a few mV of output at +-0.5 V, the lower side. Four attempts are recorded, one a note.
 
 | attempt | note | change | worst gain at +-0.5 V, ss_hot |
 |---|---|---|---|
 | 1 | this note | larger booster input pairs (offset), CMFB node reset only while RST_N is low | 69.6 dB (schematic) |
 | 2 | 18 | wider sinks and cascodes, sink Vds lowered from 0.20 to 0.15 V | 73.4 dB (schematic), 71.3 dB (extracted) |
 | 3 | 19 | the split moved further toward the cascodes, and more area against mismatch | 74.1 dB (schematic), sources below Vdsat at zero |
+| 4 | 23 | sinks 13 to 25 mV above Vdsat, fold node ceiling at fast, hot corners | 71.5 dB (extracted, CI run of d8e8e68) |
 
 ## Attempt 1
 

@@ -111,3 +111,7 @@ The other benches gave the following figures with the kept cell.
 | start-up, ff_hot_low and ss_cold, nominal, rail margin | | 406 and 451 mV |
 
 The trim bench was not run with the new cell.
+
+The trim bench was then run at every locked corner by the clean-clone CI run of commit d8e8e68 (settling at the
+pick 26.15 ns at ss_hot, source margin 35.7 uA) and at the crossings by `make crossings` (doc/crossings.md),
+where the source margin at ff, 1.14 V, 105 C is 11.9 uA.

@@ -30,3 +30,5 @@ The tight rerun of the two leading codes now halves the step limit to 50 ps besi
 absolute tolerances, so that a pick which hangs on the step limit fails the bench. With two simulations at
 once, the trim bench at ss_hot took 790 s (codes 109 to 136 s each, residue 122 s, tight reruns 164 and
 187 s at 20 ps; the 50 ps rerun is shorter). The start-up run takes 61 s.
+
+The clean-clone CI run of commit d8e8e68 took 1026 s on 8 cores, 893 s of it in signoff/laboost.toml.

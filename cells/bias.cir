@@ -70,14 +70,14 @@ XM33 NB2   IBIAS VSS VSS sg13_lv_nmos w=2.16u l=2u   ng=4  $ 2.4 uA slice
 XM34 IBN   TRIM2 NB2 VSS sg13_lv_nmos w=1u    l=0.13u ng=1 $ slice switch
 
 * booster_p current, sourced
-XM35 DACP  IBIAS VSS VSS sg13_lv_nmos w=2.7u  l=2u   ng=5  $ 3 uA, one LSB a PMOS finger
+XM35 DACP  IBIAS VSS VSS sg13_lv_nmos w=2.7u  l=2u   ng=5  $ 3 uA into the PMOS reference
 XM36 DACP  DACP  VDD VDD sg13_lv_pmos w=5u    l=1u   ng=5  $ PMOS DAC reference, 0.6 uA a finger
 XM37 IBP   DACP  VDD VDD sg13_lv_pmos w=2u    l=1u   ng=2  $ 1.2 uA fixed part
-XM38 PB0   DACP  VDD VDD sg13_lv_pmos w=1u    l=1u   ng=1  $ 0.6 uA slice, one LSB
+XM38 PB0   DACP  VDD VDD sg13_lv_pmos w=0.665u l=1u  ng=1  $ 0.4 uA slice, one LSB, so booster_p stays saturated at code 7
 XM39 IBP   TRIM0B PB0 VDD sg13_lv_pmos w=1u   l=0.13u ng=1 $ slice switch
-XM40 PB1   DACP  VDD VDD sg13_lv_pmos w=2u    l=1u   ng=2  $ 1.2 uA slice
+XM40 PB1   DACP  VDD VDD sg13_lv_pmos w=1.33u l=1u   ng=2  $ 0.8 uA slice
 XM41 IBP   TRIM1B PB1 VDD sg13_lv_pmos w=1u   l=0.13u ng=1 $ slice switch
-XM42 PB2   DACP  VDD VDD sg13_lv_pmos w=4u    l=1u   ng=4  $ 2.4 uA slice
+XM42 PB2   DACP  VDD VDD sg13_lv_pmos w=2.66u l=1u   ng=4  $ 1.6 uA slice
 XM43 IBP   TRIM2B PB2 VDD sg13_lv_pmos w=1u   l=0.13u ng=1 $ slice switch
 
 * wire loads

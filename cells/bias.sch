@@ -262,7 +262,7 @@ C {lab_pin.sym} 720 2050 0 0 {name=l159 lab=DACP}
 C {lab_pin.sym} 680 2080 0 1 {name=l160 lab=IBIAS}
 C {lab_pin.sym} 720 2110 0 0 {name=l161 lab=VSS}
 C {lab_pin.sym} 720 2080 0 0 {name=l162 lab=VSS}
-T {3 uA, one LSB a PMOS finger} 820 2070 0 0 0.2 0.2 {}
+T {3 uA into the PMOS reference} 820 2070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2080 0 0 {name=M36 w=5u l=1u ng=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2110 0 0 {name=l163 lab=DACP}
 C {lab_pin.sym} 1380 2080 0 1 {name=l164 lab=DACP}
@@ -275,36 +275,36 @@ C {lab_pin.sym} -20 2240 0 1 {name=l168 lab=DACP}
 C {lab_pin.sym} 20 2210 0 0 {name=l169 lab=VDD}
 C {lab_pin.sym} 20 2240 0 0 {name=l170 lab=VDD}
 T {1.2 uA fixed part} 120 2230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 2240 0 0 {name=M38 w=1u l=1u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 2240 0 0 {name=M38 w=0.665u l=1u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 2270 0 0 {name=l171 lab=PB0}
 C {lab_pin.sym} 680 2240 0 1 {name=l172 lab=DACP}
 C {lab_pin.sym} 720 2210 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} 720 2240 0 0 {name=l174 lab=VDD}
-T {0.6 uA slice, one LSB} 820 2230 0 0 0.2 0.2 {}
+T {0.4 uA slice, one LSB, so booster_p stays saturated at code 7} 820 2230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2240 0 0 {name=M39 w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2270 0 0 {name=l175 lab=IBP}
 C {lab_pin.sym} 1380 2240 0 1 {name=l176 lab=TRIM0B}
 C {lab_pin.sym} 1420 2210 0 0 {name=l177 lab=PB0}
 C {lab_pin.sym} 1420 2240 0 0 {name=l178 lab=VDD}
 T {slice switch} 1520 2230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=M40 w=2u l=1u ng=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=M40 w=1.33u l=1u ng=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 0 {name=l179 lab=PB1}
 C {lab_pin.sym} -20 2400 0 1 {name=l180 lab=DACP}
 C {lab_pin.sym} 20 2370 0 0 {name=l181 lab=VDD}
 C {lab_pin.sym} 20 2400 0 0 {name=l182 lab=VDD}
-T {1.2 uA slice} 120 2390 0 0 0.2 0.2 {}
+T {0.8 uA slice} 120 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 2400 0 0 {name=M41 w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 2430 0 0 {name=l183 lab=IBP}
 C {lab_pin.sym} 680 2400 0 1 {name=l184 lab=TRIM1B}
 C {lab_pin.sym} 720 2370 0 0 {name=l185 lab=PB1}
 C {lab_pin.sym} 720 2400 0 0 {name=l186 lab=VDD}
 T {slice switch} 820 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2400 0 0 {name=M42 w=4u l=1u ng=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2400 0 0 {name=M42 w=2.66u l=1u ng=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2430 0 0 {name=l187 lab=PB2}
 C {lab_pin.sym} 1380 2400 0 1 {name=l188 lab=DACP}
 C {lab_pin.sym} 1420 2370 0 0 {name=l189 lab=VDD}
 C {lab_pin.sym} 1420 2400 0 0 {name=l190 lab=VDD}
-T {2.4 uA slice} 1520 2390 0 0 0.2 0.2 {}
+T {1.6 uA slice} 1520 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2560 0 0 {name=M43 w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2590 0 0 {name=l191 lab=IBP}
 C {lab_pin.sym} -20 2560 0 1 {name=l192 lab=TRIM2B}

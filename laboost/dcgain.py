@@ -3,10 +3,12 @@
 # ----------------------------------------------------------------------
 """Every figure is read from a least-squares line over +-10 mV of differential
 output around 0, +0.5 and -0.5 V. The input difference is fitted against the
-output, because the output is the well-resolved quantity of the two."""
+output, because the output is the well-resolved quantity of the two. The
+sweeps run at each of the eight trim codes, since the tester may pick any."""
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -19,6 +21,10 @@ REACH = 0.8
 RAW = "dcgain.raw"
 
 POINTS = {"zero": 0.0, "high": 0.5, "low": -0.5}
+
+CODES = range(8)
+NOMINAL = 4
+WORKERS = 2
 
 # The fits need tighter tolerances than the sign-off header sets, so these
 # options follow the header, where they win.
@@ -120,15 +126,51 @@ def figures(data, probes):
     return found
 
 
+def summary(found):
+    """Figures over the codes from {code: figures}.
+
+    The gains and the common mode are the worst over the codes, each with its
+    code, and the margins and booster offsets are those of the code with the
+    lowest gain at +-0.5 V. The offset is the nominal code's.
+    """
+    if NOMINAL not in found:
+        raise DcGainError(f"no figures at the nominal code {NOMINAL}")
+    limiting = min(found, key=lambda code: found[code]["gain_swing_db"])
+    figures = dict(found[limiting])
+    for name in ("gain_zero_db", "gain_swing_db"):
+        code = min(found, key=lambda code: found[code][name])
+        figures[name] = found[code][name]
+        figures[name.replace("_db", "_code")] = code
+    if "gain_zero_vv" in figures:
+        figures["gain_zero_vv"] = found[figures["gain_zero_code"]]["gain_zero_vv"]
+    code = max(found, key=lambda code: found[code]["cm_abs_mv"])
+    figures.update(cm_mv=found[code]["cm_mv"], cm_abs_mv=found[code]["cm_abs_mv"])
+    figures["offset_mv"] = found[NOMINAL]["offset_mv"]
+    for code, each in found.items():
+        figures[f"code{code}_gain_zero_db"] = each["gain_zero_db"]
+        figures[f"code{code}_gain_swing_db"] = each["gain_swing_db"]
+    return figures
+
+
+def one_code(code, folder, probes):
+    deck = deck_from("dcgain.sp", folder / f"code{code}", [OPTIONS, f".param code={code}", *saves(probes)])
+    run(deck)
+    try:
+        return figures(sweeps(deck.parent / RAW), probes)
+    except DcGainError as error:
+        raise DcGainError(f"code {code}: {error}") from None
+
+
 def main():
     try:
         _, netlist, folder = signoff_files()
         probes = probe.probes(netlist.read_text())
-        run(deck_from("dcgain.sp", folder, [OPTIONS, *saves(probes)]))
-        found = figures(sweeps(folder / RAW), probes)
+        with ThreadPoolExecutor(WORKERS) as pool:
+            found = dict(zip(CODES, pool.map(lambda code: one_code(code, folder, probes), CODES)))
+        result = summary(found)
     except (probe.ProbeError, SimulationError, raw.RawError, DcGainError) as error:
         sys.exit(f"dcgain: {error}")
-    for name, value in found.items():
+    for name, value in result.items():
         print(f"{name} = {value:.4f}")
 
 

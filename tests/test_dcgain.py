@@ -161,3 +161,32 @@ def test_run_outside_signoff_exits(monkeypatch, capsys):
         dcgain.main()
     assert "run this bench through signoff" in str(stop.value.code)
     assert capsys.readouterr().out == ""
+
+
+def code_figures(gain_zero, gain_swing, cm_mv, offset_mv=0.0, margin=10.0):
+    return {"gain_zero_db": gain_zero, "gain_swing_db": gain_swing, "cm_mv": cm_mv, "cm_abs_mv": abs(cm_mv),
+            "offset_mv": offset_mv, "margin_zero_mv": margin}
+
+
+@pytest.mark.parametrize("order", [(0, 4, 7), (7, 4, 0)])
+def test_summary_takes_the_worst_code(order):
+    figures = {0: code_figures(95.0, 84.0, 1.0, margin=30.0), 4: code_figures(88.0, 82.0, -3.0, offset_mv=1.5),
+               7: code_figures(83.5, 79.5, 2.0, margin=-4.0)}
+    found = dcgain.summary({code: figures[code] for code in order})
+    assert (found["gain_zero_db"], found["gain_zero_code"]) == (83.5, 7)
+    assert (found["gain_swing_db"], found["gain_swing_code"]) == (79.5, 7)
+    assert (found["cm_mv"], found["cm_abs_mv"]) == (-3.0, 3.0)
+    assert found["offset_mv"] == 1.5
+    assert found["margin_zero_mv"] == -4.0
+    assert found["code0_gain_zero_db"] == 95.0 and found["code4_gain_swing_db"] == 82.0
+
+
+def test_summary_splits_the_worst_rows():
+    found = dcgain.summary({4: code_figures(81.0, 75.0, 0.5), 7: code_figures(84.0, 73.0, 0.2)})
+    assert (found["gain_zero_db"], found["gain_zero_code"]) == (81.0, 4)
+    assert (found["gain_swing_db"], found["gain_swing_code"]) == (73.0, 7)
+
+
+def test_summary_needs_the_nominal_code():
+    with pytest.raises(DcGainError, match="nominal"):
+        dcgain.summary({0: code_figures(90.0, 80.0, 0.1), 7: code_figures(85.0, 78.0, 0.1)})

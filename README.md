@@ -120,7 +120,7 @@ The macro's pins are listed below.
 | CLK | in | 10 MHz, 50 % duty, high for sampling (phi1) |
 | RST_N | in | low holds phi1 with every reference switch off |
 | DEC_HI, DEC_LO | in | thermometer decision: 00 is -1, 01 and 10 are 0, 11 is +1 |
-| TRIM2..TRIM0 | in | booster current code k, I = (2 + k) x 0.6 uA into each booster's reference, which booster_p mirrors six times and booster_n twice |
+| TRIM2..TRIM0 | in | booster current code k, (2 + k) x 0.6 uA into booster_n's reference, which it mirrors twice, and 1.2 + 0.4 k uA into booster_p's, which it mirrors six times |
 | VDD, VSS | supply | 1.14 to 1.26 V |
 
 The amplify phase ends about 1 ns after CLK rises (0.8 ns at ff_cold, 1.5 ns at ss_hot), one delay tap after

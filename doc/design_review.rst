@@ -91,7 +91,7 @@ run that covers it now. A finding whose run needs later work says so.
      - medium
      - One transient per code plus one full-rate run, two workers a
        command, short decks.
-     - CI wall time, recorded in the README: 17 minutes on a clean clone
+     - CI wall time, recorded in the README: 25 minutes on a clean clone
        (note 24).
 
 2. Cases from a second review
@@ -146,6 +146,7 @@ cases. Each case that held for the plan is entered below in the same form.
 The first landing of the whole stage was reviewed against the locked rows at every corner and against its
 own benches. Each finding below names the case that was run or read on that landing, the fix, and the run or
 test that covers it now. A finding that is not closed is marked open and stands in signoff/pending.
+RV13 was found later, on the stage with the drawn core, and is entered in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -174,24 +175,24 @@ test that covers it now. A finding that is not closed is marked open and stands 
      - dcgain prints every sample's margins (Vds - Vdsat of the four stacks) and both boosters' offsets.
        Wider sinks and cascodes, the sink Vds lowered to 0.15 V, then raised 13 to 25 mV above Vdsat with a
        ceiling on the fold node at fast, hot corners (notes 13, 18, 19, 23).
-     - Open. Rows gain_zero and gain_swing, dcgain at every corner with ten samples. Best figure 71.5 dB at
-       ss_hot sample 7 on the drawn core (CI run of d8e8e68), after four recorded attempts; the 3 dB aimed
-       at is not reached.
+     - Open. Rows gain_zero and gain_swing, dcgain at every corner and code with ten samples. Best figure 70.9
+       dB at ss_hot sample 7, code 7, on the drawn core (72.1 dB at code 4 of that sample, CI run of 257d809),
+       after four recorded attempts; the 3 dB aimed at is not reached.
    * - RV4
      - The noise bench ran code 4 while the trim picks code 7, and read 242 to 248 uV.
      - The noise bench runs all eight codes, reports the worst, prints each block's share of the output
        noise power, and counts the OTA input and wire capacitance in the kT/C term. Larger booster input
        pairs, long-channel fold devices, and booster currents scaled up (note 02).
-     - Closed. Row noise at every corner at 105 C; tests/test_noise.py. 195.7 uV at ff, 105 C on the drawn
-       core (CI run of d8e8e68), met with the bias levels of note 23 (note 02).
+     - Closed. Row noise at every corner at 105 C; tests/test_noise.py. 195.8 uV at ff, 105 C on the drawn
+       core (CI run of 257d809), met with the bias levels of note 23 (note 02).
    * - RV5
      - The trim range lay below the optimum booster bandwidth: the procedure picked code 7 at every corner,
        and at ss_hot codes 0 and 1 never settled.
      - booster_p mirrors six and booster_n two times the DAC current. The loop bench prints each booster's
        crossover over the main loop's for every code.
      - Open in part. Bench loop (ratio_p, ratio_n) and bench trim: every code settles within 45 ns and the
-       pick is within 0.3 ns of the fastest code. The fastest code lies inside the range at tt (code 5) and
-       ff_cold (code 4), but is still code 7 at ss_hot and ss_cold (note 04).
+       pick is within 0.4 ns of the fastest code. The fastest code lies inside the range at tt (code 6) and
+       ff_cold (code 5), but is still code 7 at ss_hot and ss_cold (note 04).
    * - RV6
      - The booster slew bench modelled a 1 uA step and 12 um2 loads from a fixed kit path.
      - benches/booster_slew.sp feeds the boosters from the bias cell's DAC, loads them with the drawn core,
@@ -204,7 +205,7 @@ test that covers it now. A finding that is not closed is marked open and stands 
        starves.
      - The trim bench prints the current of the PMOS sources less the tail's at zero output, the lowest over
        the eight codes, with the drawn core's fingers found by their nets.
-     - Closed. Own row source_margin at every corner (35.7 uA at ss_hot, CI run of d8e8e68), and the same
+     - Closed. Own row source_margin at every corner (36.1 uA at ss_hot, CI run of 257d809), and the same
        row at the crossings, where the trim bench now runs: 11.9 uA at ff, 1.14 V, 105 C (doc/crossings.md).
    * - RV8
      - The final value of the 1 V step was read 70 ns after the flip; at ss_hot, code 7 the settling time
@@ -233,3 +234,12 @@ test that covers it now. A finding that is not closed is marked open and stands 
        what the project needs (ngspice with OSDI PSP, Yosys with read_slang, xschem that netlists, iverilog
        with -g2012).
      - .ci/run on a clean clone.
+   * - RV13
+     - The dcgain bench ran the nominal trim code 4 alone, while the procedure picks code 7 at tt. At code 7
+       booster_p's output cascode left saturation, and the gain at zero output fell to 76.8 dB at tt and
+       70.8 dB at ff_cold (worst of ten samples).
+     - booster_p's DAC slices are 0.4 uA an LSB instead of 0.6 uA. The dcgain bench runs all eight codes and
+       reports the worst of each gain with its code (note 25).
+     - Rows gain_zero and gain_swing, dcgain at every corner with ten samples at every code;
+       tests/test_dcgain.py. The gain at zero output is met at every code, worst 82.2 dB at ff_cold,
+       code 7 (CI run of 257d809).

@@ -7,8 +7,8 @@ amplifiers. A 3-bit trim of the boosting amplifiers' bias current sets their ban
 chooses the code.
 
 This revision runs every bench of the stage on the drawn and extracted OTA core at every corner. Most rows of
-the specification are met. The gain at +-0.5 V at ss, 105 C misses by 0.5 dB in one mismatch sample of ten, and
-the Python model and the flow of ctrl are not built yet (section 6).
+the specification are met at every trim code. The gain at +-0.5 V at ss, 105 C misses by 1.1 dB in one mismatch
+sample of ten, and the Python model and the flow of ctrl are not built yet (section 6).
 
 ## 1 Design
 
@@ -44,7 +44,7 @@ The blocks are listed below. Leaf cells are xschem schematics, typed out by `cel
 
 ## 2 Results
 
-All figures below come from the clean-clone CI run of `make check` (`.ci/run`) of commit d8e8e68, unless a
+All figures below come from the clean-clone CI run of `make check` (`.ci/run`) of commit 257d809, unless a
 row names another run. The OTA core (ota with both boosters) is simulated as drawn: Magic's extraction of the layout
 with its wiring capacitance, its parallel fingers merged into one device each (`laboost/merge.py`). The bias
 cell, CMFB, switches and ctrl are schematics with estimated wire loads and the kit's junction areas. Corners are
@@ -56,29 +56,29 @@ which each row is judged.
 
 | row | limit | worst figure | bench, corner | view | status |
 |---|---|---|---|---|---|
-| DC gain at zero output | >= 80 dB | 85.7 dB | dcgain, ss_hot, 10 samples a corner | drawn core | met |
-| DC gain at +-0.5 V output (incremental) | >= 72 dB | 71.5 dB | dcgain, ss_hot sample 7 (82.4 dB at tt) | drawn core | missed, open |
-| DC gain of the OTA core at zero output | >= 80 dB | 87.1 dB | dcgain in ota_core.toml, ss_hot | drawn core, Magic's netlist | met |
-| settling of the 1 V step to 0.01 % at the trimmed code | <= 45 ns | 26.1 ns | trim, ss_hot (20.6 ns at tt, 16.6 ns at ff_cold) | drawn core | met |
-| trimmed code against the fastest code | <= 3 ns | 0.27 ns | trim, ss_hot | drawn core | met |
-| residue error at the trimmed code, 10 MS/s | <= 488 uV | 91.2 uV | trim, tt (11.1 uV at ff_cold) | drawn core | met |
-| residue error at typical, code 4, 10 MS/s | <= 244 uV | 38.2 uV | residue, tt | drawn core | met |
-| power at 10 MS/s | <= 2.5 mW | 2.22 mW | residue, tt | drawn core | met |
+| DC gain at zero output, worst of the eight codes | >= 80 dB | 82.2 dB | dcgain, ff_cold sample 6, code 7, 10 samples a corner | drawn core | met |
+| DC gain at +-0.5 V output (incremental), worst of the eight codes | >= 72 dB | 70.9 dB | dcgain, ss_hot sample 7, code 7 (79.5 dB at tt) | drawn core | missed, open |
+| DC gain of the OTA core at zero output | >= 80 dB | 84.9 dB | dcgain in ota_core.toml, ss_hot | drawn core, Magic's netlist | met |
+| settling of the 1 V step to 0.01 % at the trimmed code | <= 45 ns | 26.2 ns | trim, ss_hot (20.5 ns at tt, 17.0 ns at ff_cold) | drawn core | met |
+| trimmed code against the fastest code | <= 3 ns | 0.40 ns | trim, ff_cold | drawn core | met |
+| residue error at the trimmed code, 10 MS/s | <= 488 uV | 62.4 uV | trim, ss_hot (51.4 uV at tt) | drawn core | met |
+| residue error at typical, code 4, 10 MS/s | <= 244 uV | 30.0 uV | residue, tt | drawn core | met |
+| power at 10 MS/s | <= 2.5 mW | 2.15 mW | residue, tt | drawn core | met |
 | phase margin of the gain-of-two loop, every code | >= 60 deg | 86.9 deg | loop, ss_hot | drawn core | met |
-| phase margin of the boosting loops, every code | >= 45 deg | 49.7 deg | loop, ss_cold | drawn core, loops cut in the flat netlist | met |
+| phase margin of the boosting loops, every code | >= 45 deg | 51.0 deg | loop, ff_cold | drawn core, loops cut in the flat netlist | met |
 | phase margin of the boosters' common-mode loops | >= 45 deg | 50.7 deg | loop, ff_cold | drawn core, loops cut in the flat netlist | met |
-| phase margin of the OTA's common-mode loop | >= 45 deg | 85.0 deg | loop, ss_cold | drawn core | met |
+| phase margin of the OTA's common-mode loop | >= 45 deg | 84.8 deg | loop, ss_cold | drawn core | met |
 | booster rail margin after a supply ramp | >= 100 mV | 352 mV | startup, ss_cold sample 1, 4 samples a corner | drawn core | met |
-| output noise at 105 C, .noise plus kT/C (estimate), worst code | <= 200 uV | 195.7 uV | noise, ff_cold at 105 C, code 0 (189.9 uV at tt) | drawn core | met |
+| output noise at 105 C, .noise plus kT/C (estimate), worst code | <= 200 uV | 195.8 uV | noise, ff_cold at 105 C, code 0 (189.9 uV at tt) | drawn core | met |
 | SFDR (model) | >= 72 dBc | none | the model is not built | - | open |
 | model settling against transistors | <= 10 % | none | the model is not built | - | open |
 | logic bench failures and unknowns after reset | 0 | 0 and 0 | logic (Icarus, typical delays) | RTL | met |
 | setup, hold and route of ctrl | >= 0 ns, 0 | none | the flow is not built | - | open |
 | bootswitch R_on and its spread (own rows) | <= 100, <= 7 ohm | 34.9, 4.4 ohm | switch_ron, ss_hot and ss_cold | schematic | met |
-| output common mode of the static benches (own rows) | <= 10 mV | 4.1 mV | dcgain, loop, noise, ff_cold | drawn core | met |
-| PMOS source current over the tail (own row) | >= 0 uA | 35.7 uA | trim, ss_hot | drawn core | met |
-| settling within 35 ns (stretch) | <= 35 ns | 26.1 ns | trim, ss_hot | drawn core | met |
-| offset, one sigma (reported) | none | 1.47 mV | dcgain, tt, 10 samples | drawn core | reported |
+| output common mode of the static benches (own rows) | <= 10 mV | 4.7 mV | dcgain, loop, noise, ff_cold | drawn core | met |
+| PMOS source current over the tail (own row) | >= 0 uA | 36.1 uA | trim, ss_hot | drawn core | met |
+| settling within 35 ns (stretch) | <= 35 ns | 26.2 ns | trim, ss_hot | drawn core | met |
+| offset, one sigma (reported) | none | 1.48 mV | dcgain, tt, 10 samples, code 4 | drawn core | reported |
 | area of the OTA core (reported) | none | 55,514 um2 | ota_core.toml, bounding box | layout | reported |
 
 The layout of the OTA core, drawn by `layout/ota_core.tcl` through Magic's own device generators, is shown
@@ -93,9 +93,9 @@ The gain-of-two loop at tt for codes 0, 4 and 7 is plotted in doc/bode.png (doc/
 bench). The loop bench prints each booster's crossover over the main loop's, the normalised bandwidth of the
 reference paper (section III), where the optimum lies near a booster bandwidth equal to the main amplifier's
 gain-bandwidth product, a ratio of about 2.2 here since the loop's feedback factor is about 0.45. booster_p spans
-1.4 to 2.5 times the main loop's crossover over the eight codes at ss_hot (1.5 to 2.5 at tt) and booster_n 0.46
-to 1.2 times. The trim procedure picks code 7 at tt, 4 at ss_hot, 2 at ss_cold and 3 at ff_cold, all on a plateau
-of the settling time within 0.3 ns of the fastest code, which is code 5 at tt, 4 at ff_cold and 7 at ss_hot and
+1.4 to 2.3 times the main loop's crossover over the eight codes at ss_hot (1.5 to 2.4 at tt) and booster_n 0.46
+to 1.2 times. The trim procedure picks code 7 at tt, 4 at ss_hot, 2 at ss_cold and 1 at ff_cold, all on a plateau
+of the settling time within 0.4 ns of the fastest code, which is code 6 at tt, 5 at ff_cold and 7 at ss_hot and
 ss_cold (doc/notes/04-trim-pick-gap.md).
 
 The stage was also run at the crossings of the ranges (`make crossings`, outside CI); the table is in
@@ -105,7 +105,7 @@ as open. The source current over the tail is 11.9 uA at ff, 1.14 V, 105 C, the l
 
 The findings of the design reviews, with their failing cases, fixes and covering runs, are in
 doc/design_review.rst (DR1 to DR10 on the plan, SR1 to SR3 from a second review, RV1 to RV12 on the first
-landing). The design failures met on the way, each with its cause and fix, are in doc/notes/.
+landing, RV13 on the drawn core). The design failures met on the way, each with its cause and fix, are in doc/notes/.
 
 ## 3 Pins
 
@@ -141,9 +141,9 @@ means that everything that failed is on the list of open items, `signoff/pending
 
 `.ci/run` installs the tools it uses where they are missing, checks that each can do what the project needs,
 builds from source and runs `make check` with an empty HOME, then prints the open items. `make check` also
-draws the OTA core, extracts it and runs the own rule script. The CI run of commit d8e8e68 on a clean clone took
-17 minutes on 8 cores (1026 s), 15 of them in signoff/laboost.toml, most of that in the trim bench at four
-corners on the drawn core. The step limits of the stage transients were chosen against runs at a five times
+draws the OTA core, extracts it and runs the own rule script. The CI run of commit 257d809 on a clean clone took
+25 minutes on 8 cores (1494 s), 18 of them in the rows of signoff/laboost.toml and 4.5 in its planted fault,
+whose dcgain bench runs every code at every corner with ten samples. The step limits of the stage transients were chosen against runs at a five times
 shorter step (doc/notes/24-transient-step-limits.md).
 
 ## 5 Files
@@ -164,7 +164,8 @@ shorter step (doc/notes/24-transient-step-limits.md).
 ## 6 Open items
 
 `signoff/pending` lists every row that is not met and every part that is not built, with its reason and best
-figure. The row still missed is the gain at +-0.5 V at ss_hot (71.5 dB, doc/notes/13-headroom-at-ss-hot.md, 18,
-19 and 23), after four recorded attempts. Not built yet are the Python model with its SFDR row, the OpenROAD
-flow of ctrl and the stage with the routed ctrl, with their planted faults. Also open are the trim range against
-the technique's optimum (RV5) and the two crossings that miss rows.
+figure. The row still missed is the gain at +-0.5 V at ss_hot (70.9 dB at code 7 and 72.1 dB at code 4 of the
+same sample, doc/notes/13-headroom-at-ss-hot.md, 18, 19, 23 and 25), after four recorded attempts. Not built yet
+are the Python model with its SFDR row, the OpenROAD flow of ctrl and the stage with the routed ctrl, with their
+planted faults. Also open are the trim range against the technique's optimum (RV5) and the two crossings that
+miss rows.

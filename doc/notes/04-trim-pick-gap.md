@@ -51,3 +51,8 @@ procedure picks code 7 at tt (20.57 ns), 4 at ss_hot (26.15 ns), 2 at ss_cold (2
 (16.64 ns), with gaps to the fastest code of 0.03, 0.27, 0.25 and 0.03 ns. The fastest code is now inside the
 range at tt (code 5) and ff_cold (code 4), and still code 7 at ss_hot and ss_cold, where codes 4 to 6 are within
 0.27 ns of it. The slowest code at any corner is code 0 at ss_hot (31.22 ns).
+
+With booster_p's DAC step narrowed to 0.4 uA (note 25), the clean-clone CI run of commit 257d809 picks code 7 at
+tt (20.50 ns), 4 at ss_hot (26.25 ns), 2 at ss_cold (24.39 ns) and 1 at ff_cold (16.98 ns), with gaps of 0.01,
+0.29, 0.25 and 0.40 ns. The fastest code is code 6 at tt and 5 at ff_cold, inside the range, and code 7 at
+ss_hot and ss_cold.

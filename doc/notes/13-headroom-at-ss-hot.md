@@ -16,6 +16,9 @@ from a fit of a few mV of output at +-0.5 V, the lower side. Four attempts are r
 | 3 | 19 | the split moved further toward the cascodes, and more area against mismatch | 74.1 dB (schematic), sources below Vdsat at zero |
 | 4 | 23 | sinks 13 to 25 mV above Vdsat, fold node ceiling at fast, hot corners | 71.5 dB (extracted, CI run of d8e8e68) |
 
+Since note 25 the row is judged at every trim code. The CI run of commit 257d809 gives 70.9 dB at ss_hot,
+sample 7, code 7, against 72.1 dB at code 4 of the same sample.
+
 ## Attempt 1
 
 The booster input pairs were enlarged (booster_p 3.6/0.5 um, booster_n 12/0.5 um at one pin current), so

@@ -32,3 +32,5 @@ once, the trim bench at ss_hot took 790 s (codes 109 to 136 s each, residue 122 
 187 s at 20 ps; the 50 ps rerun is shorter). The start-up run takes 61 s.
 
 The clean-clone CI run of commit d8e8e68 took 1026 s on 8 cores, 893 s of it in signoff/laboost.toml.
+The run of commit 257d809, whose dcgain bench runs all eight trim codes (note 25), took 1494 s: 1082 s in the
+rows of signoff/laboost.toml and 269 s in its planted fault, which runs the dcgain bench at every corner.

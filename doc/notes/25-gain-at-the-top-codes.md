@@ -36,3 +36,8 @@ a booster_p phase margin of 51.3 degrees at code 7 (49.7 before), and booster_p'
 loop's spans 2.06 to 3.26 over the codes. The trim bench picks code 7 at tt, 4 at ss_hot and 1 at ff_cold, and
 the fastest code is code 6 at tt, 7 at ss_hot and 5 at ff_cold, with gaps of 0.01, 0.29 and 0.40 ns. The
 residue at the pick at tt reads 51.4 uV, against 91.2 uV before.
+
+The clean-clone CI run of commit 257d809 gives the gain at zero output as 83.6 dB at tt, 83.8 dB at ss_hot,
+93.0 dB at ss_cold and 82.2 dB at ff_cold (worst of ten samples and eight codes, code 7 at each limiting
+sample), and the gain at +-0.5 V as 70.9 dB at ss_hot, sample 7, code 7, where code 4 of the same sample reads
+72.1 dB. That row stays open (note 13).

@@ -99,9 +99,10 @@ of the settling time within 0.4 ns of the fastest code, which is code 6 at tt, 5
 ss_cold (doc/notes/04-trim-pick-gap.md).
 
 The stage was also run at the crossings of the ranges (`make crossings`, outside CI); the table is in
-doc/crossings.md, and includes the trim bench. At ff, 1.14 V, 105 C the gain at +-0.5 V misses its row
-(57.2 dB), and with slow transistors against fast passives at 105 C the noise misses (200.8 uV); both are listed
-as open. The source current over the tail is 11.9 uA at ff, 1.14 V, 105 C, the lowest of the crossings.
+doc/crossings.md, and includes the trim bench. At ff, 1.14 V, 105 C the gain at +-0.5 V misses its row at every
+code (53.5 dB at code 7) and the gain at zero output at codes 6 and 7 (74.4 dB), while the procedure picks code 4
+there (84.4 dB). With slow transistors against fast passives at 105 C the noise misses (200.8 uV). These are
+listed as open. The source current over the tail is 11.9 uA at ff, 1.14 V, 105 C, the lowest of the crossings.
 
 The findings of the design reviews, with their failing cases, fixes and covering runs, are in
 doc/design_review.rst (DR1 to DR10 on the plan, SR1 to SR3 from a second review, RV1 to RV12 on the first

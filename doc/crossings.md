@@ -27,21 +27,21 @@ writes. A row with no figure failed to run.
 
 | Row | Limit | ss_cold | ff_hot_low | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|---|
-| gain_zero | >= 80 dB | 94.481 PASS | 81.561 PASS | 87.124 PASS | 92.842 PASS |
-| gain_swing | >= 72 dB | 92.138 PASS | 57.178 FAIL | 77.67 PASS | 91.038 PASS |
-| static_cm | <= 10 mV | 0.3051 PASS | 1.9496 PASS | 0.2318 PASS | 1.5543 PASS |
-| loop_pm | >= 60 deg | 88.403 PASS | 85.775 PASS | 85.597 PASS | 87.659 PASS |
-| boost_pm | >= 45 deg | 52.201 PASS | 62.165 PASS | 58.822 PASS | 53.563 PASS |
-| boost_cm_pm | >= 45 deg | 61.89 PASS | 70.701 PASS | 70.891 PASS | 57.711 PASS |
-| cm_pm | >= 45 deg | 88.788 PASS | 99.786 PASS | 97.287 PASS | 94.441 PASS |
-| loop_cm | <= 10 mV | 0.7614 PASS | 1.9805 PASS | 0.4304 PASS | 2.7972 PASS |
-| noise | <= 200 uV rms | 184.13 PASS | 194.96 PASS | 200.78 FAIL | 176.67 PASS |
-| noise_cm | <= 10 mV | 0.7613 PASS | 1.9805 PASS | 0.4305 PASS | 2.7972 PASS |
+| gain_zero | >= 80 dB | 93.956 PASS | 74.359 FAIL | 84.896 PASS | 88.224 PASS |
+| gain_swing | >= 72 dB | 91.624 PASS | 53.51 FAIL | 75.899 PASS | 86.235 PASS |
+| static_cm | <= 10 mV | 0.4504 PASS | 1.9346 PASS | 0.4305 PASS | 1.9081 PASS |
+| loop_pm | >= 60 deg | 88.205 PASS | 85.507 PASS | 85.292 PASS | 87.742 PASS |
+| boost_pm | >= 45 deg | 53.676 PASS | 62.16 PASS | 60.351 PASS | 53.583 PASS |
+| boost_cm_pm | >= 45 deg | 61.906 PASS | 70.701 PASS | 70.897 PASS | 57.738 PASS |
+| cm_pm | >= 45 deg | 88.49 PASS | 99.232 PASS | 96.761 PASS | 93.486 PASS |
+| loop_cm | <= 10 mV | 0.4504 PASS | 1.9346 PASS | 0.4304 PASS | 1.9081 PASS |
+| noise | <= 200 uV rms | 184.13 PASS | 195.09 PASS | 200.78 FAIL | 176.67 PASS |
+| noise_cm | <= 10 mV | 0.4504 PASS | 1.9346 PASS | 0.4305 PASS | 1.9081 PASS |
 | switch_ron | <= 100 ohm | 31.444 PASS | 30.368 PASS | 36.039 PASS | 21.393 PASS |
 | switch_ron_spread | <= 7 ohm | 4.3877 PASS | 1.5967 PASS | 3.0224 PASS | 1.107 PASS |
-| startup | >= 100 mV | 410.56 PASS | 406.22 PASS | 393.42 PASS | 428.68 PASS |
-| main | <= 488 uV | 41.285 PASS | 274.87 PASS | 80.244 PASS | 19.151 PASS |
-| settle | <= 45 ns | 25.011 PASS | 28.003 PASS | 23.472 PASS | 20.141 PASS |
-| trim_gap | <= 3 ns | 0.3977 PASS | 1.2417 PASS | 0.1964 PASS | 0.0805 PASS |
-| main_trimmed | <= 488 uV | 39.779 PASS | 274.87 PASS | 98.249 PASS | 87.271 PASS |
-| source_margin | >= 0 uA | 80.056 PASS | 11.924 PASS | 36.004 PASS | 52.032 PASS |
+| startup | >= 100 mV | 402.52 PASS | 406.38 PASS | 381.61 PASS | 428.69 PASS |
+| main | <= 488 uV | 39.689 PASS | 163.63 PASS | 71.148 PASS | 12.531 PASS |
+| settle | <= 45 ns | 25.023 PASS | 28.633 PASS | 23.995 PASS | 20.051 PASS |
+| trim_gap | <= 3 ns | 0.4016 PASS | 1.4611 PASS | 0.4613 PASS | 0.0608 PASS |
+| main_trimmed | <= 488 uV | 38.82 PASS | 163.63 PASS | 77.836 PASS | 12.531 PASS |
+| source_margin | >= 0 uA | 81.95 PASS | 11.901 PASS | 36.322 PASS | 56.598 PASS |

@@ -17,3 +17,8 @@ fold node below a ceiling that acts only at fast, hot corners, and the sinks a s
 saturation voltage. The dcgain bench at this crossing gives 81.6 dB at zero output, the noise bench 195.0 uV
 and the residue at code 4 274.9 uV. The gain at +-0.5 V stays short (57.2 dB), as each stack has about 0.32 V
 at 1.14 V. The crossings table (doc/crossings.md) holds the figures of the last `make crossings`.
+
+Since the dcgain bench runs all eight trim codes (note 25), `make crossings` reads the gain at zero output at
+this crossing as 89.9 dB at code 0 falling to 84.4 dB at code 4 and 74.4 dB at code 7, so codes 6 and 7 miss
+the row there. The trim procedure picks code 4 at this crossing. The gain at +-0.5 V reads 70.1 dB at code 0
+and 53.5 dB at code 7. Both stay listed under the key crossings.

@@ -91,7 +91,7 @@ run that covers it now. A finding whose run needs later work says so.
      - medium
      - One transient per code plus one full-rate run, two workers a
        command, short decks.
-     - CI wall time, recorded in the README: 25 minutes on a clean clone
+     - CI wall time, recorded in the README: 25 and 29 minutes on a clean clone
        (note 24).
 
 2. Cases from a second review

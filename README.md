@@ -44,8 +44,8 @@ The blocks are listed below. Leaf cells are xschem schematics, typed out by `cel
 
 ## 2 Results
 
-All figures below come from the clean-clone CI run of `make check` (`.ci/run`) of commit 257d809, unless a
-row names another run. The OTA core (ota with both boosters) is simulated as drawn: Magic's extraction of the layout
+All figures below come from the clean-clone CI run of `make check` (`.ci/run`) of commit 382f4d7 (the run of
+257d809 gave the same figures), unless a row names another run. The OTA core (ota with both boosters) is simulated as drawn: Magic's extraction of the layout
 with its wiring capacitance, its parallel fingers merged into one device each (`laboost/merge.py`). The bias
 cell, CMFB, switches and ctrl are schematics with estimated wire loads and the kit's junction areas. Corners are
 tt (1.20 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C), with the kit's
@@ -142,9 +142,10 @@ means that everything that failed is on the list of open items, `signoff/pending
 
 `.ci/run` installs the tools it uses where they are missing, checks that each can do what the project needs,
 builds from source and runs `make check` with an empty HOME, then prints the open items. `make check` also
-draws the OTA core, extracts it and runs the own rule script. The CI run of commit 257d809 on a clean clone took
-25 minutes on 8 cores (1494 s), 18 of them in the rows of signoff/laboost.toml and 4.5 in its planted fault,
-whose dcgain bench runs every code at every corner with ten samples. The step limits of the stage transients were chosen against runs at a five times
+draws the OTA core, extracts it and runs the own rule script. The CI run of commit 382f4d7 on a clean clone took
+29 minutes on 8 cores (1713 s), 20 of them in the rows of signoff/laboost.toml and 5 in its planted fault,
+whose dcgain bench runs every code at every corner with ten samples. The run of 257d809, with the same benches,
+took 25 minutes (1494 s), so the margin to the 30 minutes that CI aims at is small. The step limits of the stage transients were chosen against runs at a five times
 shorter step (doc/notes/24-transient-step-limits.md).
 
 ## 5 Files

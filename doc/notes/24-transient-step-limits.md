@@ -34,3 +34,6 @@ once, the trim bench at ss_hot took 790 s (codes 109 to 136 s each, residue 122 
 The clean-clone CI run of commit d8e8e68 took 1026 s on 8 cores, 893 s of it in signoff/laboost.toml.
 The run of commit 257d809, whose dcgain bench runs all eight trim codes (note 25), took 1494 s: 1082 s in the
 rows of signoff/laboost.toml and 269 s in its planted fault, which runs the dcgain bench at every corner.
+The run of commit 382f4d7, with the same benches, took 1713 s (1229 s in the rows, 318 s in the fault), which
+leaves little margin to 30 minutes. The dcgain bench starts one ngspice run for each code; running the eight
+codes within one run would save the repeated start-up and operating point, and has not been tried.

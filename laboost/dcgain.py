@@ -136,20 +136,20 @@ def summary(found):
     if NOMINAL not in found:
         raise DcGainError(f"no figures at the nominal code {NOMINAL}")
     limiting = min(found, key=lambda code: found[code]["gain_swing_db"])
-    figures = dict(found[limiting])
+    result = dict(found[limiting])
     for name in ("gain_zero_db", "gain_swing_db"):
         code = min(found, key=lambda code: found[code][name])
-        figures[name] = found[code][name]
-        figures[name.replace("_db", "_code")] = code
-    if "gain_zero_vv" in figures:
-        figures["gain_zero_vv"] = found[figures["gain_zero_code"]]["gain_zero_vv"]
+        result[name] = found[code][name]
+        result[name.replace("_db", "_code")] = code
+    if "gain_zero_vv" in result:
+        result["gain_zero_vv"] = found[result["gain_zero_code"]]["gain_zero_vv"]
     code = max(found, key=lambda code: found[code]["cm_abs_mv"])
-    figures.update(cm_mv=found[code]["cm_mv"], cm_abs_mv=found[code]["cm_abs_mv"])
-    figures["offset_mv"] = found[NOMINAL]["offset_mv"]
+    result.update(cm_mv=found[code]["cm_mv"], cm_abs_mv=found[code]["cm_abs_mv"])
+    result["offset_mv"] = found[NOMINAL]["offset_mv"]
     for code, each in found.items():
-        figures[f"code{code}_gain_zero_db"] = each["gain_zero_db"]
-        figures[f"code{code}_gain_swing_db"] = each["gain_swing_db"]
-    return figures
+        result[f"code{code}_gain_zero_db"] = each["gain_zero_db"]
+        result[f"code{code}_gain_swing_db"] = each["gain_swing_db"]
+    return result
 
 
 def one_code(code, folder, probes):

@@ -11,7 +11,7 @@ import math
 import sys
 from pathlib import Path
 
-from .spice import FAILURE, VALUE
+from .spice import FAILURE, printed
 
 CYCLES = (1, 2, 3, 4)
 OFFSET_CYCLE = 1
@@ -29,15 +29,11 @@ class ResidueError(Exception):
 
 
 def values(text):
-    """{name: value} of every "name = number" line; a failed measure or error line is fatal."""
-    found = {}
+    """{name: value} of the printed lines; a failed measure or error line is fatal."""
     for line in text.split("\n"):
         if FAILURE.search(line):
             raise ResidueError(f"the run reports a failure: {line.strip()}")
-        match = VALUE.match(line)
-        if match:
-            found[match[1].lower()] = float(match[2])
-    return found
+    return printed(text)
 
 
 def table(found):

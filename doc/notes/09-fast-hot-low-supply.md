@@ -22,3 +22,11 @@ Since the dcgain bench runs all eight trim codes (note 25), `make crossings` rea
 this crossing as 89.9 dB at code 0 falling to 84.4 dB at code 4 and 74.4 dB at code 7, so codes 6 and 7 miss
 the row there. The trim procedure picks code 4 at this crossing. The gain at +-0.5 V reads 70.1 dB at code 0
 and 53.5 dB at code 7. Both stay listed under the key crossings.
+
+## Noise with slow transistors and fast passives
+
+At the crossing ss, 1.14 V, 105 C with the bcs capacitor and resistor corners (ss_fast_rc), the noise bench
+reads 200.8 uV against 200 uV (`make crossings`). The MIM capacitors are about 10 % smaller there (Cs and Cf
+1.80 pF against 2.0 pF), which raises the sampled kT/C (110.5 uV) and widens the amplify phase's noise bandwidth
+(167.7 uV). The capacitors are fixed at 2 pF by the specification, so the case is listed under the key
+crossings and is not mended.

@@ -17,9 +17,9 @@ NETLISTS    := $(CELLS:%=build/netlists/%.spice)
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-# Each trim and loop command runs two simulations at once, so four commands
-# fill eight cores.
-SIGNOFF_JOBS ?= 4
+# The command benches run two simulations at once and the plain decks one,
+# so six jobs keep eight cores busy through both.
+SIGNOFF_JOBS ?= 6
 
 .PHONY: all build netlists ctrl schematics main check test signoff clean
 
@@ -93,6 +93,17 @@ MAIN_OUT    := build/main
 main: build
 	signoff sim --out $(MAIN_OUT) --corner tt signoff/laboost.toml residue
 	$(PYTHON) -m laboost.residue $(MAIN_OUT) tt
+
+# ---------------------------------------------------------------- plots
+# Typical curves of the datasheet, from a sign-off output folder.
+
+PLOTS_RUN   ?= build/signoff/laboost
+PLOTS_LABEL ?= $(PLOTS_RUN)
+
+.PHONY: plots
+
+plots:
+	$(PYTHON) doc/plots/curves.py $(PLOTS_RUN) "$(PLOTS_LABEL)"
 
 # ---------------------------------------------------------------- checks
 

@@ -17,7 +17,7 @@ save v(drv) v(outp) v(outn) v(topn) v(topp) v(vcms)
 save v(xcore.xpp) v(xcore.xpn) v(xcore.xnp) v(xcore.xnn)
 
 * coarse sweep over the whole swing
-dc vdrive -0.56 0.56 0.004
+dc vdrive -0.56 0.56 0.02
 write dcgain.raw
 set appendwrite
 let vout = v(outp) - v(outn)

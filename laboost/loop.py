@@ -81,10 +81,16 @@ def operating_point(found):
     return lines + probe.margins(found, STACKS)
 
 
-def analyses(found):
-    """The control section, with {role: probe} of the core's devices."""
+def analyses(found, loops=tuple(LOOPS), curves=None, after=()):
+    """The control section, with {role: probe} of the core's devices.
+
+    Each loop named in curves has its magnitude and phase written to the file that curves gives it, and the lines of
+    after run last.
+    """
+    curves = {"pm": MAIN_LOOP} if curves is None else curves
     lines = [".control", "set num_threads=1", *operating_point(found)]
-    for index, (name, (sources, drivers, gates)) in enumerate(LOOPS.items()):
+    for index, name in enumerate(loops):
+        sources, drivers, gates = LOOPS[name]
         currents = [re.sub(r"(^|\.)v", r"\1i", source) for source in sources]
         difference = lambda nodes: f"(v({nodes[0]}) - v({nodes[1]}))" if len(nodes) == 2 else f"v({nodes[0]})"
         through = f"(i({sources[0]}) - i({sources[1]}))" if len(sources) == 2 else f"i({sources[0]})"
@@ -97,9 +103,9 @@ def analyses(found):
                   "meas ac unity when magnitude=0 fall=last", "meas ac crossing find phase at=unity",
                   f"let {name}_deg = 180 + crossing", f"let {name}_unity_mhz = unity / 1e6",
                   f"print {name}_deg {name}_unity_mhz", *side(currents, 0, "acmag")]
-        if name == "pm":
-            lines.append(f"wrdata {MAIN_LOOP} magnitude phase")
-    return lines + [".endc"]
+        if name in curves:
+            lines.append(f"wrdata {curves[name]} magnitude phase")
+    return lines + [*after, ".endc"]
 
 
 def one_code(code, folder, netlist, control):

@@ -1,0 +1,311 @@
+# ----------------------------------------------------------------------
+# model_bench.py          Block simulations feeding the Python model
+# ----------------------------------------------------------------------
+"""Extracts the model's parameters from transistor runs at the corner that
+signoff hands over, runs the model, and times one transistor step at the
+code that the model's own trim procedure picks, for the agreement row.
+
+Main loop and boosting loops are read per code in the static amplify phase
+of the loop bench. The main loop's P_X is fitted to its measured loop gain
+with the loop gain of the paper's model, whose booster poles come from the
+boosting loop's unity-gain frequency and phase margin ("A New Modeling and
+Optimization of Gain-Boosted Cascode Amplifier for High-Speed and
+Low-Voltage Applications", section II)."""
+
+import dataclasses
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import loop, model, probe, raw
+from .settle import SettleError
+from .spice import SimulationError, deck_from, run, signoff_files
+from .trim import step_figures
+
+CODES = range(8)
+NOMINAL = 4
+WORKERS = 2
+
+# loops read per code, and the curve fitted
+LOOPS = ("pm", "boost_p_pm", "boost_n_pm")
+MAIN_CURVE = "main_loop.txt"
+TRANSFER = "transfer.txt"
+RON = "ron.txt"
+
+# main loop fit: band around the unity-gain frequency, and search grids
+FIT_BAND = (0.1, 4.0)
+GBW_GRID = np.geomspace(0.8, 1.25, 46)
+PX_GRID = np.geomspace(1.0, 100.0, 201)
+FIT_PASSES = 3
+
+# A booster second pole that the phase margin cannot resolve is set this far
+# above the booster's unity-gain frequency.
+OPEN_POLE = 1000.0
+
+# sampling network: Cs = Cf, each cap_cmim 36.5 um square, and the top-plate
+# wire estimate of the stage
+SAMPLE_CAP_F = 2.0e-12
+TOP_WIRE_F = 25e-15
+
+# output range of the DC transfer
+DRIVE_SWEEP = "dc vdrive -0.56 0.56 0.02"
+
+RECORD = 4096
+SEED = 1
+
+
+class ModelBenchError(Exception):
+    """A block run lacks a figure, or a fit fails."""
+
+
+# ---------------------------------------------------------------- model loop gains
+
+def main_loop_gain(frequency, gbw, px, unity, second):
+    """Loop gain L = H / (1 - H) of the paper's closed loop, eq. (7), in Hz throughout."""
+    s = 2j * math.pi * np.asarray(frequency, float)
+    gbw, px, unity, second = (2 * math.pi * value for value in (gbw, px, unity, second))
+    numerator = gbw * px * (s ** 2 + second * s + second * unity)
+    return numerator / (s * (s ** 3 + (px + second) * s ** 2 + px * second * s + px * second * unity))
+
+
+def booster_poles(unity_hz, pm_deg, px_hz):
+    """(w_u / (1 + eta), P_F2) in Hz of a boosting loop a(s) / (1 + s / P_X), from its unity gain and phase margin."""
+    if unity_hz <= 0:
+        raise ModelBenchError("a boosting loop has no unity-gain frequency")
+    lag = 90.0 - pm_deg - math.degrees(math.atan(unity_hz / px_hz))
+    second = unity_hz / math.tan(math.radians(lag)) if lag > 0.1 else OPEN_POLE * unity_hz
+    unity = unity_hz * math.hypot(1, unity_hz / second) * math.hypot(1, unity_hz / px_hz)
+    return unity, second
+
+
+def read_curve(path):
+    """(frequency, complex loop gain) from wrdata columns f, dB, f, degrees."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelBenchError(f"{path}: {error}") from None
+    if data.shape[1] != 4 or len(data) < 10:
+        raise ModelBenchError(f"{path}: expected four columns and at least ten rows")
+    return data[:, 0], 10 ** (data[:, 1] / 20) * np.exp(1j * np.radians(data[:, 3]))
+
+
+def fit_main_loop(frequency, gain, unity_hz, boost_unity_hz, boost_pm_deg):
+    """(gbw, px, booster unity, booster second pole) in Hz that fit the measured main loop gain.
+
+    The booster's poles depend on P_X through its phase margin, so the fit and the booster's poles are solved in turn.
+    """
+    band = (frequency >= FIT_BAND[0] * unity_hz) & (frequency <= FIT_BAND[1] * unity_hz)
+    if band.sum() < 10:
+        raise ModelBenchError("too few points of the main loop around its unity-gain frequency")
+    frequency, gain = frequency[band], gain[band]
+    px = math.inf
+    for _ in range(FIT_PASSES):
+        unity, second = booster_poles(boost_unity_hz, boost_pm_deg, px)
+        best = (math.inf, None, None)
+        for gbw in GBW_GRID * unity_hz:
+            for px_try in PX_GRID * unity_hz:
+                model_gain = main_loop_gain(frequency, gbw, px_try, unity, second)
+                cost = float(np.sum(np.abs(np.log(model_gain / gain)) ** 2))
+                if cost < best[0]:
+                    best = (cost, gbw, px_try)
+        _, gbw, px = best
+    if px in (PX_GRID[0] * unity_hz, PX_GRID[-1] * unity_hz):
+        raise ModelBenchError(f"the fitted P_X lies at the edge of its search range ({px / unity_hz:.3g} x)")
+    unity, second = booster_poles(boost_unity_hz, boost_pm_deg, px)
+    return gbw, px, unity, second
+
+
+# ---------------------------------------------------------------- tables
+
+def read_transfer(path):
+    """(differential output, OTA input difference) of the DC sweep, sorted by output."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelBenchError(f"{path}: {error}") from None
+    if data.shape[1] != 4 or len(data) < 20:
+        raise ModelBenchError(f"{path}: expected four columns and at least 20 rows")
+    output, difference = data[:, 1], data[:, 3]
+    order = np.argsort(output)
+    if np.any(np.diff(output[order]) <= 0):
+        raise ModelBenchError(f"{path}: the output does not rise with the drive")
+    return output[order], difference[order]
+
+
+def read_ron(path, start=12e-9):
+    """(input voltage, on-resistance) over the ramp of the switch run."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelBenchError(f"{path}: {error}") from None
+    if data.shape[1] != 4:
+        raise ModelBenchError(f"{path}: expected four columns")
+    ramp = data[:, 0] >= start
+    voltage, resistance = data[ramp, 1], data[ramp, 3]
+    if len(voltage) < 20 or np.any(resistance <= 0):
+        raise ModelBenchError(f"{path}: too few points, or a resistance at or below zero")
+    order = np.argsort(voltage)
+    return voltage[order], resistance[order]
+
+
+# ---------------------------------------------------------------- block runs
+
+def loop_code(code, folder, netlist, found):
+    """Loop figures and DC transfer of one code."""
+    after = [DRIVE_SWEEP, "let vout = v(outp) - v(outn)", "let vin = v(topn) - v(topp)",
+             f"wrdata {TRANSFER} vout vin"]
+    cin = f"{found['xm2']}[cgg]"
+    control = loop.analyses(found, loops=LOOPS, curves={"pm": MAIN_CURVE}, after=after)
+    control.insert(control.index("op") + 1, f"let cin_ff = 1e15 * {cin}")
+    control.insert(control.index("op") + 2, "print cin_ff")
+    printed = run(deck_from("loop.sp", folder / f"code{code}", [f".param code={code}", *control], netlist=netlist))
+    wanted = ["cm_mv", "cin_ff"] + [f"{name}_{part}" for name in LOOPS for part in ("deg", "unity_mhz")]
+    missing = [name for name in wanted if name not in printed]
+    if missing:
+        raise ModelBenchError(f"code {code} printed no {', '.join(missing)}")
+    return printed
+
+
+def slew(folder):
+    printed = run(deck_from("model_slew.sp", folder / "slew", [f".param code={NOMINAL}"]))
+    if "slew_vus" not in printed or printed["slew_vus"] <= 0:
+        raise ModelBenchError("the slew run printed no slew_vus")
+    if abs(printed.get("step_v", 0)) < 0.9:
+        raise ModelBenchError(f"the slew run made a step of {printed.get('step_v', 0):.3f} V, not about 1 V")
+    return printed["slew_vus"]
+
+
+def booster_slew(folder):
+    printed = run(deck_from("booster_slew.sp", folder / "booster_slew"))
+    missing = [name for name in ("slew_p_vus", "slew_p_code7_vus") if name not in printed]
+    if missing:
+        raise ModelBenchError(f"the booster slew run printed no {', '.join(missing)}")
+    return printed["slew_p_vus"], printed["slew_p_code7_vus"]
+
+
+def switch(folder):
+    deck = deck_from("model_ron.sp", folder / "ron")
+    run(deck)
+    return read_ron(deck.parent / RON)
+
+
+def transistor_step(code, folder):
+    """0.01 % settling time in s of the 1 V step at one code, from the trim bench's transient."""
+    deck = deck_from("trim_step.sp", folder / f"step{code}", [f".param code={code}"])
+    run(deck)
+    plot = raw.last(deck.parent / "trim_step.raw")
+    settle, _ = step_figures(plot["time"], plot["v(voutp)"] - plot["v(voutn)"])
+    if not math.isfinite(settle):
+        raise ModelBenchError(f"the transistor step at code {code} does not settle within its record")
+    return settle
+
+
+# ---------------------------------------------------------------- parameters
+
+def parameters(loops, folder, corner):
+    """The model's stage from the block runs: {code: loop figures} and the single runs."""
+    boost_p, boost_n, fits = {}, {}, {}
+    slew_low, slew_high = corner["booster_slew"]
+    for code, figures in loops.items():
+        frequency, gain = read_curve(folder / f"code{code}" / MAIN_CURVE)
+        gbw, px, unity, second = fit_main_loop(frequency, gain, figures["pm_unity_mhz"] * 1e6,
+                                               figures["boost_p_pm_unity_mhz"] * 1e6, figures["boost_p_pm_deg"])
+        booster_slew_vus = slew_low + (slew_high - slew_low) * code / 7
+        boost_p[code] = model.Booster(unity_hz=unity, second_pole_hz=second, slew_v_per_us=booster_slew_vus)
+        n_unity, n_second = booster_poles(figures["boost_n_pm_unity_mhz"] * 1e6, figures["boost_n_pm_deg"], math.inf)
+        boost_n[code] = model.Booster(unity_hz=n_unity, second_pole_hz=n_second, slew_v_per_us=booster_slew_vus)
+        fits[code] = (gbw, px)
+
+    # The main amplifier's GBW and P_X do not depend on the booster code, so
+    # the median of the per-code fits is taken.
+    gbw = float(np.median([fit[0] for fit in fits.values()]))
+    px = float(np.median([fit[1] for fit in fits.values()]))
+    cin = loops[NOMINAL]["cin_ff"] * 1e-15 + TOP_WIRE_F
+    beta = SAMPLE_CAP_F / (2 * SAMPLE_CAP_F + cin)
+    output, difference = read_transfer(folder / f"code{NOMINAL}" / TRANSFER)
+    ron_in, ron = corner["ron"]
+    stage = model.Stage(gbw_hz=gbw, px_hz=px, beta=beta, slew_v_per_us=corner["slew"], boost_p=boost_p,
+                        boost_n=boost_n, transfer_out_v=output, transfer_in_v=difference, ron_in_v=ron_in,
+                        ron_ohm=ron, cap_f=SAMPLE_CAP_F, temp_k=corner["temp_k"], vrefp=corner["vrefp"],
+                        vrefn=corner["vrefn"], vcm=corner["vcm"])
+    return stage, fits
+
+
+def corner_values(header):
+    """Temperature and references of the corner, from the sign-off header's .temp and .param lines."""
+    values = {}
+    for line in header.read_text().split("\n"):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".temp":
+            values["temp_c"] = float(words[1])
+        if words[:1] and words[0].lower() == ".param":
+            for pair in words[1:]:
+                name, _, value = pair.partition("=")
+                try:
+                    values[name.lower()] = float(value)
+                except ValueError:
+                    pass
+    missing = [name for name in ("temp_c", "vrefp", "vrefn", "vcm") if name not in values]
+    if missing:
+        raise ModelBenchError(f"{header}: the header gives no {', '.join(missing)}")
+    return values
+
+
+def main():
+    header, netlist, folder = signoff_files()
+    text = netlist.read_text()
+    opened = folder / "cells_open.spice"
+    opened.write_text(loop.open_core(text))
+    found = probe.probes(text, written=True)
+    values = corner_values(header)
+
+    # block runs
+    with ThreadPoolExecutor(WORKERS) as pool:
+        single = {"slew": pool.submit(slew, folder), "booster_slew": pool.submit(booster_slew, folder),
+                  "ron": pool.submit(switch, folder)}
+        loops = dict(zip(CODES, pool.map(lambda code: loop_code(code, folder, opened, found), CODES)))
+        corner = {name: future.result() for name, future in single.items()}
+    corner.update(temp_k=values["temp_c"] + 273.15, vrefp=values["vrefp"], vrefn=values["vrefn"], vcm=values["vcm"])
+    stage, fits = parameters(loops, folder, corner)
+
+    # extracted parameters
+    print("code  gbw_mhz  px_mhz  bp_unity_mhz  bp_second_mhz  bn_unity_mhz  bn_second_mhz  bp_slew_vus")
+    for code in CODES:
+        gbw, px = fits[code]
+        p, n = stage.boost_p[code], stage.boost_n[code]
+        print(f"{code:4d}  {gbw / 1e6:7.1f}  {px / 1e6:6.0f}  {p.unity_hz / 1e6:12.1f}  {p.second_pole_hz / 1e6:13.0f}"
+              f"  {n.unity_hz / 1e6:12.1f}  {n.second_pole_hz / 1e6:13.0f}  {p.slew_v_per_us:11.1f}")
+    print(f"gbw_mhz = {stage.gbw_hz / 1e6:.3f}")
+    print(f"px_over_gbw = {stage.px_hz / stage.gbw_hz:.3f}")
+    print(f"beta = {stage.beta:.4f}")
+    print(f"ota_slew_vus = {stage.slew_v_per_us:.2f}")
+    print(f"ron_max_ohm = {float(np.max(stage.ron_ohm)):.2f}")
+    print(f"ron_spread_ohm = {float(np.ptp(stage.ron_ohm)):.2f}")
+    slope = np.gradient(stage.transfer_out_v, stage.transfer_in_v)
+    print(f"transfer_gain_zero_db = {20 * math.log10(abs(np.interp(0.0, stage.transfer_out_v, slope))):.2f}")
+
+    # the model's trim procedure and its step against the transistors'
+    picked, differences = model.pick_code(stage)
+    for code, difference in differences.items():
+        print(f"model code {code}: procedure difference {difference * 1e6:.2f} uV")
+    model_settle = model.settle_time(stage, picked)
+    transistor_settle = transistor_step(picked, folder)
+    print(f"code = {picked}")
+    print(f"model_settle_ns = {model_settle * 1e9:.4f}")
+    print(f"transistor_settle_ns = {transistor_settle * 1e9:.4f}")
+    print(f"settle_error_pct = {100 * abs(model_settle - transistor_settle) / transistor_settle:.4f}")
+
+    # spectra
+    records = model.sfdr_records(stage, picked, n=RECORD, seed=SEED)
+    print(f"sfdr_dbc = {records['sfdr_dbc']:.3f}")
+    print(f"sfdr_backend_dbc = {records['sfdr_backend_dbc']:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ModelBenchError, SettleError, raw.RawError, probe.ProbeError, OSError) as error:
+        sys.exit(f"model: {error}")

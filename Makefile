@@ -55,6 +55,22 @@ build/ctrl/ctrl.spice: rtl/ctrl.sv flow/synth.ys flow/ctrl_spice.py
 	yosys -q -l build/ctrl/synth.log flow/synth.ys
 	$(PYTHON) flow/ctrl_spice.py build/ctrl/ctrl.json $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
 
+# ---------------------------------------------------------------- routed ctrl
+# ctrl through the kit's stock ORFS flow, written as kit cells with the
+# routed wire capacitance. Outside CI, where the flow bench routes its own.
+
+CTRL_ROUTE  := build/ctrl/route
+CTRL_SPEF   := $(CTRL_ROUTE)/orfs/results/ihp-sg13g2/ctrl/base/6_final.spef
+CTRL_FLOW   := flow/ctrl/config.mk flow/ctrl/ctrl.sdc flow/ctrl/dont_touch.tcl flow/ctrl/touch.tcl
+
+.PHONY: routed-ctrl
+
+routed-ctrl: build/ctrl/ctrl_routed.spice
+
+build/ctrl/ctrl_routed.spice: build/ctrl/ctrl.spice $(CTRL_FLOW) flow/routed_spice.py laboost/flow.py
+	$(PYTHON) -m laboost.flow route $(CTRL_ROUTE)
+	$(PYTHON) flow/routed_spice.py build/ctrl/ctrl.spice $(CTRL_SPEF) $@
+
 # ---------------------------------------------------------------- layout
 # The OTA core is drawn by Magic, and its LVS reference is the schematic
 # without the estimated wire loads.

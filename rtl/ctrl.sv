@@ -23,19 +23,21 @@ module ctrl (
     logic clock_0, clock_0a, clock_1, clock_1a, clock_2;
     logic phase_1_n, phase_1e_n, phase_2;
     logic plus, zero, minus;
+    logic plus_mid, zero_mid, minus_mid;
     logic plus_late, zero_late, minus_late;
     logic select_plus, select_zero, select_minus;
 
     // reset forces the clock high, so phi1 holds
     sg13g2_nand2b_1 u_clock_gate (.A_N(CLK), .B(RST_N), .Y(clock_0));
 
-    // Each tap is two delay cells, about 0.7 ns at typical. The non-overlap
-    // window of 0.5 to 1 ns is only just wider than the cells' 2:1 spread
-    // from ff_cold to ss_hot, so change no cell here without a corner run.
+    // Each tap is two dlygate4sd3 cells. The routed flow must keep every gap
+    // above 0.3 ns at the fast Liberty corner, where a dlygate4sd2 in the tap
+    // left only 10 ps of margin, and the cells slow down about 2.3 times
+    // towards the slow corner, so change no cell here without a flow run.
     sg13g2_dlygate4sd3_1 u_delay_1a (.A(clock_0),  .X(clock_0a));
-    sg13g2_dlygate4sd2_1 u_delay_1b (.A(clock_0a), .X(clock_1));
+    sg13g2_dlygate4sd3_1 u_delay_1b (.A(clock_0a), .X(clock_1));
     sg13g2_dlygate4sd3_1 u_delay_2a (.A(clock_1),  .X(clock_1a));
-    sg13g2_dlygate4sd2_1 u_delay_2b (.A(clock_1a), .X(clock_2));
+    sg13g2_dlygate4sd3_1 u_delay_2b (.A(clock_1a), .X(clock_2));
 
     // Phi2 ends one tap after CLK rises, so that a next stage clocked by the
     // inverted CLK has opened its sampling switch while this loop is closed.
@@ -49,12 +51,16 @@ module ctrl (
     assign minus = ~DEC_HI & ~DEC_LO;
     assign zero  =  DEC_HI ^  DEC_LO;
 
-    // A select rises only after its decode has been stable for one delay
-    // cell and falls at once, so a changed decision breaks before it makes
-    // and decode glitches never reach a reference switch.
-    sg13g2_dlygate4sd2_1 u_delay_plus  (.A(plus),  .X(plus_late));
-    sg13g2_dlygate4sd2_1 u_delay_zero  (.A(zero),  .X(zero_late));
-    sg13g2_dlygate4sd2_1 u_delay_minus (.A(minus), .X(minus_late));
+    // A select rises only after its decode has been stable for two delay
+    // cells and falls at once, so a changed decision breaks before it makes
+    // and decode glitches never reach a reference switch. One dlygate4sd3
+    // gives only 0.19 ns of break at the fast corner, against 0.3 ns.
+    sg13g2_dlygate4sd3_1 u_delay_plus_a  (.A(plus),        .X(plus_mid));
+    sg13g2_dlygate4sd3_1 u_delay_plus_b  (.A(plus_mid),    .X(plus_late));
+    sg13g2_dlygate4sd3_1 u_delay_zero_a  (.A(zero),        .X(zero_mid));
+    sg13g2_dlygate4sd3_1 u_delay_zero_b  (.A(zero_mid),    .X(zero_late));
+    sg13g2_dlygate4sd3_1 u_delay_minus_a (.A(minus),       .X(minus_mid));
+    sg13g2_dlygate4sd3_1 u_delay_minus_b (.A(minus_mid),   .X(minus_late));
 
     assign select_plus  = phase_2 & plus  & plus_late;
     assign select_zero  = phase_2 & zero  & zero_late;

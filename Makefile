@@ -71,6 +71,25 @@ build/ctrl/ctrl_routed.spice: build/ctrl/ctrl.spice $(CTRL_FLOW) flow/routed_spi
 	$(PYTHON) -m laboost.flow route $(CTRL_ROUTE)
 	$(PYTHON) flow/routed_spice.py build/ctrl/ctrl.spice $(CTRL_SPEF) $@
 
+# The residue bench at tt and ss_hot with the synthesised and the routed ctrl,
+# through a copy of the configuration whose ctrl is the routed netlist.
+
+ROUTED_OUT  := build/routed
+ROUTED_CORNERS := tt ss_hot
+
+.PHONY: routed-residue
+
+routed-residue: build build/ctrl/ctrl_routed.spice
+	@mkdir -p $(ROUTED_OUT)
+	sed 's|^schematic = "build/ctrl/ctrl.spice"|schematic = "build/ctrl/ctrl_routed.spice"|' \
+	    signoff/laboost.toml > $(ROUTED_OUT)/laboost.toml
+	@grep -q ctrl_routed.spice $(ROUTED_OUT)/laboost.toml || { echo "routed-residue: no ctrl cell to replace"; exit 1; }
+	@for corner in $(ROUTED_CORNERS); do \
+	    signoff sim --corner $$corner --out $(ROUTED_OUT)/synthesised_$$corner signoff/laboost.toml residue & \
+	    signoff sim --corner $$corner --out $(ROUTED_OUT)/routed_$$corner $(ROUTED_OUT)/laboost.toml residue & \
+	    wait; \
+	done
+
 # ---------------------------------------------------------------- layout
 # The OTA core is drawn by Magic, and its LVS reference is the schematic
 # without the estimated wire loads.

@@ -138,7 +138,9 @@ cases. Each case that held for the plan is entered below in the same form.
      - The flow script must fail where non-overlap, the phi1e lead or
        break-before-make falls below 0.3 ns at the slow or fast corner, and
        the stage must be simulated with the routed ctrl and its parasitics.
-     - Not built yet: the flow of ctrl is open. Listed in signoff/pending.
+     - Bench flow (laboost/flow.py), rows flow_setup, flow_hold and flow_route. It found the decode's
+       break-before-make at 0.14 and 0.06 ns, so the selects and phase taps were lengthened (note 26).
+       The stage with the routed ctrl is in doc/routed-ctrl.md (make routed-residue, outside CI).
 
 3. Findings on the first landing
 ================================

@@ -12,6 +12,16 @@ the fold node X, the booster's inner node (its second pole), the booster
 output (its dominant pole, an integrator) and the differential output. Three
 large-signal limits are laid over them: the input pair's current saturates,
 the booster output slews, and the static gain follows the core's DC transfer.
+
+The model leaves the paper where the stage is not a unity-gain buffer. When
+the decision flips, the sampling capacitors' bottom plates step, and the
+charge that reaches the output through Cf moves it the wrong way before the
+OTA can answer. This is the feedforward zero at g_m1 / Cf of the stage's
+input-to-output transfer. The loop gain has no such zero, so the paper's
+H_n(s) and the fit of the loop bench stay as they are, and the step is
+applied at the output as beta Cf / C_L of the move of the ideal output, with
+C_L from GBW = beta g_m1 / C_L. The flip itself lands on the bottom plates
+one decision delay after the decision pins, as an equivalent ideal step.
 """
 
 import math
@@ -34,6 +44,10 @@ NOMINAL = 4
 # integration steps
 STEP = 40e-12
 COARSE_STEP = 200e-12
+
+# Runge-Kutta steps are kept to this many over the fastest small-signal rate,
+# inside the method's stability bound of about 2.8.
+STABLE_STEP = 1.0
 FINE_SPAN = 150e-9
 TRACK_STEP = 10e-12
 TRACK_SPAN = 40
@@ -86,6 +100,7 @@ class Stage:
     load_f: float = 4e-12
     cascode_gm_s: float = 3e-3
     decision_delay_s: float = 0.0
+    feedforward: bool = True
 
     def __post_init__(self):
         for name in ("transfer_out_v", "transfer_in_v", "ron_in_v", "ron_ohm"):
@@ -112,6 +127,11 @@ class Stage:
     @property
     def reference(self):
         return self.vrefp - self.vrefn
+
+    @property
+    def kick(self):
+        """Output move through Cf per volt of move of the ideal output, Cf = cap_f."""
+        return self.beta * self.cap_f / self.load_f if self.feedforward else 0.0
 
     @property
     def gap_s(self):
@@ -204,6 +224,16 @@ class Loop:
         self.limit = stage.slew_v_per_us * 1e6 / self.gbw
         self.gate_scale = self.gbw * stage.load_f / stage.cascode_gm_s
         self.gate_rate = np.array([each.slew_v_per_us for each in boosters]) * 1e6 / self.gate_scale
+        self.longest_step = STABLE_STEP / self.fastest_rate()
+
+    def fastest_rate(self):
+        """Largest eigenvalue magnitude in 1/s of the small-signal loop, over the lanes."""
+        found = 0.0
+        for second, unity in zip(self.pf2, self.unity):
+            jacobian = np.array([[-self.px, 0, -self.px, -self.px], [second, -second, 0, 0], [0, unity, 0, 0],
+                                 [self.gbw, 0, self.gbw, 0]])
+            found = max(found, float(np.abs(np.linalg.eigvals(jacobian)).max()))
+        return found
 
     def needed(self, out):
         """OTA input difference that holds each output, referred to the output by 1 / beta."""
@@ -225,8 +255,15 @@ class Loop:
         state[2] = saturate(-self.needed(np.zeros(lanes)), self.limit)
         return state
 
+    def flip(self, state, before, after):
+        """State just after the ideal output moves from before to after, with the output kicked through Cf."""
+        state = state.copy()
+        state[3] -= self.stage.kick * (np.asarray(after, float) - np.asarray(before, float))
+        return state
+
     def advance(self, state, target, duration, step=STEP, trace=False):
         """State after duration by fourth-order Runge-Kutta, and the output at every step if trace."""
+        step = min(step, self.longest_step)
         count = max(1, math.ceil(duration / step - 1e-9))
         h = duration / count
         outputs = [state[3].copy()] if trace else None
@@ -238,6 +275,8 @@ class Loop:
             state = state + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
             if trace:
                 outputs.append(state[3].copy())
+        if not np.all(np.isfinite(state)):
+            raise ModelError("the amplify phase diverged")
         if trace:
             return state, np.linspace(0, duration, count + 1), np.array(outputs)
         return state
@@ -378,9 +417,10 @@ def step_traces(stage, boosters, step=STEP):
     """(time, outputs) of the 1 V step for each booster, on the bench's time axis from the clock edge.
 
     Vin is sampled at zero and D = +1 from the start of the amplify phase, so
-    the output heads for -0.5 V from the reset. The decision flips to -1 at
-    30 ns. The step is integrated finely for 150 ns after the flip and coarsely
-    on to the final window.
+    the output heads for -0.5 V from the reset. The decision pins flip to -1
+    at 30 ns, and the bottom plates one decision delay later. The step is
+    integrated finely for 150 ns after the flip and coarsely on to the final
+    window.
     """
     loop = Loop(stage, boosters)
     lanes = len(boosters)
@@ -389,7 +429,10 @@ def step_traces(stage, boosters, step=STEP):
                 (flip + FINE_SPAN, STOP, stage.reference, COARSE_STEP)]
     state = loop.reset(lanes)
     times, outputs = [np.zeros(1)], [np.zeros((1, lanes))]
+    previous = segments[0][2]
     for start, end, target, size in segments:
+        state = loop.flip(state, np.full(lanes, previous), np.full(lanes, target))
+        previous = target
         state, time, trace = loop.advance(state, np.full(lanes, target), end - start, size, trace=True)
         times.append(start + time[1:])
         outputs.append(trace[1:])

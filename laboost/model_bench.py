@@ -10,7 +10,9 @@ of the loop bench. The main loop's P_X is fitted to its measured loop gain
 with the loop gain of the paper's model, whose booster poles come from the
 boosting loop's unity-gain frequency and phase margin ("A New Modeling and
 Optimization of Gain-Boosted Cascode Amplifier for High-Speed and
-Low-Voltage Applications", section II)."""
+Low-Voltage Applications", section II). The static bench lacks the stage's
+switches and wire loads, which a load run measures and adds, and a ctrl run
+gives the delay from the decision pins to the bottom plates."""
 
 import dataclasses
 import math
@@ -20,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, model, probe, raw
+from . import loop, model, probe, raw, spectrum
 from .settle import SettleError
 from .spice import SimulationError, deck_from, run, signoff_files
 from .trim import step_figures
@@ -34,6 +36,10 @@ LOOPS = ("pm", "boost_p_pm", "boost_n_pm")
 MAIN_CURVE = "main_loop.txt"
 TRANSFER = "transfer.txt"
 RON = "ron.txt"
+
+# outputs for the datasheet
+SFDR_RECORD = "model_sfdr.record"
+STEP_TRACE = "model_step.txt"
 
 # main loop fit: band around the unity-gain frequency, and search grids
 FIT_BAND = (0.1, 4.0)
@@ -102,16 +108,16 @@ def fit_main_loop(frequency, gain, unity_hz, boost_unity_hz, boost_pm_deg):
         raise ModelBenchError("too few points of the main loop around its unity-gain frequency")
     frequency, gain = frequency[band], gain[band]
     px = math.inf
+    gbw_grid, px_grid = GBW_GRID * unity_hz, PX_GRID * unity_hz
     for _ in range(FIT_PASSES):
         unity, second = booster_poles(boost_unity_hz, boost_pm_deg, px)
-        best = (math.inf, None, None)
-        for gbw in GBW_GRID * unity_hz:
-            for px_try in PX_GRID * unity_hz:
-                model_gain = main_loop_gain(frequency, gbw, px_try, unity, second)
-                cost = float(np.sum(np.abs(np.log(model_gain / gain)) ** 2))
-                if cost < best[0]:
-                    best = (cost, gbw, px_try)
-        _, gbw, px = best
+
+        # the loop gain is proportional to GBW, so its log splits off
+        shape = np.log(main_loop_gain(frequency[None, :], 1.0, px_grid[:, None], unity, second) / gain)
+        real = np.log(gbw_grid)[:, None, None] + shape.real[None, :, :]
+        cost = np.sum(real ** 2, axis=2) + np.sum(shape.imag ** 2, axis=1)[None, :]
+        row, column = np.unravel_index(np.argmin(cost), cost.shape)
+        gbw, px = gbw_grid[row], px_grid[column]
     if px in (PX_GRID[0] * unity_hz, PX_GRID[-1] * unity_hz):
         raise ModelBenchError(f"the fitted P_X lies at the edge of its search range ({px / unity_hz:.3g} x)")
     unity, second = booster_poles(boost_unity_hz, boost_pm_deg, px)
@@ -154,15 +160,19 @@ def read_ron(path, start=12e-9):
 # ---------------------------------------------------------------- block runs
 
 def loop_code(code, folder, netlist, found):
-    """Loop figures and DC transfer of one code."""
-    after = [DRIVE_SWEEP, "let vout = v(outp) - v(outn)", "let vin = v(topn) - v(topp)",
-             f"wrdata {TRANSFER} vout vin"]
-    cin = f"{found['xm2']}[cgg]"
+    """Loop figures and the input pair and cascode operating point of one code, with the DC transfer at NOMINAL."""
+    after = []
+    if code == NOMINAL:
+        after = [DRIVE_SWEEP, "let vout = v(outp) - v(outn)", "let vin = v(topn) - v(topp)",
+                 f"wrdata {TRANSFER} vout vin"]
+    point = [f"let cin_ff = 1e15 * {found['xm2']}[cgg]", f"let gm_in_ms = 1e3 * {found['xm2']}[gm]",
+             f"let gm_cascode_ms = 1e3 * {found['xm6']}[gm]", "print cin_ff gm_in_ms gm_cascode_ms"]
     control = loop.analyses(found, loops=LOOPS, curves={"pm": MAIN_CURVE}, after=after)
-    control.insert(control.index("op") + 1, f"let cin_ff = 1e15 * {cin}")
-    control.insert(control.index("op") + 2, "print cin_ff")
+    at = control.index("op") + 1
+    control[at:at] = point
     printed = run(deck_from("loop.sp", folder / f"code{code}", [f".param code={code}", *control], netlist=netlist))
-    wanted = ["cm_mv", "cin_ff"] + [f"{name}_{part}" for name in LOOPS for part in ("deg", "unity_mhz")]
+    wanted = ["cm_mv", "cin_ff", "gm_in_ms", "gm_cascode_ms"]
+    wanted += [f"{name}_{part}" for name in LOOPS for part in ("deg", "unity_mhz")]
     missing = [name for name in wanted if name not in printed]
     if missing:
         raise ModelBenchError(f"code {code} printed no {', '.join(missing)}")
@@ -186,6 +196,31 @@ def booster_slew(folder):
     return printed["slew_p_vus"], printed["slew_p_code7_vus"]
 
 
+def decision(folder, reference):
+    """Equivalent step delay in s from the decision pins to the sampling capacitors' bottom plates."""
+    printed = run(deck_from("model_decision.sp", folder / "decision"))
+    missing = [name for name in ("decision_delay_ns", "bottom_step_v") if name not in printed]
+    if missing:
+        raise ModelBenchError(f"the decision run printed no {', '.join(missing)}")
+    moved = printed["bottom_step_v"]
+    if abs(moved + 2 * reference) > 0.05 * reference:
+        raise ModelBenchError(f"the bottom plates moved by {moved:.3f} V, not {-2 * reference:.3f} V")
+    if not printed["decision_delay_ns"] > 0:
+        raise ModelBenchError(f"the decision delay is {printed['decision_delay_ns']:.3f} ns")
+    return printed["decision_delay_ns"] * 1e-9
+
+
+def stage_loads(folder):
+    """(output, top plate) capacitance in F per side that the stage adds to the static bench's."""
+    printed = run(deck_from("model_load.sp", folder / "load"))
+    missing = [name for name in ("out_load_ff", "top_load_ff") if name not in printed]
+    if missing:
+        raise ModelBenchError(f"the load run printed no {', '.join(missing)}")
+    if not (printed["out_load_ff"] > 0 and printed["top_load_ff"] > 0):
+        raise ModelBenchError("the load run gave a load at or below zero")
+    return printed["out_load_ff"] * 1e-15, printed["top_load_ff"] * 1e-15
+
+
 def switch(folder):
     deck = deck_from("model_ron.sp", folder / "ron")
     run(deck)
@@ -205,6 +240,20 @@ def transistor_step(code, folder):
 
 # ---------------------------------------------------------------- parameters
 
+def with_stage_loads(bench_gbw, cin, gm, out_load, top_load):
+    """(beta, C_L, GBW, slew factor) of the stage from the static bench's GBW and the loads that the stage adds.
+
+    C_L comes from GBW = beta g_m1 / C_L. The output's own load adds to it,
+    and the top plate's lowers beta and so moves the share of Cf in C_L.
+    The slew rate falls as C_L grows.
+    """
+    bench_beta = SAMPLE_CAP_F / (2 * SAMPLE_CAP_F + cin)
+    bench_load = bench_beta * gm / (2 * math.pi * bench_gbw)
+    beta = SAMPLE_CAP_F / (2 * SAMPLE_CAP_F + cin + top_load)
+    load = bench_load + out_load + SAMPLE_CAP_F * (bench_beta - beta)
+    return beta, load, beta * gm / (2 * math.pi * load), bench_load / load
+
+
 def parameters(loops, folder, corner):
     """The model's stage from the block runs: {code: loop figures} and the single runs."""
     boost_p, boost_n, fits = {}, {}, {}
@@ -221,16 +270,22 @@ def parameters(loops, folder, corner):
 
     # The main amplifier's GBW and P_X do not depend on the booster code, so
     # the median of the per-code fits is taken.
-    gbw = float(np.median([fit[0] for fit in fits.values()]))
+    bench_gbw = float(np.median([fit[0] for fit in fits.values()]))
     px = float(np.median([fit[1] for fit in fits.values()]))
     cin = loops[NOMINAL]["cin_ff"] * 1e-15 + TOP_WIRE_F
-    beta = SAMPLE_CAP_F / (2 * SAMPLE_CAP_F + cin)
+
+    # the stage's own loads
+    gm = loops[NOMINAL]["gm_in_ms"] * 1e-3
+    beta, load, gbw, slowing = with_stage_loads(bench_gbw, cin, gm, *corner["loads"])
+    slew_rate = corner["slew"] * slowing
     output, difference = read_transfer(folder / f"code{NOMINAL}" / TRANSFER)
     ron_in, ron = corner["ron"]
-    stage = model.Stage(gbw_hz=gbw, px_hz=px, beta=beta, slew_v_per_us=corner["slew"], boost_p=boost_p,
+    stage = model.Stage(gbw_hz=gbw, px_hz=px, beta=beta, slew_v_per_us=slew_rate, boost_p=boost_p,
                         boost_n=boost_n, transfer_out_v=output, transfer_in_v=difference, ron_in_v=ron_in,
                         ron_ohm=ron, cap_f=SAMPLE_CAP_F, temp_k=corner["temp_k"], vrefp=corner["vrefp"],
-                        vrefn=corner["vrefn"], vcm=corner["vcm"])
+                        vrefn=corner["vrefn"], vcm=corner["vcm"], load_f=load,
+                        cascode_gm_s=loops[NOMINAL]["gm_cascode_ms"] * 1e-3,
+                        decision_delay_s=corner["decision"])
     return stage, fits
 
 
@@ -254,6 +309,15 @@ def corner_values(header):
     return values
 
 
+def write_step(path, stage, code):
+    """The model's 1 V step at a code: time from the decision pins' flip in s, differential output in V."""
+    time, outputs = model.step_traces(stage, [stage.boost_p[code]])
+    after = time >= model.FLIP
+    header = (f"generated by laboost/model_bench.py: the model's 1 V step at code {code}\n"
+              "time from the decision flip (s), differential output (V)")
+    np.savetxt(path, np.column_stack([time[after] - model.FLIP, outputs[after, 0]]), fmt="%.6e", header=header)
+
+
 def main():
     header, netlist, folder = signoff_files()
     text = netlist.read_text()
@@ -263,9 +327,11 @@ def main():
     values = corner_values(header)
 
     # block runs
+    reference = values["vrefp"] - values["vrefn"]
     with ThreadPoolExecutor(WORKERS) as pool:
         single = {"slew": pool.submit(slew, folder), "booster_slew": pool.submit(booster_slew, folder),
-                  "ron": pool.submit(switch, folder)}
+                  "ron": pool.submit(switch, folder), "decision": pool.submit(decision, folder, reference),
+                  "loads": pool.submit(stage_loads, folder)}
         loops = dict(zip(CODES, pool.map(lambda code: loop_code(code, folder, opened, found), CODES)))
         corner = {name: future.result() for name, future in single.items()}
     corner.update(temp_k=values["temp_c"] + 273.15, vrefp=values["vrefp"], vrefn=values["vrefn"], vcm=values["vcm"])
@@ -278,10 +344,17 @@ def main():
         p, n = stage.boost_p[code], stage.boost_n[code]
         print(f"{code:4d}  {gbw / 1e6:7.1f}  {px / 1e6:6.0f}  {p.unity_hz / 1e6:12.1f}  {p.second_pole_hz / 1e6:13.0f}"
               f"  {n.unity_hz / 1e6:12.1f}  {n.second_pole_hz / 1e6:13.0f}  {p.slew_v_per_us:11.1f}")
+    print(f"bench_gbw_mhz = {float(np.median([fit[0] for fit in fits.values()])) / 1e6:.3f}")
+    print(f"out_load_ff = {corner['loads'][0] * 1e15:.1f}")
+    print(f"top_load_ff = {corner['loads'][1] * 1e15:.1f}")
     print(f"gbw_mhz = {stage.gbw_hz / 1e6:.3f}")
     print(f"px_over_gbw = {stage.px_hz / stage.gbw_hz:.3f}")
     print(f"beta = {stage.beta:.4f}")
     print(f"ota_slew_vus = {stage.slew_v_per_us:.2f}")
+    print(f"load_pf = {stage.load_f * 1e12:.3f}")
+    print(f"kick_v = {stage.kick:.4f}")
+    print(f"cascode_gm_ms = {stage.cascode_gm_s * 1e3:.3f}")
+    print(f"decision_delay_ns = {stage.decision_delay_s * 1e9:.4f}")
     print(f"ron_max_ohm = {float(np.max(stage.ron_ohm)):.2f}")
     print(f"ron_spread_ohm = {float(np.ptp(stage.ron_ohm)):.2f}")
     slope = np.gradient(stage.transfer_out_v, stage.transfer_in_v)
@@ -290,8 +363,9 @@ def main():
     # the model's trim procedure and its step against the transistors'
     picked, differences = model.pick_code(stage)
     for code, difference in differences.items():
-        print(f"model code {code}: procedure difference {difference * 1e6:.2f} uV")
+        print(f"model code {code}: procedure difference {difference * 1e6:.4f} uV")
     model_settle = model.settle_time(stage, picked)
+    write_step(folder / STEP_TRACE, stage, picked)
     transistor_settle = transistor_step(picked, folder)
     print(f"code = {picked}")
     print(f"model_settle_ns = {model_settle * 1e9:.4f}")
@@ -300,6 +374,7 @@ def main():
 
     # spectra
     records = model.sfdr_records(stage, picked, n=RECORD, seed=SEED)
+    spectrum.write_record(folder / SFDR_RECORD, records["output"], stage.fs, records["cycles"])
     print(f"sfdr_dbc = {records['sfdr_dbc']:.3f}")
     print(f"sfdr_backend_dbc = {records['sfdr_backend_dbc']:.3f}")
 
@@ -307,5 +382,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, ModelBenchError, SettleError, raw.RawError, probe.ProbeError, OSError) as error:
+    except (SimulationError, ModelBenchError, SettleError, raw.RawError, probe.ProbeError, model.ModelError,
+            spectrum.SpectrumError, OSError) as error:
         sys.exit(f"model: {error}")

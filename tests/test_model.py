@@ -17,12 +17,15 @@ CASE = Path(__file__).parent / "cases" / "model.toml"
 EXAMPLE = model.load(CASE)
 
 
-def ideal(stage=EXAMPLE, unity_n=1.0):
-    """The example with every large-signal limit far away: no slewing, infinite gain, flat R_on, no noise."""
+def ideal(stage=EXAMPLE, unity_n=1.0, feedforward=False):
+    """The example with every large-signal limit far away: no slewing, infinite gain, flat R_on, no noise.
+
+    Without feedforward it is the paper's H_n alone.
+    """
     booster = Booster(unity_n * stage.gbw_hz, 7 * stage.gbw_hz, 1e6)
     return replace(stage, slew_v_per_us=1e6, boost_p={code: booster for code in model.CODES},
                    transfer_in_v=np.zeros_like(stage.transfer_out_v), ron_ohm=np.full_like(stage.ron_in_v, 60.0),
-                   temp_k=1e-12)
+                   temp_k=1e-12, feedforward=feedforward)
 
 
 def hn_settling(px_n, pf2_n, wu_n, span=60.0):
@@ -204,6 +207,26 @@ def test_settle_time_of_the_linear_step(delay):
     stage = replace(ideal(), decision_delay_s=delay)
     expected = hn_settling(3.5, 7.0, 1.0) / (2 * math.pi * stage.gbw_hz) + delay
     assert model.settle_time(stage, 4) == pytest.approx(expected, abs=0.05e-9)
+
+
+def test_flip_kicks_the_output_through_cf():
+    """beta Cf / C_L = 0.45 x 2 pF / 4 pF of the 1 V move, the wrong way, at the flip."""
+    stage = replace(ideal(feedforward=True), decision_delay_s=0.5e-9)
+    time, outputs = model.step_traces(stage, [stage.boost_p[4]], step=10e-12)
+    flip = np.searchsorted(time, model.FLIP + 0.5e-9)
+    assert stage.kick == pytest.approx(0.225)
+    assert outputs[flip + 1, 0] - outputs[flip - 1, 0] == pytest.approx(-0.225, abs=2e-3)
+
+
+def test_kick_adds_settling_time():
+    assert model.settle_time(ideal(feedforward=True), 4) > model.settle_time(ideal(), 4) + 0.1e-9
+
+
+def test_fast_fold_node_keeps_the_integration_stable():
+    """P_X at 4 GHz is past the stability bound of the 200 ps coarse step, so the step is shortened."""
+    stage = replace(EXAMPLE, px_hz=4e9)
+    assert model.Loop(stage, [stage.boost_p[4]]).longest_step < 50e-12
+    assert math.isfinite(model.settle_time(stage, 4))
 
 
 def test_settle_change_around_a_code():

@@ -71,6 +71,25 @@ def test_fit_refuses_a_loop_at_the_edge_of_its_range():
 
 # ---------------------------------------------------------------- tables
 
+def test_stage_loads_of_zero_keep_the_bench():
+    beta, load, gbw, slowing = model_bench.with_stage_loads(100e6, 70e-15, 5e-3, 0.0, 0.0)
+    assert beta == pytest.approx(2e-12 / 4.07e-12)
+    assert load == pytest.approx(beta * 5e-3 / (2 * math.pi * 100e6))
+    assert (gbw, slowing) == (pytest.approx(100e6), pytest.approx(1.0))
+
+
+def test_stage_loads_slow_the_loop():
+    # 0.3 pF on each output and 40 fF on each top plate, as the load bench reads them
+    _, bench_load, _, _ = model_bench.with_stage_loads(100e6, 70e-15, 5e-3, 0.0, 0.0)
+    beta, load, gbw, slowing = model_bench.with_stage_loads(100e6, 70e-15, 5e-3, 0.3e-12, 40e-15)
+    assert beta == pytest.approx(2e-12 / 4.11e-12)
+    # C_L = C_out + Cf (1 - beta) with C_out grown by 0.3 pF
+    assert load - 2e-12 * (1 - beta) == pytest.approx(bench_load - 2e-12 * (1 - 2 / 4.07) + 0.3e-12)
+    assert gbw == pytest.approx(beta * 5e-3 / (2 * math.pi * load))
+    assert slowing == pytest.approx(bench_load / load)
+    assert gbw < 0.95 * 100e6
+
+
 def test_transfer_is_sorted_by_output(tmp_path):
     path = tmp_path / "transfer.txt"
     drive = np.linspace(-0.5, 0.5, 41)

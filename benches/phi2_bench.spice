@@ -5,9 +5,13 @@
 * nodes TOPN TOPP OUTP OUTN VCMFB and the bias outputs. The core itself
 * comes from the netlist that signoff hands over, schematic or extracted.
 * The switches are left out: in a static phi2 the bootstrap nodes have no
-* DC level. Each capacitor of the network gets a noiseless 100 Mohm in
-* parallel, in series with a source at the voltage that the settled loop
-* leaves on that capacitor (read from the same operating point). VCMFB gets
+* DC level. Their loads (about 300 fF an output and 40 fF a top plate, from
+* the model bench) are left out too, so the loop here is some 8 % faster
+* than in the stage, and the main loop's phase margin here is the lower one.
+*
+* Each capacitor of the network gets a noiseless 100 Mohm in parallel, in
+* series with a source at the voltage that the settled loop leaves on that
+* capacitor (read from the same operating point). VCMFB gets
 * one 0.5 Mohm instead, to a source that senses the output common mode
 * without loading the outputs: the refresh capacitors of 150 fF at 10 MHz
 * act as about 0.33 Mohm for the pair, and 100 Mohm would let the 0.16 nA

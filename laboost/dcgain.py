@@ -8,12 +8,11 @@ sweeps run at each of the eight trim codes, since the tester may pick any."""
 
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import probe, raw
-from .spice import SimulationError, deck_from, run, signoff_files
+from .spice import SimulationError, deck_from, every_code, run, signoff_files
 
 WINDOW = 0.010
 MIN_POINTS = 11
@@ -22,9 +21,7 @@ RAW = "dcgain.raw"
 
 POINTS = {"zero": 0.0, "high": 0.5, "low": -0.5}
 
-CODES = range(8)
 NOMINAL = 4
-WORKERS = 2
 
 # The fits need tighter tolerances than the sign-off header sets, so these
 # options follow the header, where they win.
@@ -165,8 +162,7 @@ def main():
     try:
         _, netlist, folder = signoff_files()
         probes = probe.probes(netlist.read_text())
-        with ThreadPoolExecutor(WORKERS) as pool:
-            found = dict(zip(CODES, pool.map(lambda code: one_code(code, folder, probes), CODES)))
+        found = every_code(lambda code: one_code(code, folder, probes))
         result = summary(found)
     except (probe.ProbeError, SimulationError, raw.RawError, DcGainError) as error:
         sys.exit(f"dcgain: {error}")

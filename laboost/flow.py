@@ -11,12 +11,13 @@ derate of the cells that both paths share, as for a clock."""
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import tool
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow/ctrl"
@@ -212,20 +213,7 @@ def judge(figures):
 # ---------------------------------------------------------------- running
 
 def run_tool(command, folder, timeout_s, log, env=None):
-    """Run one tool with its output in log; raises FlowError on a failure."""
-    if not shutil.which(command[0]):
-        raise FlowError(f"{command[0]} is not installed or not on PATH")
-    try:
-        done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                              errors="replace", timeout=timeout_s, env=env)
-    except subprocess.TimeoutExpired as expired:
-        output = expired.stdout or ""
-        log.write_text(output if isinstance(output, str) else output.decode(errors="replace"))
-        raise FlowError(f"{Path(command[0]).name} did not finish within {timeout_s} s; see {log}") from None
-    log.write_text(done.stdout)
-    if done.returncode:
-        raise FlowError(f"{Path(command[0]).name} exited with code {done.returncode}; see {log}")
-    return done.stdout
+    return tool.run_tool(command, folder, timeout_s, log, FlowError, env)
 
 
 def run_flow(folder, netlist=NETLIST):

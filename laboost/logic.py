@@ -8,10 +8,11 @@ with an SDF file written here from the kit's typical Liberty instead."""
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+from . import tool
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -155,23 +156,8 @@ def write_sdf(path, design=DESIGN, liberty=LIBERTY):
 
 # ---------------------------------------------------------------- running
 
-def run_tool(command, folder, timeout_s, log):
-    """Run one tool in folder with its output in log; returns the output."""
-    if not shutil.which(command[0]):
-        raise LogicError(f"{command[0]} is not installed or not on PATH")
-    try:
-        done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                              errors="replace", timeout=timeout_s)
-    except subprocess.TimeoutExpired as expired:
-        output = expired.stdout or ""
-        log.write_text(output if isinstance(output, str) else output.decode(errors="replace"))
-        raise LogicError(f"{Path(command[0]).name} did not finish within {timeout_s} s; see {log}") from None
-    log.write_text(done.stdout)
-    if done.returncode:
-        errors = [line for line in done.stdout.splitlines() if re.search(r"error|fatal", line, re.I)]
-        raise LogicError(f"{Path(command[0]).name} exited with code {done.returncode}"
-                         f"{': ' + errors[0].strip() if errors else ''}; see {log}")
-    return done.stdout
+def run_tool(command, folder, timeout_s, log, env=None):
+    return tool.run_tool(command, folder, timeout_s, log, LogicError, env)
 
 
 def figures(text):

@@ -8,13 +8,10 @@ driver) / I(into the gate side) with a shunt current."""
 import dataclasses
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from . import probe
-from .spice import SimulationError, deck_from, run, signoff_files
+from .spice import SimulationError, deck_from, every_code, run, signoff_files
 
-CODES = range(8)
-WORKERS = 2
 
 # loop, sources (one, or a differential pair), driver and gate nodes
 LOOPS = {
@@ -151,8 +148,7 @@ def main():
     text = netlist.read_text()
     opened.write_text(open_core(text))
     control = analyses(probe.probes(text, written=True))
-    with ThreadPoolExecutor(WORKERS) as pool:
-        found = dict(zip(CODES, pool.map(lambda code: one_code(code, folder, opened, control), CODES)))
+    found = every_code(lambda code: one_code(code, folder, opened, control))
     figures = summary(found)
 
     # every code

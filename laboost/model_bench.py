@@ -24,12 +24,10 @@ import numpy as np
 
 from . import loop, model, probe, raw, spectrum
 from .settle import SettleError
-from .spice import SimulationError, deck_from, run, signoff_files
+from .spice import CODES, SimulationError, WORKERS, deck_from, run, signoff_files
 from .trim import step_figures
 
-CODES = range(8)
 NOMINAL = 4
-WORKERS = 2
 
 # loops read per code, and the curve fitted
 LOOPS = ("pm", "boost_p_pm", "boost_n_pm")
@@ -87,14 +85,20 @@ def booster_poles(unity_hz, pm_deg, px_hz):
     return unity, second
 
 
-def read_curve(path):
-    """(frequency, complex loop gain) from wrdata columns f, dB, f, degrees."""
+def wrdata_table(path, rows=1):
+    """The four columns of an ngspice wrdata file of two vectors (x, a, x, b), with at least rows rows."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise ModelBenchError(f"{path}: {error}") from None
-    if data.shape[1] != 4 or len(data) < 10:
-        raise ModelBenchError(f"{path}: expected four columns and at least ten rows")
+    if data.shape[1] != 4 or len(data) < rows:
+        raise ModelBenchError(f"{path}: expected four columns and at least {rows} rows")
+    return data
+
+
+def read_curve(path):
+    """(frequency, complex loop gain) from wrdata columns f, dB, f, degrees."""
+    data = wrdata_table(path, 10)
     return data[:, 0], 10 ** (data[:, 1] / 20) * np.exp(1j * np.radians(data[:, 3]))
 
 
@@ -128,12 +132,7 @@ def fit_main_loop(frequency, gain, unity_hz, boost_unity_hz, boost_pm_deg):
 
 def read_transfer(path):
     """(differential output, OTA input difference) of the DC sweep, sorted by output."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ModelBenchError(f"{path}: {error}") from None
-    if data.shape[1] != 4 or len(data) < 20:
-        raise ModelBenchError(f"{path}: expected four columns and at least 20 rows")
+    data = wrdata_table(path, 20)
     output, difference = data[:, 1], data[:, 3]
     order = np.argsort(output)
     if np.any(np.diff(output[order]) <= 0):
@@ -143,12 +142,7 @@ def read_transfer(path):
 
 def read_ron(path, start=12e-9):
     """(input voltage, on-resistance) over the ramp of the switch run."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ModelBenchError(f"{path}: {error}") from None
-    if data.shape[1] != 4:
-        raise ModelBenchError(f"{path}: expected four columns")
+    data = wrdata_table(path)
     ramp = data[:, 0] >= start
     voltage, resistance = data[ramp, 1], data[ramp, 3]
     if len(voltage) < 20 or np.any(resistance <= 0):

@@ -9,13 +9,10 @@ squares of its generators' entries."""
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from . import probe
-from .spice import ROOT, SimulationError, deck_from, printed, run_logged, signoff_files
+from .spice import ROOT, SimulationError, deck_from, every_code, printed, run_logged, signoff_files
 
-CODES = range(8)
-WORKERS = 2
 BOLTZMANN = 1.380649e-23
 TOLERANCE = 0.01
 
@@ -171,8 +168,7 @@ def main():
     text = netlist.read_text()
     core = probe.blocks(text)
     after = [*replicas((ROOT / "benches" / "phi2_bench.spice").read_text()), *operating_point(probe.probes(text))]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        found = dict(zip(CODES, pool.map(lambda code: one_code(code, folder, after, core), CODES)))
+    found = every_code(lambda code: one_code(code, folder, after, core))
 
     # every code
     columns = ["out_uv", "amplify_uv", "sampled_uv", *(f"share_{name}_pct" for name in SHARES), "cp_ff", "cm_mv",

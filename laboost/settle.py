@@ -39,6 +39,8 @@ def settling_time(time, signal, start, end, tolerance=1e-4, final_span=1e-9, hol
     time, signal = np.asarray(time, float), np.asarray(signal, float)
     if time.ndim != 1 or time.shape != signal.shape or len(time) < 3:
         raise SettleError("time and signal must be equal one-dimensional records")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise SettleError("the record holds a value that is not a finite number")
     if not time[0] <= start < end <= time[-1]:
         raise SettleError(f"window {start:.4g} to {end:.4g} s lies outside the record")
     if final_window is None:

@@ -5,9 +5,15 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# trim codes, and the simulations that a command bench runs at once
+CODES = range(8)
+WORKERS = 2
+
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*{NUMBER}\s*$")
 MEASURED = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*{NUMBER}\s+(?:from|at|targ|trig)=")
@@ -73,3 +79,9 @@ def run_logged(deck, timeout_s=3600):
     if done.returncode or failed:
         raise SimulationError(f"{deck}: {failed[0] if failed else f'exit code {done.returncode}'}; see {log}")
     return printed(text), text
+
+
+def every_code(function, codes=CODES, workers=WORKERS):
+    """{code: function(code)} over the trim codes, with workers simulations at once."""
+    with ThreadPoolExecutor(workers) as pool:
+        return dict(zip(codes, pool.map(function, codes)))

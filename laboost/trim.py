@@ -13,10 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 from . import probe, raw
 from .settle import SettleError, best, final_value, settling_time, value_at
-from .spice import SimulationError, deck_from, run, signoff_files
+from .spice import SimulationError, WORKERS, deck_from, every_code, run, signoff_files
 
-CODES = range(8)
-WORKERS = 2
 
 # procedure timing
 PHASE_START = 170e-9
@@ -107,8 +105,7 @@ def tight_difference(code, folder):
 def main():
     _, netlist, folder = signoff_files()
     currents = current_probes(netlist)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        found = dict(zip(CODES, pool.map(lambda code: one_code(code, folder / f"code{code}", currents), CODES)))
+    found = every_code(lambda code: one_code(code, folder / f"code{code}", currents))
 
     # every code, as the tester and the bench see it
     print("code  difference_uv  settle_ns  err35_uv  err45_uv  margin_ua")

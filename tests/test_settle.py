@@ -163,3 +163,11 @@ def test_garbled_file_fails(tmp_path):
         raw.read(tmp_path / "bad.raw")
     with pytest.raises(raw.RawError, match="no such file"):
         raw.read(tmp_path / "missing.raw")
+
+
+def test_record_with_a_nan_fails():
+    time = np.linspace(0, 10e-9, 101)
+    signal = np.where(time > 1e-9, 1.0, 0.0)
+    signal[50] = np.nan
+    with pytest.raises(SettleError):
+        settling_time(time, signal, 1e-9, 10e-9)

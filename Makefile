@@ -20,6 +20,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 # The command benches run two simulations at once and the plain decks one,
 # so six jobs keep eight cores busy through both.
 SIGNOFF_JOBS ?= 6
+CORE_JOBS    ?= 2
 
 .PHONY: all build netlists ctrl schematics main check test signoff clean
 
@@ -147,10 +148,21 @@ check: build test rules signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run at once, the OTA core's with two jobs beside the
+# stage's, and their logs are printed in turn when both have ended.
 signoff:
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    case $$name in ota_core) jobs=$(CORE_JOBS);; *) jobs=$(SIGNOFF_JOBS);; esac; \
+	    { signoff run -j $$jobs $$config > build/logs/signoff-$$name.log 2>&1; \
+	      echo $$? > build/logs/signoff-$$name.rc; } & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	    cat build/logs/signoff-$$name.log; \
+	    [ "$$(cat build/logs/signoff-$$name.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 clean:

@@ -14,6 +14,7 @@ Laboost model decision: ctrl and reference switches after a decision flip
 * move.
 
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35
+.csparam vrefp={vrefp} vrefn={vrefn}
 
 * ---------------------------------------------------------------- sources, 50 ohm
 vsup   VDD     0      {vdd}
@@ -70,7 +71,10 @@ tran 10p 16n 0 20p
 let bottom = v(bsp) - v(bsn)
 meas tran bottom_from avg bottom from=8n to=10n
 meas tran bottom_to avg bottom from=15n to=16n
-let remaining = (bottom - bottom_to) / (bottom_from - bottom_to)
+* The move is counted towards the full reference step, so a switch that
+* does not reach its reference within the window reads as a long delay.
+let target = bottom_from - 2 * (vrefp - vrefn)
+let remaining = (bottom - target) / (bottom_from - target)
 meas tran delay_s integ remaining from=10n to=16n
 let decision_delay_ns = 1e9 * delay_s
 let bottom_step_v = bottom_to - bottom_from

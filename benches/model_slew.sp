@@ -5,15 +5,20 @@ Laboost model slew: OTA core in the static amplify phase, 1 V output step
 * Run by laboost/model_bench.py at one code. The drive steps from -0.5 to
 * +0.5 V at 10 ns, so the output moves by about 1 V with the sampling,
 * feedback and next-stage capacitors as its load.
+*
+* The step is given to the static bench's DC drive by alter in place of a
+* PWL source in the bench itself: a PWL drive changed how the DC benches'
+* operating point fell back to a transient where it did not converge, and
+* gave false first points at ss_cold (note 27).
 
 .include phi2_bench.spice
 xcore  TOPN TOPP OUTP OUTN VCMFB VBN VBP VCP VCN IBN IBP VDD 0 ota_core
 
-.param drive_from=-0.5 drive_to=0.5
 .save v(outp) v(outn)
 
 .control
 set num_threads=1
+alter @vdrive[pwl] = [ 0 -0.5 10n -0.5 10.1n 0.5 ]
 tran 10p 40n 0 20p
 let vout = v(outp) - v(outn)
 meas tran out_start avg vout from=8n to=10n

@@ -17,7 +17,7 @@
 * act as about 0.33 Mohm for the pair, and 100 Mohm would let the 0.16 nA
 * that leaks into VCMFB at 105 C move the output common mode by 8 mV.
 
-.param vdd=1.2 vcm=0.6 ibias=10u code=4 drive_from=0 drive_to=0
+.param vdd=1.2 vcm=0.6 ibias=10u code=4
 
 * supplies and references
 vsup   VDD   0     {vdd}
@@ -60,9 +60,7 @@ rfc    VCMFB qc    0.5meg noisy=0
 bqc    qc    0     v = (v(OUTP) + v(OUTN)) / 2 + v(VBREF) - v(VCMS)
 
 * differential drive of the sampling capacitors, 50 ohm
-* The DC analyses sweep its DC value. A transient steps it at 10 ns from
-* drive_from to drive_to, for the model's slew run.
-vdrive DRV   0     dc 0 pwl(0 {drive_from} 10n {drive_from} 10.1n {drive_to})
+vdrive DRV   0     0
 edrvp  DP    VCMS  DRV 0 -0.5
 edrvn  DN    VCMS  DRV 0 0.5
 rdrvp  DP    BSP   50 noisy=0

@@ -49,7 +49,12 @@ def saves(found):
 
 
 def sweeps(path):
-    """Every DC plot of the file, joined into one set of points."""
+    """Every DC plot of the file less its first point, joined into one set of points.
+
+    Where the operating point converges only by ngspice's fallback (some samples at ss_cold), the first point of a
+    sweep can hold that operating point, off the swept curve by some 75 uV of input and at another drive, so it is
+    left out. Each fine sweep starts 2 mV of drive outside its fit window.
+    """
     plots = [plot for plot in raw.read(path) if "dc" in plot.name.lower()]
     if not plots:
         raise DcGainError(f"{path}: no DC sweep")
@@ -57,7 +62,9 @@ def sweeps(path):
     for plot in plots[1:]:
         if set(plot.vectors) != names:
             raise DcGainError(f"{path}: the sweeps save different vectors")
-    return {name: np.concatenate([plot.vectors[name] for plot in plots]) for name in names}
+    if any(len(plot.vectors[name]) < 2 for plot in plots for name in names):
+        raise DcGainError(f"{path}: a sweep holds fewer than two points")
+    return {name: np.concatenate([plot.vectors[name][1:] for plot in plots]) for name in names}
 
 
 def vector(data, name):

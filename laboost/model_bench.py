@@ -190,15 +190,12 @@ def booster_slew(folder):
     return printed["slew_p_vus"], printed["slew_p_code7_vus"]
 
 
-def decision(folder, reference):
+def decision(folder):
     """Equivalent step delay in s from the decision pins to the sampling capacitors' bottom plates."""
     printed = run(deck_from("model_decision.sp", folder / "decision"))
     missing = [name for name in ("decision_delay_ns", "bottom_step_v") if name not in printed]
     if missing:
         raise ModelBenchError(f"the decision run printed no {', '.join(missing)}")
-    moved = printed["bottom_step_v"]
-    if abs(moved + 2 * reference) > 0.05 * reference:
-        raise ModelBenchError(f"the bottom plates moved by {moved:.3f} V, not {-2 * reference:.3f} V")
     if not printed["decision_delay_ns"] > 0:
         raise ModelBenchError(f"the decision delay is {printed['decision_delay_ns']:.3f} ns")
     return printed["decision_delay_ns"] * 1e-9
@@ -321,10 +318,9 @@ def main():
     values = corner_values(header)
 
     # block runs
-    reference = values["vrefp"] - values["vrefn"]
     with ThreadPoolExecutor(WORKERS) as pool:
         single = {"slew": pool.submit(slew, folder), "booster_slew": pool.submit(booster_slew, folder),
-                  "ron": pool.submit(switch, folder), "decision": pool.submit(decision, folder, reference),
+                  "ron": pool.submit(switch, folder), "decision": pool.submit(decision, folder),
                   "loads": pool.submit(stage_loads, folder)}
         loops = dict(zip(CODES, pool.map(lambda code: loop_code(code, folder, opened, found), CODES)))
         corner = {name: future.result() for name, future in single.items()}

@@ -54,8 +54,8 @@ def write_raw(path, plots):
 
 
 def sweeps_like_the_deck(case, fine=True):
-    """A coarse sweep in 4 mV steps, then 1 mV steps over +-12 mV at each point, as benches/dcgain.sp runs them."""
-    grids = [np.linspace(-0.56, 0.56, 281)]
+    """A coarse sweep in 20 mV steps, then 1 mV steps over +-12 mV at each point, as benches/dcgain.sp runs them."""
+    grids = [np.linspace(-0.56, 0.56, 57)]
     if fine:
         grids += [np.linspace(centre - 0.012, centre + 0.012, 25) for centre in (0.0, 0.5, -0.5)]
     return [vectors(case, grid) for grid in grids]
@@ -87,6 +87,20 @@ def test_known_transfer(tmp_path, case):
     assert found["margin_zero_mv"] == pytest.approx(found[f"sat_{case['least_zero']}_zero_mv"])
     name, point = case["least_swing"]
     assert found["margin_swing_mv"] == pytest.approx(found[f"sat_{name}_{point}_mv"])
+
+
+def test_false_first_points_are_left_out(tmp_path):
+    # each sweep starts at an operating point off the curve, as ngspice's fallback leaves it at ss_cold
+    case = CASES[0]
+    plots = sweeps_like_the_deck(case)
+    false = vectors(case, np.array([0.00287]))
+    false["v(topn)"] = false["v(topn)"] + 37.5e-6
+    false["v(topp)"] = false["v(topp)"] - 37.5e-6
+    plots = [{name: np.concatenate([false[name], values]) for name, values in plot.items()} for plot in plots]
+    write_raw(tmp_path / "dcgain.raw", plots)
+    found = dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES)
+    assert found["gain_zero_db"] == pytest.approx(20 * math.log10(abs(case["gain_zero"])), abs=0.01)
+    assert found["offset_mv"] == pytest.approx(1e3 * case["offset_v"], abs=1e-4)
 
 
 def test_cases_pick_both_sides():

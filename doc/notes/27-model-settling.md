@@ -107,3 +107,13 @@ first of equal minima in code order.
 The bench writes model_sfdr.record (the held-decision record in the format of laboost/spectrum.py) and
 model_step.txt (time from the decision pins' flip in s, the model's differential output in V, at the picked
 code) to its run folder.
+
+## The decision run under a broken switch
+
+In the clean-clone CI run of commit b11d9b5 the planted fault with a bootstrap capacitor 100 times too small
+(tests/faults/circuit-bootstrap-cap.patch) was not caught. The decision run refused its own result at tt,
+ss_hot and ss_cold, because the bottom plates moved by only 0.48 to 0.97 V of the 1 V within its window, so the
+row sfdr gave no value there, and at ff_cold the model still read 76.7 dBc. The decision run now counts the move
+towards the full reference step, so a switch that does not reach its reference reads as a long delay, and the
+bench goes on to the model. With the fault, `signoff sim --corner tt signoff/laboost.toml model` on a patched
+copy then gives 65.3 dBc (R_on 285 ohm, spread 127 ohm), and the row catches it.

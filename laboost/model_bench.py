@@ -25,9 +25,12 @@ import numpy as np
 from . import loop, model, probe, raw, spectrum
 from .settle import SettleError
 from .spice import CODES, SimulationError, WORKERS, deck_from, run, signoff_files
-from .trim import step_figures
+from .trim import FLIP, STOP, step_figures
 
 NOMINAL = 4
+
+# span of the transistor step's record after the decision flip
+STEP_SPAN = STOP - FLIP
 
 # loops read per code, and the curve fitted
 LOOPS = ("pm", "boost_p_pm", "boost_n_pm")
@@ -219,14 +222,17 @@ def switch(folder):
 
 
 def transistor_step(code, folder):
-    """0.01 % settling time in s of the 1 V step at one code, from the trim bench's transient."""
+    """0.01 % settling time in s of the 1 V step at one code, from the trim bench's transient, and whether it settled.
+
+    A step that does not settle within its record is given the record's span after the flip, a lower bound.
+    """
     deck = deck_from("trim_step.sp", folder / f"step{code}", [f".param code={code}"])
     run(deck)
     plot = raw.last(deck.parent / "trim_step.raw")
     settle, _ = step_figures(plot["time"], plot["v(voutp)"] - plot["v(voutn)"])
-    if not math.isfinite(settle):
-        raise ModelBenchError(f"the transistor step at code {code} does not settle within its record")
-    return settle
+    if math.isfinite(settle):
+        return settle, True
+    return STEP_SPAN, False
 
 
 # ---------------------------------------------------------------- parameters
@@ -356,7 +362,10 @@ def main():
         print(f"model code {code}: procedure difference {difference * 1e6:.4f} uV")
     model_settle = model.settle_time(stage, picked)
     write_step(folder / STEP_TRACE, stage, picked)
-    transistor_settle = transistor_step(picked, folder)
+    transistor_settle, settled = transistor_step(picked, folder)
+    if not settled:
+        print(f"the transistor step at code {picked} does not settle within its record; its settling time is given "
+              f"as the record's {STEP_SPAN * 1e9:.0f} ns after the flip, a lower bound")
     print(f"code = {picked}")
     print(f"model_settle_ns = {model_settle * 1e9:.4f}")
     print(f"transistor_settle_ns = {transistor_settle * 1e9:.4f}")

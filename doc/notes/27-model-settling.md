@@ -117,3 +117,10 @@ row sfdr gave no value there, and at ff_cold the model still read 76.7 dBc. The 
 towards the full reference step, so a switch that does not reach its reference reads as a long delay, and the
 bench goes on to the model. With the fault, `signoff sim --corner tt signoff/laboost.toml model` on a patched
 copy then gives 65.3 dBc (R_on 285 ohm, spread 127 ohm), and the row catches it.
+
+The clean-clone CI run of commit 3e4be7c then caught the fault at tt (65.3 dBc) and ss_hot (57.7 dBc), and
+read 76.7 dBc at ff_cold. At ss_cold the transistor step at the model's pick did not settle within its record
+with the broken switches, and the bench stopped there, so the row had no value at ss_cold and the fault counted
+as missed. The bench now gives such a step the record's 330 ns after the flip as a lower bound of its settling
+time, says so in its log, and goes on. On a patched copy at ss_cold it then reads 47.7 dBc and a settling error
+of at least 92 %.

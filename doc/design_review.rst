@@ -30,7 +30,7 @@ run that covers it now. A finding whose run needs later work says so.
      - Every signal and feedback switch is a bootswitch. Plain tgates are
        left only for the output reset and the CMFB.
      - Bench switch_ron at every corner (rows switch_ron and
-       switch_ron_spread). The model that takes R_on is not built yet.
+       switch_ron_spread). The model bench takes R_on over the input range from the same switch (row sfdr).
    * - DR2
      - The trim pick falls on a ringing zero, or below the simulator's
        resolution.
@@ -66,8 +66,11 @@ run that covers it now. A finding whose run needs later work says so.
        settling time is fragile.
      - medium
      - Code 4 is placed near 0.85 of the optimum booster f_u.
-     - Bench trim prints the settling time of every code. The model bench
-       with its +-5 % f_u run is not built yet.
+     - Bench trim prints the settling time of every code. Bench model, row
+       model_settle at every corner, prints the model's settling change for
+       +-5 % of booster_p's f_u at code 4 (+0.06 and -0.05 % at tt, in
+       `signoff sim --corner tt signoff/laboost.toml model` on commit 486f530
+       with that line added).
    * - DR7
      - Booster outputs had no headroom of their own.
      - medium
@@ -79,8 +82,8 @@ run that covers it now. A finding whose run needs later work says so.
      - high
      - Booster slew of at least 40 V/us at code 0.
      - Block bench booster_slew prints booster_p's slew and booster_n's gate
-       move (RV6). Met on the schematic. Modelling it waits for the model
-       bench.
+       move (RV6). Met on the schematic. The model bench runs the same deck
+       at each corner and the model slews the booster output at that rate.
    * - DR9
      - The noise budget had no margin at ff, 105 C.
      - medium
@@ -166,7 +169,7 @@ RV13 was found later, on the stage with the drawn core, and is entered in the sa
        0.5 MOhm to a source that senses the output common mode without loading the outputs. dcgain, noise
        and loop print the output common mode and fail beyond 10 mV from VCM.
      - Own rows static_cm (dcgain, ten samples at every corner), noise_cm and loop_cm. Planted fault
-       replica_sink (tests/faults/circuit-replica-sink.patch) is caught by static_cm.
+       replica_sink (tests/faults/circuit-replica-sink.patch) is caught by loop_cm, the shortest of them.
    * - RV2
      - The gain at +-0.5 V was a chord from zero: 82.4 dB at ss_hot where the slope at 0.5 V gave 75.8 dB.
      - laboost/dcgain.py fits the incremental gain over a few mV of output at 0 and at +-0.5 V and reports
@@ -218,7 +221,7 @@ RV13 was found later, on the stage with the drawn core, and is entered in the sa
    * - RV9
      - The phase margin above 90 degrees tells nothing about the doublet.
      - The row stays; doc/bode.png shows the gain-of-two loop at tt for codes 0, 4 and 7, made by
-       doc/plots/bode.py from the loop bench.
+       doc/plots/curves.py from the loop bench.
      - Bench loop.
    * - RV10
      - Stale words: 5 MOhm in cells/cmfb.cir, old slices and currents in note 12, the chord gain shown met

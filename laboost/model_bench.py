@@ -134,8 +134,11 @@ def fit_main_loop(frequency, gain, unity_hz, boost_unity_hz, boost_pm_deg):
 # ---------------------------------------------------------------- tables
 
 def read_transfer(path):
-    """(differential output, OTA input difference) of the DC sweep, sorted by output."""
-    data = wrdata_table(path, 20)
+    """(differential output, OTA input difference) of the DC sweep less its first point, sorted by output.
+
+    The first point can hold the operating point of ngspice's fallback, off the swept curve (note 33).
+    """
+    data = wrdata_table(path, 20)[1:]
     output, difference = data[:, 1], data[:, 3]
     order = np.argsort(output)
     if np.any(np.diff(output[order]) <= 0):
@@ -368,6 +371,9 @@ def main():
               f"as the record's {STEP_SPAN * 1e9:.0f} ns after the flip, a lower bound")
     print(f"code = {picked}")
     print(f"model_settle_ns = {model_settle * 1e9:.4f}")
+    change = model.settle_change(stage, NOMINAL)
+    print(f"settle change at code {NOMINAL} for booster f_u -5 % and +5 %: {change['minus_pct']:+.2f} % and "
+          f"{change['plus_pct']:+.2f} %")
     print(f"transistor_settle_ns = {transistor_settle * 1e9:.4f}")
     print(f"settle_error_pct = {100 * abs(model_settle - transistor_settle) / transistor_settle:.4f}")
 

@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from laboost import raw
+
 SCRIPT = Path(__file__).resolve().parents[1] / "doc" / "plots" / "curves.py"
 SPEC = importlib.util.spec_from_file_location("curves", SCRIPT)
 curves = importlib.util.module_from_spec(SPEC)
@@ -76,6 +78,33 @@ def test_gain_of_a_cubic():
 def test_gain_garbled(output, difference):
     with pytest.raises(curves.CurveError):
         curves.incremental_gain(output, difference)
+
+
+def dc_plot(name, output, difference):
+    output, difference = np.asarray(output, float), np.asarray(difference, float)
+    return raw.Plot(name, {"v(outp)": 0.6 + output / 2, "v(outn)": 0.6 - output / 2,
+                           "v(topn)": 0.6 + difference / 2, "v(topp)": 0.6 - difference / 2})
+
+
+def test_swing_sweep_drops_the_first_point():
+    output = np.linspace(-0.54, 0.54, 55)
+    difference = output / 3.0e4
+    plot = dc_plot("DC transfer characteristic", [0.0, *output], [75e-6, *difference])
+    swing, held = curves.swing_sweep(plot)
+    assert swing == pytest.approx(output)
+    assert held == pytest.approx(difference)
+    _, decibels = curves.incremental_gain(swing, held)
+    assert decibels == pytest.approx(20 * np.log10(3.0e4), abs=1e-6)
+
+
+@pytest.mark.parametrize("plot", [
+    dc_plot("Transient Analysis", [0.0, 0.1, 0.2, 0.3], [0.0, 1e-5, 2e-5, 3e-5]),
+    dc_plot("DC transfer characteristic", [0.0, 0.1, 0.2], [0.0, 1e-5, 2e-5]),
+    raw.Plot("DC transfer characteristic", {"v(outp)": np.zeros(5)}),
+], ids=["not dc", "short", "no vector"])
+def test_swing_sweep_garbled(plot):
+    with pytest.raises((curves.CurveError, raw.RawError)):
+        curves.swing_sweep(plot)
 
 
 # ---------------------------------------------------------------- column files

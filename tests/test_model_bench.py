@@ -93,12 +93,14 @@ def test_stage_loads_slow_the_loop():
 def test_transfer_is_sorted_by_output(tmp_path):
     path = tmp_path / "transfer.txt"
     drive = np.linspace(-0.5, 0.5, 41)
-    rows = [(d, -2 * d, d, 1e-4 * d) for d in drive]
+    rows = [(0.0, 0.003, 0.0, 0.1)] + [(d, -2 * d, d, 1e-4 * d) for d in drive]
     path.write_text("\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows))
     output, difference = model_bench.read_transfer(path)
     assert np.all(np.diff(output) > 0)
     assert output[0] == pytest.approx(-1.0)
     assert difference[0] == pytest.approx(5e-5)
+    # the sweep's first point, off the curve, is left out
+    assert len(output) == 41 and np.max(np.abs(difference)) < 1e-3
 
 
 def test_garbled_transfer_fails(tmp_path):

@@ -5,7 +5,7 @@
 
 RUN is the output folder of `signoff run signoff/laboost.toml`
 (build/signoff/laboost) or of `signoff sim --out RUN`, and LABEL names that
-run on every plot (for example "CI of 7336c19"). The model's two plots are
+run on every plot (for example "CI of 3e4be7c"). The model's two plots are
 skipped with a message while RUN holds no model bench."""
 
 import sys
@@ -141,6 +141,22 @@ def incremental_gain(output, difference):
         return output, -20 * np.log10(np.abs(slope))
 
 
+def swing_sweep(plot):
+    """(differential output, OTA input difference) of the dcgain bench's coarse sweep, less its first point.
+
+    Where the operating point converges only by ngspice's fallback, the first
+    point of a sweep holds that operating point and lies off the curve, so it
+    is left out as the gain rows leave it out.
+    """
+    if "dc" not in plot.name.lower():
+        raise CurveError(f"plot '{plot.name}' is not a DC sweep")
+    output = plot["v(outp)"] - plot["v(outn)"]
+    difference = plot["v(topn)"] - plot["v(topp)"]
+    if len(output) < 4:
+        raise CurveError(f"the sweep '{plot.name}' has {len(output)} points, at least 4 needed")
+    return output[1:], difference[1:]
+
+
 def sample_folders(bench, corner):
     """Folders of one corner of a bench, with or without mismatch samples, in sample order."""
     found = sorted(bench.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rpartition("_")[2]))
@@ -262,9 +278,7 @@ def gain(run, label):
         folders = sample_folders(bench, corner)
         worst = min(folders, key=lambda folder: figures(folder / "command.log", ["gain_swing_db"])["gain_swing_db"])
         for code in CODES:
-            sweep = raw.read(worst / f"code{code}" / "dcgain.raw")[0]
-            output = sweep["v(outp)"] - sweep["v(outn)"]
-            swing, decibels = incremental_gain(output, sweep["v(topn)"] - sweep["v(topp)"])
+            swing, decibels = incremental_gain(*swing_sweep(raw.read(worst / f"code{code}" / "dcgain.raw")[0]))
             axis.plot(swing, decibels, label=f"code {code}")
         axis.plot([-0.5, 0.5], [72, 72], "k_", markersize=8)
         axis.plot([0], [80], "k_", markersize=8)
@@ -275,7 +289,7 @@ def gain(run, label):
         axis.legend(loc="lower center")
     axes[0].set_ylabel("incremental DC gain (dB)")
     axes[0].set_ylim(60, 100)
-    save(figure, "gain.png", f"{label}: bench dcgain, sample with the lowest gain at +-0.5 V; "
+    save(figure, "gain.png", f"{label}: bench dcgain, 20 mV sweep, sample lowest at +-0.5 V; "
                              "bars at the limits 80 and 72 dB")
 
 

@@ -68,9 +68,8 @@ run that covers it now. A finding whose run needs later work says so.
      - Code 4 is placed near 0.85 of the optimum booster f_u.
      - Bench trim prints the settling time of every code. Bench model, row
        model_settle at every corner, prints the model's settling change for
-       +-5 % of booster_p's f_u at code 4 (+0.06 and -0.05 % at tt, in
-       `signoff sim --corner tt signoff/laboost.toml model` on commit 486f530
-       with that line added).
+       +-5 % of booster_p's f_u at code 4 (0.08 % at most over the corners
+       in the CI run of commit a6cc556).
    * - DR7
      - Booster outputs had no headroom of their own.
      - medium

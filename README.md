@@ -182,9 +182,11 @@ run` is a sign-off. SIGNOFF OPEN means that everything that failed is on the lis
 | `make check` | runs the tests of the measurement code and the own layout rules, then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs the tools it uses where they are missing, checks that each can do what the project needs,
-builds from source and runs `make check` with an empty HOME, then prints the open items. The CI run of 486f530 on a clean clone took 27 minutes on 8 cores (1619 s): the
+builds from source and runs `make check` with an empty HOME, then prints the open items. The CI run of a6cc556 on a clean clone took 27 minutes on 8 cores (1633 s): the
 rows of signoff/laboost.toml took 20 minutes and its planted faults 6, while signoff/ota_core.toml ran beside
-them. The step limits of the stage transients were chosen against runs at a five times shorter step
+them. It gave the same value for every row as the runs of 3e4be7c and 486f530 (1619 s), ended SIGNOFF OPEN for
+the stage with the gain at +-0.5 V as its only open row, caught every planted fault, and ended SIGNOFF PASS for
+the OTA core. The step limits of the stage transients were chosen against runs at a five times shorter step
 (doc/notes/24-transient-step-limits.md).
 
 The targets below run outside CI and record their results in doc/.

@@ -482,9 +482,8 @@ what is left of the settling difference is the transistors' decay below about 1 
 model does not show (design note *Model settling against the transistors*).
 
 Code 4 lies on the flat part of the model's settling against booster bandwidth: moving booster_p's f_u by -5 and
-+5 % changes the model's settling time at code 4 by +0.06 and -0.05 % at tt. The bench prints this line since
-the commit after 486f530, and the figure comes from `signoff sim --corner tt signoff/laboost.toml model` on
-486f530 with that line added.
++5 % changes the model's settling time at code 4 by +0.06 and -0.05 % at tt, and by 0.08 % at most at any
+corner, in the model bench of the CI run of commit a6cc556.
 
 ### 8.5 SFDR
 
@@ -536,7 +535,9 @@ transistors*).
 The clean-clone CI run of commit 486f530 gave the same value for every row as the CI of 3e4be7c (its values
 file is the same). Its laboost sign-off ended SIGNOFF OPEN, with the gain at +-0.5 V as the only open row, and
 caught all three planted faults of the stage. Under the bootstrap-capacitor fault the model read 65.3 dBc at tt,
-57.7 dBc at ss_hot and 47.7 dBc at ss_cold, and 76.7 dBc at ff_cold. It took 1619 s on 8 cores.
+57.7 dBc at ss_hot and 47.7 dBc at ss_cold, and 76.7 dBc at ff_cold. It took 1619 s on 8 cores. The clean-clone
+CI run of commit a6cc556, which adds the line of section 8.4 to the model bench, gave the same values again, with
+the same verdicts, in 1633 s.
 
 The crossings of the ranges were run once outside CI on an earlier revision (`make crossings`), and their
 results are in the crossings table of the project (*Laboost crossings of the ranges*).

@@ -439,16 +439,18 @@ def step_traces(stage, boosters, step=STEP):
     return np.concatenate(times), np.concatenate(outputs)
 
 
+def trace_settle(time, output):
+    """0.01 % settling time from the flip of one trace of step_traces, inf where it does not settle."""
+    try:
+        return settling_time(time, output, FLIP, STOP, final_window=FINAL)
+    except SettleError:
+        return math.inf
+
+
 def settle_times(stage, boosters, step=STEP):
     """0.01 % settling time of the 1 V step from the flip, one for each booster."""
     time, outputs = step_traces(stage, boosters, step)
-    found = []
-    for lane in range(outputs.shape[1]):
-        try:
-            found.append(settling_time(time, outputs[:, lane], FLIP, STOP, final_window=FINAL))
-        except SettleError:
-            found.append(math.inf)
-    return found
+    return [trace_settle(time, outputs[:, lane]) for lane in range(outputs.shape[1])]
 
 
 def settle_time(stage, code, step=STEP):

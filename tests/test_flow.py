@@ -18,6 +18,52 @@ CASES = Path(__file__).parent / "cases"
 TIMING = (CASES / "flow_timing.txt").read_text()
 ROUTE = (CASES / "flow_route.log").read_text()
 
+# a routed SPEF of three nets, typed in: a port net with a pin, a port net alone, an inner net
+ROUTED_SPEF = """\
+*SPEF "ieee 1481-1999"
+*DESIGN "ctrl"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 CLK
+*2 P2
+*3 clock_0
+
+*PORTS
+CLK I
+P2 O
+
+*D_NET *1 0.00211763
+*CONN
+*P CLK I
+*I *40:A_N I *D sg13g2_nand2b_1
+*CAP
+1 CLK 0.00105882
+2 *40:A_N 0.00105882
+*RES
+1 CLK *40:A_N 48.8154
+*END
+
+*D_NET *2 0.0033212
+*CONN
+*P P2 O
+*CAP
+1 P2 0.0033212
+*END
+
+*D_NET *3 0.0031405
+*CONN
+*CAP
+1 *3:1 0.0031405
+*END
+"""
+
 
 def block(name):
     """One figure-path block of the typed timing report, with its mark line."""
@@ -204,13 +250,13 @@ Xu_drive_p2 P2 clock_0 VDD VSS sg13g2_buf_8
 
 
 def test_spef_capacitance():
-    nets = routed_spice().net_capacitance((CASES / "flow_routed.spef").read_text())
+    nets = routed_spice().net_capacitance(ROUTED_SPEF)
     assert nets == pytest.approx({"CLK": 2.11763e-15, "P2": 3.3212e-15, "clock_0": 3.1405e-15}, rel=1e-9)
 
 
 def test_routed_netlist():
     module = routed_spice()
-    lines = module.routed(GATES, module.net_capacitance((CASES / "flow_routed.spef").read_text()))
+    lines = module.routed(GATES, module.net_capacitance(ROUTED_SPEF))
     assert "Cwire_2 clock_0 VSS 3.1405f" in lines
     assert lines[-1] == ".ends ctrl"
 
@@ -224,4 +270,4 @@ def test_spef_net_not_in_netlist():
 def test_spef_without_unit():
     module = routed_spice()
     with pytest.raises(module.SpefError, match="C_UNIT"):
-        module.net_capacitance((CASES / "flow_routed.spef").read_text().replace("*C_UNIT 1 PF", ""))
+        module.net_capacitance(ROUTED_SPEF.replace("*C_UNIT 1 PF", ""))

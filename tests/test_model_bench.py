@@ -71,6 +71,11 @@ def test_fit_refuses_a_loop_at_the_edge_of_its_range():
 
 # ---------------------------------------------------------------- tables
 
+def write_table(path, rows):
+    """rows of four numbers as an ngspice wrdata file."""
+    path.write_text("\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows))
+
+
 def test_stage_loads_of_zero_keep_the_bench():
     beta, load, gbw, slowing = model_bench.with_stage_loads(100e6, 70e-15, 5e-3, 0.0, 0.0)
     assert beta == pytest.approx(2e-12 / 4.07e-12)
@@ -94,7 +99,7 @@ def test_transfer_is_sorted_by_output(tmp_path):
     path = tmp_path / "transfer.txt"
     drive = np.linspace(-0.5, 0.5, 41)
     rows = [(0.0, 0.003, 0.0, 0.1)] + [(d, -2 * d, d, 1e-4 * d) for d in drive]
-    path.write_text("\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows))
+    write_table(path, rows)
     output, difference = model_bench.read_transfer(path)
     assert np.all(np.diff(output) > 0)
     assert output[0] == pytest.approx(-1.0)
@@ -113,7 +118,7 @@ def test_garbled_transfer_fails(tmp_path):
 def test_transfer_that_folds_back_fails(tmp_path):
     path = tmp_path / "transfer.txt"
     rows = [(d, 1 - abs(d), d, d) for d in np.linspace(-0.5, 0.5, 41)]
-    path.write_text("\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows))
+    write_table(path, rows)
     with pytest.raises(ModelBenchError):
         model_bench.read_transfer(path)
 
@@ -123,7 +128,7 @@ def test_ron_table_skips_the_lift_and_sorts(tmp_path):
     time = np.linspace(0, 50e-9, 101)
     voltage = np.where(time < 10e-9, 0.3, 0.3 + (time - 10e-9) / 40e-9 * 0.6)
     resistance = np.where(time < 10e-9, 1e4, 30 + 5 * voltage)
-    path.write_text("\n".join(f"{t:.6e} {v:.6e} {t:.6e} {r:.6e}" for t, v, r in zip(time, voltage, resistance)))
+    write_table(path, zip(time, voltage, time, resistance))
     found_voltage, found_resistance = model_bench.read_ron(path)
     assert found_resistance.max() < 40
     assert found_voltage[0] >= 0.3 and np.all(np.diff(found_voltage) >= 0)

@@ -7,29 +7,18 @@
 XM1  IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u   l=2u   ng=10 $ 10 uA master, 1 uA per finger
 
 * PMOS source gate
-XM2  VBP   IBIAS VSS VSS sg13_lv_nmos w=10u   l=2u   ng=10 $ 10 uA into the source replica
-XM3  VBP   VBP   VDD VDD sg13_lv_pmos w=4u    l=0.3u ng=1  $ one finger of the OTA's source
+XM2  VBP   IBIAS VSS VSS sg13_lv_nmos w=40u   l=2u   ng=40 $ 40 uA into the source replica
+XM3  VBP   VBP   VDD VDD sg13_lv_pmos w=16u   l=0.3u ng=4  $ four fingers of the OTA's source
 
 * tail gate
-XM4  VBNC  VBP   VDD VDD sg13_lv_pmos w=4u    l=0.3u ng=1  $ one source finger at the fold node's Vds
-XM5  VBN   VCP   VBNC VDD sg13_lv_pmos w=8u   l=0.2u ng=1  $ cascode finger, so the tail tracks the sources
-XM6  VBN   VBN   VSS VSS sg13_lv_nmos w=4u    l=1u   ng=1  $ one finger of the OTA's tail
+XM4  VBNC  VBP   VDD VDD sg13_lv_pmos w=16u   l=0.3u ng=4  $ four source fingers at the fold node's Vds
+XM5  VBN   VCP   VBNC VDD sg13_lv_pmos w=48u  l=0.2u ng=4  $ four cascode fingers at the OTA's density
+XM6  VBN   VBN   VSS VSS sg13_lv_nmos w=16u   l=1u   ng=4  $ four fingers of the OTA's tail
 
 * PMOS cascode gate
 XM7  VCP   IBIAS VSS VSS sg13_lv_nmos w=5u    l=2u   ng=5  $ 5 uA
 XM8  VCP   VCP   PCS VDD sg13_lv_pmos w=6u    l=0.2u ng=1  $ cascode density, sets the fold node level
 XM9  PCS   VCP   VDD VDD sg13_lv_pmos w=0.6u  l=0.3u ng=1  $ triode, puts source Vds near 0.19 V
-
-* fold node ceiling
-* At fast, hot corners the PMOS cascode's Vsg is small, and PCS alone would
-* leave booster_p's output cascode in triode. XM48 pulls PCS, and with it the
-* fold node, down only where three diodes and its own Vgs fall below PCS,
-* which at 1.14 V happens at ff, 105 C and not at ss.
-XM44 CL3   VBP   VDD VDD sg13_lv_pmos w=4u    l=0.3u ng=1  $ one source finger, about 11 uA
-XM45 CL1   CL1   VSS VSS sg13_lv_nmos w=11u   l=1u   ng=1  $ diode, moderate inversion
-XM46 CL2   CL2   CL1 VSS sg13_lv_nmos w=11u   l=1u   ng=1  $ diode, as XM45
-XM47 CL3   CL3   CL2 VSS sg13_lv_nmos w=11u   l=1u   ng=1  $ diode, as XM45
-XM48 PCS   PCS   CL3 VSS sg13_lv_nmos w=64u   l=1u   ng=1  $ weak inversion for a sharp knee, 55 nA at ss, 105 C
 
 * NMOS cascode gate
 XM10 VCN   VBP   VDD VDD sg13_lv_pmos w=2u    l=0.3u ng=1  $ 5 uA
@@ -60,24 +49,41 @@ XM25 TRIM1B TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum inverter
 XM26 TRIM2B TRIM2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter
 XM27 TRIM2B TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum inverter
 
+* DAC cascode gate
+* One diode at the density of XM1 and XM45 under one at the cascodes'
+* density, so XM35 and the NMOS slices sit at their reference's Vgs.
+* It is fed from VBP rather than from the DAC, which would give the DAC
+* a state with no current.
+XM48 VDG   VBP   VDD VDD sg13_lv_pmos w=1u    l=1u   ng=1  $ about 1 uA
+XM49 VDG   VDG   DGS VSS sg13_lv_nmos w=1u    l=0.5u ng=1  $ cascode density
+XM50 DGS   DGS   VSS VSS sg13_lv_nmos w=1u    l=2u   ng=1  $ XM1's density
+
+* booster DAC reference
+* Every DAC device is a 2/2 um PMOS or 1/4 um NMOS finger of 0.5 uA, one LSB, so each pin
+* carries (6 + code) LSB and the slices run at their finger counts.
+XM35 DACC  IBIAS VSS VSS sg13_lv_nmos w=4u    l=2u   ng=4  $ 4 uA into the PMOS reference
+XM47 DACP  VDG   DACC VSS sg13_lv_nmos w=4u    l=0.5u ng=2  $ cascode, Vds as XM1
+XM36 DACP  DACP  VDD VDD sg13_lv_pmos w=16u   l=2u   ng=8  $ PMOS reference, 0.5 uA a finger
+XM44 DACN  DACP  VDD VDD sg13_lv_pmos w=8u    l=2u   ng=4  $ 2 uA into the NMOS reference
+XM45 DACN  DACN  VSS VSS sg13_lv_nmos w=4u    l=4u   ng=4  $ NMOS reference, 0.5 uA a finger
+
 * booster_n current, sunk
-XM28 IBN   IBIAS VSS VSS sg13_lv_nmos w=1.08u l=2u   ng=2  $ 1.2 uA fixed part
-XM29 NB0   IBIAS VSS VSS sg13_lv_nmos w=0.54u l=2u   ng=1  $ 0.6 uA slice, one LSB
-XM30 IBN   TRIM0 NB0 VSS sg13_lv_nmos w=1u    l=0.13u ng=1 $ slice switch
-XM31 NB1   IBIAS VSS VSS sg13_lv_nmos w=1.08u l=2u   ng=2  $ 1.2 uA slice
-XM32 IBN   TRIM1 NB1 VSS sg13_lv_nmos w=1u    l=0.13u ng=1 $ slice switch
-XM33 NB2   IBIAS VSS VSS sg13_lv_nmos w=2.16u l=2u   ng=4  $ 2.4 uA slice
-XM34 IBN   TRIM2 NB2 VSS sg13_lv_nmos w=1u    l=0.13u ng=1 $ slice switch
+XM46 IBN   VDG   NSUM VSS sg13_lv_nmos w=4u    l=0.5u ng=2  $ common cascode, slices at the reference's Vds
+XM28 NSUM  DACN  VSS VSS sg13_lv_nmos w=6u    l=4u   ng=6  $ fixed part, six LSB
+XM29 NB0   DACN  VSS VSS sg13_lv_nmos w=1u    l=4u   ng=1  $ one LSB
+XM30 NSUM  TRIM0 NB0 VSS sg13_lv_nmos w=1u    l=0.13u ng=1 $ slice switch
+XM31 NB1   DACN  VSS VSS sg13_lv_nmos w=2u    l=4u   ng=2  $ two LSB
+XM32 NSUM  TRIM1 NB1 VSS sg13_lv_nmos w=1u    l=0.13u ng=1 $ slice switch
+XM33 NB2   DACN  VSS VSS sg13_lv_nmos w=4u    l=4u   ng=4  $ four LSB
+XM34 NSUM  TRIM2 NB2 VSS sg13_lv_nmos w=1u    l=0.13u ng=1 $ slice switch
 
 * booster_p current, sourced
-XM35 DACP  IBIAS VSS VSS sg13_lv_nmos w=2.7u  l=2u   ng=5  $ 3 uA into the PMOS reference
-XM36 DACP  DACP  VDD VDD sg13_lv_pmos w=5u    l=1u   ng=5  $ PMOS DAC reference, 0.6 uA a finger
-XM37 IBP   DACP  VDD VDD sg13_lv_pmos w=2u    l=1u   ng=2  $ 1.2 uA fixed part
-XM38 PB0   DACP  VDD VDD sg13_lv_pmos w=0.665u l=1u  ng=1  $ 0.4 uA slice, one LSB, so booster_p stays saturated at code 7
+XM37 IBP   DACP  VDD VDD sg13_lv_pmos w=12u   l=2u   ng=6  $ fixed part, six LSB
+XM38 PB0   DACP  VDD VDD sg13_lv_pmos w=2u    l=2u   ng=1  $ one LSB
 XM39 IBP   TRIM0B PB0 VDD sg13_lv_pmos w=1u   l=0.13u ng=1 $ slice switch
-XM40 PB1   DACP  VDD VDD sg13_lv_pmos w=1.33u l=1u   ng=2  $ 0.8 uA slice
+XM40 PB1   DACP  VDD VDD sg13_lv_pmos w=4u    l=2u   ng=2  $ two LSB
 XM41 IBP   TRIM1B PB1 VDD sg13_lv_pmos w=1u   l=0.13u ng=1 $ slice switch
-XM42 PB2   DACP  VDD VDD sg13_lv_pmos w=2.66u l=1u   ng=4  $ 1.6 uA slice
+XM42 PB2   DACP  VDD VDD sg13_lv_pmos w=8u    l=2u   ng=4  $ four LSB
 XM43 IBP   TRIM2B PB2 VDD sg13_lv_pmos w=1u   l=0.13u ng=1 $ slice switch
 
 * wire loads

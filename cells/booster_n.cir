@@ -3,48 +3,56 @@
 * ----------------------------------------------------------------------
 .subckt booster_n INP INN OUTP OUTN IB VREF VDD VSS
 
-* cascode bias from the trim current
-* Every branch mirrors twice the pin current, so that the trim range spans
-* the main loop's crossover.
-* MN0 to MN3 are self-cascoded on the pin alone, so that the bias chain has no zero-current state.
-XMN0  XN1   IB    VDD   VDD   sg13_lv_pmos w=27.2u  l=2u     ng=2   $ 0.5 IB into VBN reference
-XMN1  VBN   IB    XN1   VDD   sg13_lv_pmos w=27.2u  l=2u     ng=2   $ self-cascode, start-up safe
-XMN2  XN2   IB    VDD   VDD   sg13_lv_pmos w=27.2u  l=2u     ng=2   $ 0.5 IB into VBNC stack
-XMN3  VBNC  IB    XN2   VDD   sg13_lv_pmos w=27.2u  l=2u     ng=2   $ self-cascode, start-up safe
-XMQ1  NQ    VBNC  VSS   VSS   sg13_lv_nmos w=0.3u   l=4u     ng=1   $ triode, sets fold node above M3 Vdsat
-XMQ2  VBNC  VBNC  NQ    VSS   sg13_lv_nmos w=1.2u   l=1u     ng=1   $ replica of M5 density
-XMP0  YP    VBN   VSS   VSS   sg13_lv_nmos w=1u     l=3u     ng=1   $ sink reference, M3 finger density
-XMP1  VBN   VBNC  YP    VSS   sg13_lv_nmos w=1.2u   l=1u     ng=1   $ reference cascode, Vds as M3
-XMP2  YN    VBN   VSS   VSS   sg13_lv_nmos w=1u     l=3u     ng=1   $ 0.5 IB into VBPC stack, as MP0
-XMP3  VBPC  VBNC  YN    VSS   sg13_lv_nmos w=1.2u   l=1u     ng=1   $ cascode of MP2
-XMQ4  VBPC  VBPC  NQP   VDD   sg13_lv_pmos w=6.8u   l=2u     ng=1   $ replica of M7 density
-XMQ3  NQP   VBPC  VDD   VDD   sg13_lv_pmos w=2.4u   l=2u     ng=1   $ triode, sets source Vsd
-XMB0  XB    IB    VDD   VDD   sg13_lv_pmos w=27u    l=2u     ng=4   $ IB reference, 0.25 IB a finger
-XMB1  IB    VBPC  XB    VDD   sg13_lv_pmos w=13.6u  l=2u     ng=4   $ reference cascode, Vsd as M9
+* pin reference
+* Every PMOS source is a 2/3 um finger and every NMOS source a 1/2 um finger,
+* so each mirror runs at its finger ratio. One unit is a quarter of the pin.
+* The NMOS sinks sit at their reference's own Vgs, because the kit's NMOS
+* loses 5 % of current for every 0.1 V of Vds at these lengths. The PMOS
+* sources cannot: their Vsg is up to 0.7 V at ss, 105 C, so a triode sets
+* their Vsd and the 3 um length holds their ratio within 3 %.
+XMB0  IB    IB    VDD   VDD   sg13_lv_pmos w=8u     l=3u     ng=4   $ pin reference, four units
 
-* input pair and folding
-XMT0  TAIL  IB    VDD   VDD   sg13_lv_pmos w=136u   l=2u     ng=10  $ tail 5 IB
-XM1   FOLDN INP   TAIL  TAIL  sg13_lv_pmos w=24u    l=0.5u   ng=8   $ input, own well, area for offset and noise
-XM2   FOLDP INN   TAIL  TAIL  sg13_lv_pmos w=24u    l=0.5u   ng=8   $ input, own well, area for offset and noise
-XM3   FOLDP VBN   VSS   VSS   sg13_lv_nmos w=14u    l=3u     ng=14  $ fold sink 7 IB, long L for low gm/Id noise
-XM4   FOLDN VBN   VSS   VSS   sg13_lv_nmos w=14u    l=3u     ng=14  $ fold sink 7 IB, long L for low gm/Id noise
-XM5   OUTP  VBNC  FOLDP VSS   sg13_lv_nmos w=8u     l=1u     ng=4   $ cascode, fold pole
-XM6   OUTN  VBNC  FOLDN VSS   sg13_lv_nmos w=8u     l=1u     ng=4   $ cascode, fold pole
-XM7   OUTP  VBPC  SRCP  VDD   sg13_lv_pmos w=48u    l=2u     ng=7   $ source cascode, low Vdsat
-XM8   OUTN  VBPC  SRCN  VDD   sg13_lv_pmos w=48u    l=2u     ng=7   $ source cascode, low Vdsat
-XM9   SRCP  IB    VDD   VDD   sg13_lv_pmos w=96u    l=2u     ng=7   $ source 3.5 IB
-XM10  SRCN  IB    VDD   VDD   sg13_lv_pmos w=96u    l=2u     ng=7   $ source 3.5 IB
+* NMOS sink gate
+XMR0  VBN   IB    VDD   VDD   sg13_lv_pmos w=4u     l=3u     ng=2   $ two units into the NMOS reference
+XMP0  VBN   VBN   VSS   VSS   sg13_lv_nmos w=2u     l=2u     ng=2   $ NMOS reference, two units
 
-* common-mode feedback into the fold nodes
-XMCA  CMA   VBN   VSS   VSS   sg13_lv_nmos w=1u     l=3u     ng=1   $ sense tail 0.5 IB, as MP0
-XMCB  CMB   VBN   VSS   VSS   sg13_lv_nmos w=1u     l=3u     ng=1   $ sense tail 0.5 IB, as MP0
-XMSA1 VDD   OUTP  CMA   VSS   sg13_lv_nmos w=2u     l=1u     ng=1   $ sense, low Vth at long L
-XMSA2 CMC   VREF  CMA   VSS   sg13_lv_nmos w=2u     l=1u     ng=1   $ sense, low Vth at long L
-XMSB1 VDD   OUTN  CMB   VSS   sg13_lv_nmos w=2u     l=1u     ng=1   $ sense, low Vth at long L
-XMSB2 CMC   VREF  CMB   VSS   sg13_lv_nmos w=2u     l=1u     ng=1   $ sense, low Vth at long L
-XMD   CMC   CMC   VDD   VDD   sg13_lv_pmos w=3.4u   l=1u     ng=1   $ control diode
-XM11  FOLDP CMC   VDD   VDD   sg13_lv_pmos w=6.8u   l=1u     ng=2   $ 1 IB control, cascoded by M5
-XM12  FOLDN CMC   VDD   VDD   sg13_lv_pmos w=6.8u   l=1u     ng=2   $ 1 IB control, cascoded by M6
+* NMOS cascode gate
+XMC3  VBNC  IB    VDD   VDD   sg13_lv_pmos w=2u     l=3u     ng=1   $ one unit
+XMC4  VBNC  VBNC  YC    VSS   sg13_lv_nmos w=5u     l=0.5u   ng=1   $ fold cascode length, Vgs above the unit
+XMC5  YC    YC    VSS   VSS   sg13_lv_nmos w=1u     l=2u     ng=1   $ unit diode, the fold sinks' Vds
+
+* PMOS cascode gate
+XMC0  VBPC  VBN   VSS   VSS   sg13_lv_nmos w=1u     l=2u     ng=1   $ one unit, Vds near XMP0's Vgs
+XMC1  VBPC  VBPC  NQP   VDD   sg13_lv_pmos w=2u     l=0.5u   ng=1   $ source cascode density
+XMC2  NQP   VBPC  VDD   VDD   sg13_lv_pmos w=0.33u  l=2u     ng=1   $ triode, sets the source Vsd
+
+* input pair
+XMT0  TAIL  IB    VDD   VDD   sg13_lv_pmos w=36u    l=3u     ng=18  $ tail 18 units, slew at code 0
+XM1   FOLDN INP   TAIL  TAIL  sg13_lv_pmos w=4u     l=0.2u   ng=2   $ own well, gm for the crossover
+XM2   FOLDP INN   TAIL  TAIL  sg13_lv_pmos w=4u     l=0.2u   ng=2   $ own well, gm for the crossover
+
+* fold sinks and cascodes
+XM3   FOLDP VBN   VSS   VSS   sg13_lv_nmos w=20u    l=2u     ng=20  $ 20 units, 11 through the cascode
+XM4   FOLDN VBN   VSS   VSS   sg13_lv_nmos w=20u    l=2u     ng=20  $ 20 units, 11 through the cascode
+XM5   OUTP  VBNC  FOLDP VSS   sg13_lv_nmos w=40u    l=0.5u   ng=10  $ low Vdsat, 0.5 um for the gain
+XM6   OUTN  VBNC  FOLDN VSS   sg13_lv_nmos w=40u    l=0.5u   ng=10  $ low Vdsat, 0.5 um for the gain
+
+* output sources
+XM7   OUTP  VBPC  SRCP  VDD   sg13_lv_pmos w=26u    l=0.5u   ng=13  $ cascode, 13 fingers for 11 units
+XM8   OUTN  VBPC  SRCN  VDD   sg13_lv_pmos w=26u    l=0.5u   ng=13  $ cascode, 13 fingers for 11 units
+XM9   SRCP  IB    VDD   VDD   sg13_lv_pmos w=18u    l=3u     ng=9   $ source 9 units, control near 2
+XM10  SRCN  IB    VDD   VDD   sg13_lv_pmos w=18u    l=3u     ng=9   $ source 9 units, control near 2
+
+* common-mode feedback into the sources
+XMCA  CMA   VBN   VSS   VSS   sg13_lv_nmos w=1u     l=2u     ng=1   $ sense tail one unit
+XMCB  CMB   VBN   VSS   VSS   sg13_lv_nmos w=1u     l=2u     ng=1   $ sense tail one unit
+XMSA1 VDD   OUTP  CMA   VSS   sg13_lv_nmos w=8u     l=1u     ng=4   $ sense, low Vgs
+XMSA2 CMC   VREF  CMA   VSS   sg13_lv_nmos w=8u     l=1u     ng=4   $ sense, low Vgs
+XMSB1 VDD   OUTN  CMB   VSS   sg13_lv_nmos w=8u     l=1u     ng=4   $ sense, low Vgs
+XMSB2 CMC   VREF  CMB   VSS   sg13_lv_nmos w=8u     l=1u     ng=4   $ sense, low Vgs
+XMD   CMC   CMC   VDD   VDD   sg13_lv_pmos w=2u     l=0.5u   ng=1   $ control diode, half of XM11
+XM11  SRCP  CMC   VDD   VDD   sg13_lv_pmos w=4u     l=0.5u   ng=2   $ control, as XMD
+XM12  SRCN  CMC   VDD   VDD   sg13_lv_pmos w=4u     l=0.5u   ng=2   $ control, as XMD
 
 * wire loads
 XC1   OUTP  VSS   cparasitic C=10f                                  $ output wire to cascode gate

@@ -3,48 +3,69 @@
 * ----------------------------------------------------------------------
 .subckt booster_p INP INN OUTP OUTN IB VREF VDD VSS
 
-* cascode bias from the trim current
-* Every branch mirrors six times the pin current, so that the trim range
-* spans the main loop's crossover.
-* MN0 to MN3 are self-cascoded on the pin alone, so that the bias chain has no zero-current state.
-XMN0  XN1   IB    VSS   VSS   sg13_lv_nmos w=24u    l=2u     ng=2   $ 1.5 IB into VBP reference
-XMN1  VBP   IB    XN1   VSS   sg13_lv_nmos w=24u    l=2u     ng=2   $ self-cascode, start-up safe
-XMN2  XN2   IB    VSS   VSS   sg13_lv_nmos w=20.4u  l=2u     ng=2   $ 1.5 IB into VBPC stack
-XMN3  VBPC  IB    XN2   VSS   sg13_lv_nmos w=20.4u  l=2u     ng=2   $ self-cascode, start-up safe
-XMQ1  NQ    VBPC  VDD   VDD   sg13_lv_pmos w=1.8u   l=4u     ng=1   $ triode, sets fold node above M3 Vdsat
-XMQ2  VBPC  VBPC  NQ    VDD   sg13_lv_pmos w=5.4u   l=0.5u   ng=1   $ replica of M5 density
-XMP0  YP    VBP   VDD   VDD   sg13_lv_pmos w=6u     l=3u     ng=1   $ source reference, M3 finger density
-XMP1  VBP   VBPC  YP    VDD   sg13_lv_pmos w=5.4u   l=0.5u   ng=1   $ reference cascode, Vsd as M3
-XMP2  YN    VBP   VDD   VDD   sg13_lv_pmos w=6u     l=3u     ng=1   $ 1.5 IB into VBNC stack, as MP0
-XMP3  VBNC  VBPC  YN    VDD   sg13_lv_pmos w=5.4u   l=0.5u   ng=1   $ cascode of MP2
-XMQ4  VBNC  VBNC  NQN   VSS   sg13_lv_nmos w=6u     l=2u     ng=1   $ replica of M7 density
-XMQ3  NQN   VBNC  VSS   VSS   sg13_lv_nmos w=2.1u   l=2u     ng=1   $ triode, sets sink Vds
-XMB0  XB    IB    VSS   VSS   sg13_lv_nmos w=8u     l=2u     ng=4   $ IB reference, 0.25 IB a finger
-XMB1  IB    VBNC  XB    VSS   sg13_lv_nmos w=4u     l=2u     ng=4   $ reference cascode, Vds as M9
+* pin reference
+* Every NMOS source is a 4/2 um finger and every PMOS source a 1/1.5 um finger,
+* so each mirror runs at its finger ratio. One unit is a quarter of the pin.
+* The sinks, the tail and the reference branches sit at one Vds, a little
+* above the pin reference's Vgs, because the kit's NMOS gains 5 % of current
+* for every 0.1 V of Vds at these lengths. The diode under VBNC runs at a
+* higher density than the unit and the one above it at a lower, which moves
+* that Vds down at -40 C, where the NMOS Vgs is largest.
+XMB0  IB    IB    VSS   VSS   sg13_lv_nmos w=16u    l=2u     ng=4   $ pin reference, four units
 
-* input pair and folding
-XMT0  TAIL  IB    VSS   VSS   sg13_lv_nmos w=120u   l=2u     ng=10  $ tail 15 IB
-XM1   FOLDN INP   TAIL  VSS   sg13_lv_nmos w=21.6u  l=0.5u   ng=4   $ input, area for offset, gm/Id near 20
-XM2   FOLDP INN   TAIL  VSS   sg13_lv_nmos w=21.6u  l=0.5u   ng=4   $ input, area for offset, gm/Id near 20
-XM3   FOLDP VBP   VDD   VDD   sg13_lv_pmos w=84u    l=3u     ng=14  $ fold source 21 IB, long L for low gm/Id noise
-XM4   FOLDN VBP   VDD   VDD   sg13_lv_pmos w=84u    l=3u     ng=14  $ fold source 21 IB, long L for low gm/Id noise
-XM5   OUTP  VBPC  FOLDP VDD   sg13_lv_pmos w=36u    l=0.5u   ng=3   $ cascode, fold pole
-XM6   OUTN  VBPC  FOLDN VDD   sg13_lv_pmos w=36u    l=0.5u   ng=3   $ cascode, fold pole
-XM7   OUTP  VBNC  SNKP  VSS   sg13_lv_nmos w=42u    l=2u     ng=7   $ sink cascode, low Vdsat
-XM8   OUTN  VBNC  SNKN  VSS   sg13_lv_nmos w=42u    l=2u     ng=7   $ sink cascode, low Vdsat
-XM9   SNKP  IB    VSS   VSS   sg13_lv_nmos w=84u    l=2u     ng=7   $ sink 10.5 IB
-XM10  SNKN  IB    VSS   VSS   sg13_lv_nmos w=84u    l=2u     ng=7   $ sink 10.5 IB
+* NMOS cascode gate
+XMC0  VBNC  VBP   VDD   VDD   sg13_lv_pmos w=1u     l=1.5u   ng=1   $ one unit
+XMC1  VBNC  VBNC  YC    VSS   sg13_lv_nmos w=1.74u  l=1u     ng=1   $ 0.44 of the cascode width
+XMC2  YC    YC    VSS   VSS   sg13_lv_nmos w=5.1u   l=2u     ng=1   $ 0.8 of the unit's density
 
-* common-mode feedback into the fold nodes
-XMCA  CMA   VBP   VDD   VDD   sg13_lv_pmos w=6u     l=3u     ng=1   $ sense tail 1.5 IB, as MP0
-XMCB  CMB   VBP   VDD   VDD   sg13_lv_pmos w=6u     l=3u     ng=1   $ sense tail 1.5 IB, as MP0
-XMSA1 VSS   OUTP  CMA   CMA   sg13_lv_pmos w=12u    l=1u     ng=2   $ sense, own well, low Vth
-XMSA2 CMC   VREF  CMA   CMA   sg13_lv_pmos w=12u    l=1u     ng=2   $ sense, own well, low Vth
-XMSB1 VSS   OUTN  CMB   CMB   sg13_lv_pmos w=12u    l=1u     ng=2   $ sense, own well, low Vth
-XMSB2 CMC   VREF  CMB   CMB   sg13_lv_pmos w=12u    l=1u     ng=2   $ sense, own well, low Vth
-XMD   CMC   CMC   VSS   VSS   sg13_lv_nmos w=3u     l=1u     ng=1   $ control diode
-XM11  FOLDP CMC   VSS   VSS   sg13_lv_nmos w=6u     l=1u     ng=2   $ 3 IB control, cascoded by M5
-XM12  FOLDN CMC   VSS   VSS   sg13_lv_nmos w=6u     l=1u     ng=2   $ 3 IB control, cascoded by M6
+* start-up
+* The loop through XMR1's gate has a state with no current, in which VBNC
+* stays near ground. The inverter then pulls VBP down until VBNC is up.
+XMSP  SU    VBNC  VDD   VDD   sg13_lv_pmos w=0.15u  l=10u    ng=1   $ weak pull-up, under 0.5 uA in operation
+XMSN  SU    VBNC  VSS   VSS   sg13_lv_nmos w=1u     l=1u     ng=1   $ holds SU low once VBNC is up
+XMSU  VBP   SU    VSS   VSS   sg13_lv_nmos w=0.3u   l=1u     ng=1   $ start-up pull-down
+
+* PMOS source gate
+XMR0  XR    IB    VSS   VSS   sg13_lv_nmos w=8u     l=2u     ng=2   $ two units into the PMOS reference
+XMR1  VBP   VBNC  XR    VSS   sg13_lv_nmos w=8u     l=1u     ng=2   $ cascode, Vds as XMB0
+XMP0  VBP   VBP   VDD   VDD   sg13_lv_pmos w=2u     l=1.5u   ng=2   $ PMOS reference, two units
+
+* PMOS cascode gate
+XMC3  VBPC  IB    VSS   VSS   sg13_lv_nmos w=4u     l=2u     ng=1   $ one unit
+XMC4  VBPC  VBPC  NQ    VDD   sg13_lv_pmos w=1u     l=0.2u   ng=1   $ fold cascode density
+XMC5  NQ    VBPC  VDD   VDD   sg13_lv_pmos w=0.38u  l=2u     ng=1   $ triode, sets the fold source Vsd
+
+* input pair
+XMT0  TC    IB    VSS   VSS   sg13_lv_nmos w=88u    l=2u     ng=22  $ tail 22 units, slew at code 0
+XMT1  TAIL  VBNC  TC    VSS   sg13_lv_nmos w=88u    l=1u     ng=11  $ cascode, Vds as the reference
+XM1   FOLDN INP   TAIL  VSS   sg13_lv_nmos w=16u    l=0.2u   ng=8   $ low Vgs for the tail cascode
+XM2   FOLDP INN   TAIL  VSS   sg13_lv_nmos w=16u    l=0.2u   ng=8   $ low Vgs for the tail cascode
+
+* fold sources and cascodes
+XM3   FOLDP VBP   VDD   VDD   sg13_lv_pmos w=30u    l=1.5u   ng=30  $ 30 units, 19 through the cascode
+XM4   FOLDN VBP   VDD   VDD   sg13_lv_pmos w=30u    l=1.5u   ng=30  $ 30 units, 19 through the cascode
+XM5   OUTP  VBPC  FOLDP VDD   sg13_lv_pmos w=16u    l=0.2u   ng=8   $ low Vdsat, small fold node
+XM6   OUTN  VBPC  FOLDN VDD   sg13_lv_pmos w=16u    l=0.2u   ng=8   $ low Vdsat, small fold node
+
+* output sinks
+XM7   OUTP  VBNC  SNKP  VSS   sg13_lv_nmos w=76u    l=1u     ng=19  $ cascode, 19 units, long for the gain
+XM8   OUTN  VBNC  SNKN  VSS   sg13_lv_nmos w=76u    l=1u     ng=19  $ cascode, 19 units, long for the gain
+XM9   SNKP  IB    VSS   VSS   sg13_lv_nmos w=56u    l=2u     ng=14  $ sink 14 units, control near 4
+XM10  SNKN  IB    VSS   VSS   sg13_lv_nmos w=56u    l=2u     ng=14  $ sink 14 units, control near 4
+
+* common-mode feedback into the sinks
+XMS0  XS    IB    VSS   VSS   sg13_lv_nmos w=8u     l=2u     ng=2   $ two units into the sense reference
+XMS1  VBS   VBNC  XS    VSS   sg13_lv_nmos w=8u     l=1u     ng=2   $ cascode, Vds as XMB0
+XMS2  VBS   VBS   VDD   VDD   sg13_lv_pmos w=4u     l=0.5u   ng=2   $ sense reference, low Vsd fingers
+XMCA  CMA   VBS   VDD   VDD   sg13_lv_pmos w=2u     l=0.5u   ng=1   $ sense tail one unit
+XMCB  CMB   VBS   VDD   VDD   sg13_lv_pmos w=2u     l=0.5u   ng=1   $ sense tail one unit
+XMSA1 VSS   OUTP  CMA   CMA   sg13_lv_pmos w=16u    l=1u     ng=4   $ sense, own well, low Vsg
+XMSA2 CMC   VREF  CMA   CMA   sg13_lv_pmos w=16u    l=1u     ng=4   $ sense, own well, low Vsg
+XMSB1 VSS   OUTN  CMB   CMB   sg13_lv_pmos w=16u    l=1u     ng=4   $ sense, own well, low Vsg
+XMSB2 CMC   VREF  CMB   CMB   sg13_lv_pmos w=16u    l=1u     ng=4   $ sense, own well, low Vsg
+XMD   CMC   CMC   VSS   VSS   sg13_lv_nmos w=4u     l=2u     ng=1   $ control diode, one unit
+XM11  SNKP  CMC   VSS   VSS   sg13_lv_nmos w=16u    l=2u     ng=4   $ control, four units, range 0 to 8
+XM12  SNKN  CMC   VSS   VSS   sg13_lv_nmos w=16u    l=2u     ng=4   $ control, four units, range 0 to 8
 
 * wire loads
 XC1   OUTP  VSS   cparasitic C=10f                                  $ output wire to cascode gate

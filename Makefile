@@ -17,10 +17,14 @@ NETLISTS    := $(CELLS:%=build/netlists/%.spice)
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-# The command benches run two simulations at once and the plain decks one,
-# so six jobs keep eight cores busy through both.
-SIGNOFF_JOBS ?= 6
-CORE_JOBS    ?= 2
+# Jobs follow the cores of the affinity mask. A quarter of them, at least
+# one, go to the OTA core's sign-off and to the simulations that each command
+# bench runs at once, and the rest to the stage's jobs. Eight cores give six
+# jobs of two beside two, and two cores two jobs of one beside one. nproc
+# heeds OMP_NUM_THREADS, which may be 1 here, so it runs without it.
+CORES        := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) - $(CORES) / 4 )))
+CORE_JOBS    ?= $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
 
 .PHONY: all build netlists ctrl schematics main check test signoff clean
 

@@ -21,6 +21,7 @@ vdlo   DLO_S  0 pwl(0 0 0.5u {vdd})
 .save V(VDD) V(xdut.xcore.GPP) V(xdut.xcore.GPN) V(xdut.xcore.GNP) V(xdut.xcore.GNN)
 
 .control
+set num_threads=1
 * A 1 ns step limit reads the rail margin within 0.1 mV of 100 ps (note 24).
 tran 1n 1u
 

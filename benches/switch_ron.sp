@@ -26,6 +26,7 @@ ITEST B     0 100u
 
 .options method=gear reltol=1e-4
 .control
+set num_threads=1
 tran 20p 50n
 let ron = (v(a) - v(b))/100u
 meas tran ron_max max ron from=10n to=50n

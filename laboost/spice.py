@@ -10,9 +10,20 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
+
+def cores():
+    """Cores that this process may run on, by its affinity mask where the system keeps one."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 # trim codes, and the simulations that a command bench runs at once
+# signoff counts a command bench as one job, so the bench runs a quarter of
+# the cores at once, at least one, as the Makefile reckons its jobs.
 CODES = range(8)
-WORKERS = 2
+WORKERS = max(1, cores() // 4)
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*{NUMBER}\s*$")
@@ -71,7 +82,7 @@ def run_logged(deck, timeout_s=3600):
     with open(log, "w") as stream:
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT,
-                                  timeout=timeout_s)
+                                  timeout=timeout_s, env=os.environ | {"OMP_NUM_THREADS": "1"})
         except subprocess.TimeoutExpired:
             raise SimulationError(f"{deck} ran past {timeout_s} s") from None
     text = log.read_text(errors="replace")

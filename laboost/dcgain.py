@@ -4,7 +4,8 @@
 """Every figure is read from a least-squares line over +-10 mV of differential
 output around 0, +0.5 and -0.5 V. The input difference is fitted against the
 output, because the output is the well-resolved quantity of the two. The
-sweeps run at each of the eight trim codes, since the tester may pick any."""
+sweeps run at each of the eight trim codes, since the tester may pick any,
+all in one ngspice run."""
 
 import math
 import sys
@@ -12,7 +13,7 @@ import sys
 import numpy as np
 
 from . import probe, raw
-from .spice import SimulationError, deck_from, every_code, run, signoff_files
+from .spice import CODES, SimulationError, deck_from, run, signoff_files
 
 WINDOW = 0.010
 MIN_POINTS = 11
@@ -156,21 +157,27 @@ def summary(found):
     return result
 
 
-def one_code(code, folder, probes):
-    deck = deck_from("dcgain.sp", folder / f"code{code}", [OPTIONS, f".param code={code}", *saves(probes)])
+def every_code(folder, probes):
+    """{code: figures} from one run of the deck, which writes each code's sweeps to its own folder."""
+    for code in CODES:
+        (folder / f"code{code}").mkdir(parents=True, exist_ok=True)
+        (folder / f"code{code}" / RAW).unlink(missing_ok=True)
+    deck = deck_from("dcgain.sp", folder, [OPTIONS, *saves(probes)])
     run(deck)
-    try:
-        return figures(sweeps(deck.parent / RAW), probes)
-    except DcGainError as error:
-        raise DcGainError(f"code {code}: {error}") from None
+    found = {}
+    for code in CODES:
+        try:
+            found[code] = figures(sweeps(folder / f"code{code}" / RAW), probes)
+        except DcGainError as error:
+            raise DcGainError(f"code {code}: {error}") from None
+    return found
 
 
 def main():
     try:
         _, netlist, folder = signoff_files()
         probes = probe.probes(netlist.read_text())
-        found = every_code(lambda code: one_code(code, folder, probes))
-        result = summary(found)
+        result = summary(every_code(folder, probes))
     except (probe.ProbeError, SimulationError, raw.RawError, DcGainError) as error:
         sys.exit(f"dcgain: {error}")
     for name, value in result.items():

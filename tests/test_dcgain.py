@@ -204,3 +204,48 @@ def test_summary_splits_the_worst_rows():
 def test_summary_needs_the_nominal_code():
     with pytest.raises(DcGainError, match="nominal"):
         dcgain.summary({0: code_figures(90.0, 80.0, 0.1), 7: code_figures(85.0, 78.0, 0.1)})
+
+
+# ---------------------------------------------------------------- one run of every code
+
+def signoff_run(tmp_path, monkeypatch, written):
+    """Figures of every code, where the deck's run writes the sweeps of each code in written, scaled by code."""
+    (tmp_path / "run").mkdir(exist_ok=True)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+
+    def fake_run(deck):
+        for code in written:
+            case = dict(CASES[0], gain_zero=CASES[0]["gain_zero"] / (1 + code))
+            write_raw(deck.parent / f"code{code}" / "dcgain.raw", sweeps_like_the_deck(case))
+        return {}
+
+    monkeypatch.setattr(dcgain, "run", fake_run)
+    return dcgain.every_code(tmp_path / "run", PROBES)
+
+
+def test_every_code_reads_its_own_sweeps(tmp_path, monkeypatch):
+    found = signoff_run(tmp_path, monkeypatch, dcgain.CODES)
+    assert list(found) == list(dcgain.CODES)
+    for code, figures in found.items():
+        assert figures["gain_zero_vv"] == pytest.approx(CASES[0]["gain_zero"] / (1 + code), rel=1e-3)
+
+
+def test_code_without_sweeps_fails(tmp_path, monkeypatch):
+    with pytest.raises(raw.RawError, match="code5/dcgain.raw: no such file"):
+        signoff_run(tmp_path, monkeypatch, [code for code in dcgain.CODES if code != 5])
+
+
+def test_sweeps_of_an_earlier_run_are_not_read(tmp_path, monkeypatch):
+    stale = tmp_path / "run" / "code6"
+    stale.mkdir(parents=True)
+    write_raw(stale / "dcgain.raw", sweeps_like_the_deck(CASES[0]))
+    with pytest.raises(raw.RawError, match="code6/dcgain.raw: no such file"):
+        signoff_run(tmp_path, monkeypatch, [code for code in dcgain.CODES if code != 6])
+
+
+def test_deck_steps_through_every_code():
+    deck = (Path(__file__).parent.parent / "benches" / "dcgain.sp").read_text()
+    loops = [line.split()[2:] for line in deck.split("\n") if line.split()[:2] == ["foreach", "code"]]
+    assert loops == [[str(code) for code in dcgain.CODES]]

@@ -6,11 +6,8 @@ signoff hands over, runs the model, and times one transistor step at the
 code that the model's own trim procedure picks, for the agreement row.
 
 Main loop and boosting loops are read per code in the static amplify phase
-of the loop bench. The main loop's P_X is fitted to its measured loop gain
-with the loop gain of the paper's model, whose booster poles come from the
-boosting loop's unity-gain frequency and phase margin ("A New Modeling and
-Optimization of Gain-Boosted Cascode Amplifier for High-Speed and
-Low-Voltage Applications", section II). The static bench lacks the stage's
+of the loop bench, and their poles are fitted as laboost/loop.py fits them
+for its own figures. The static bench lacks the stage's
 switches and wire loads, which a load run measures and adds, and a ctrl run
 gives the delay from the decision pins to the bottom plates."""
 
@@ -30,25 +27,14 @@ NOMINAL = 4
 # span of the transistor step's record after the decision flip
 STEP_SPAN = STOP - FLIP
 
-# loops read per code, and the curve fitted
+# loops read per code
 LOOPS = ("pm", "boost_p_pm", "boost_n_pm")
-MAIN_CURVE = "main_loop.txt"
 TRANSFER = "transfer.txt"
 RON = "ron.txt"
 
 # outputs for the datasheet
 SFDR_RECORD = "model_sfdr.record"
 STEP_TRACE = "model_step.txt"
-
-# main loop fit: band around the unity-gain frequency, and search grids
-FIT_BAND = (0.1, 4.0)
-GBW_GRID = np.geomspace(0.8, 1.25, 46)
-PX_GRID = np.geomspace(1.0, 100.0, 201)
-FIT_PASSES = 3
-
-# A booster second pole that the phase margin cannot resolve is set this far
-# above the booster's unity-gain frequency.
-OPEN_POLE = 1000.0
 
 # sampling network: Cs = Cf, each cap_cmim 36.5 um square, and the top-plate
 # wire estimate of the stage
@@ -66,25 +52,7 @@ class ModelBenchError(Exception):
     """A block run lacks a figure, or a fit fails."""
 
 
-# ---------------------------------------------------------------- model loop gains
-
-def main_loop_gain(frequency, gbw, px, unity, second):
-    """Loop gain L = H / (1 - H) of the paper's closed loop, eq. (7), in Hz throughout."""
-    s = 2j * math.pi * np.asarray(frequency, float)
-    gbw, px, unity, second = (2 * math.pi * value for value in (gbw, px, unity, second))
-    numerator = gbw * px * (s ** 2 + second * s + second * unity)
-    return numerator / (s * (s ** 3 + (px + second) * s ** 2 + px * second * s + px * second * unity))
-
-
-def booster_poles(unity_hz, pm_deg, px_hz):
-    """(w_u / (1 + eta), P_F2) in Hz of a boosting loop a(s) / (1 + s / P_X), from its unity gain and phase margin."""
-    if unity_hz <= 0:
-        raise ModelBenchError("a boosting loop has no unity-gain frequency")
-    lag = 90.0 - pm_deg - math.degrees(math.atan(unity_hz / px_hz))
-    second = unity_hz / math.tan(math.radians(lag)) if lag > 0.1 else OPEN_POLE * unity_hz
-    unity = unity_hz * math.hypot(1, unity_hz / second) * math.hypot(1, unity_hz / px_hz)
-    return unity, second
-
+# ---------------------------------------------------------------- tables
 
 def wrdata_table(path, rows=1):
     """The four columns of an ngspice wrdata file of two vectors (x, a, x, b), with at least rows rows."""
@@ -96,40 +64,6 @@ def wrdata_table(path, rows=1):
         raise ModelBenchError(f"{path}: expected four columns and at least {rows} rows")
     return data
 
-
-def read_curve(path):
-    """(frequency, complex loop gain) from wrdata columns f, dB, f, degrees."""
-    data = wrdata_table(path, 10)
-    return data[:, 0], 10 ** (data[:, 1] / 20) * np.exp(1j * np.radians(data[:, 3]))
-
-
-def fit_main_loop(frequency, gain, unity_hz, boost_unity_hz, boost_pm_deg):
-    """(gbw, px, booster unity, booster second pole) in Hz that fit the measured main loop gain.
-
-    The booster's poles depend on P_X through its phase margin, so the fit and the booster's poles are solved in turn.
-    """
-    band = (frequency >= FIT_BAND[0] * unity_hz) & (frequency <= FIT_BAND[1] * unity_hz)
-    if band.sum() < 10:
-        raise ModelBenchError("too few points of the main loop around its unity-gain frequency")
-    frequency, gain = frequency[band], gain[band]
-    px = math.inf
-    gbw_grid, px_grid = GBW_GRID * unity_hz, PX_GRID * unity_hz
-    for _ in range(FIT_PASSES):
-        unity, second = booster_poles(boost_unity_hz, boost_pm_deg, px)
-
-        # the loop gain is proportional to GBW, so its log splits off
-        shape = np.log(main_loop_gain(frequency[None, :], 1.0, px_grid[:, None], unity, second) / gain)
-        real = np.log(gbw_grid)[:, None, None] + shape.real[None, :, :]
-        cost = np.sum(real ** 2, axis=2) + np.sum(shape.imag ** 2, axis=1)[None, :]
-        row, column = np.unravel_index(np.argmin(cost), cost.shape)
-        gbw, px = gbw_grid[row], px_grid[column]
-    if px in (PX_GRID[0] * unity_hz, PX_GRID[-1] * unity_hz):
-        raise ModelBenchError(f"the fitted P_X lies at the edge of its search range ({px / unity_hz:.3g} x)")
-    unity, second = booster_poles(boost_unity_hz, boost_pm_deg, px)
-    return gbw, px, unity, second
-
-
-# ---------------------------------------------------------------- tables
 
 def read_transfer(path):
     """(differential output, OTA input difference) of the DC sweep less its first point, sorted by output.
@@ -165,7 +99,7 @@ def loop_code(code, folder, netlist, found):
                  f"wrdata {TRANSFER} vout vin"]
     point = [f"let cin_ff = 1e15 * {found['xm2']}[cgg]", f"let gm_in_ms = 1e3 * {found['xm2']}[gm]",
              f"let gm_cascode_ms = 1e3 * {found['xm6']}[gm]", "print cin_ff gm_in_ms gm_cascode_ms"]
-    control = loop.analyses(found, loops=LOOPS, curves={"pm": MAIN_CURVE}, after=after)
+    control = loop.analyses(found, loops=LOOPS, curves={"pm": loop.MAIN_LOOP}, after=after)
     at = control.index("op") + 1
     control[at:at] = point
     printed = run(deck_from("loop.sp", folder / f"code{code}", [f".param code={code}", *control], netlist=netlist))
@@ -257,14 +191,13 @@ def parameters(loops, folder, corner):
     boost_p, boost_n, fits = {}, {}, {}
     slew_low, slew_high = corner["booster_slew"]
     for code, figures in loops.items():
-        frequency, gain = read_curve(folder / f"code{code}" / MAIN_CURVE)
-        gbw, px, unity, second = fit_main_loop(frequency, gain, figures["pm_unity_mhz"] * 1e6,
-                                               figures["boost_p_pm_unity_mhz"] * 1e6, figures["boost_p_pm_deg"])
+        poles = loop.code_poles(figures, folder / f"code{code}" / loop.MAIN_LOOP)
         booster_slew_vus = slew_low + (slew_high - slew_low) * code / 7
-        boost_p[code] = model.Booster(unity_hz=unity, second_pole_hz=second, slew_v_per_us=booster_slew_vus)
-        n_unity, n_second = booster_poles(figures["boost_n_pm_unity_mhz"] * 1e6, figures["boost_n_pm_deg"], math.inf)
-        boost_n[code] = model.Booster(unity_hz=n_unity, second_pole_hz=n_second, slew_v_per_us=booster_slew_vus)
-        fits[code] = (gbw, px)
+        boost_p[code] = model.Booster(unity_hz=poles.p_unity_hz, second_pole_hz=poles.p_second_hz,
+                                      slew_v_per_us=booster_slew_vus)
+        boost_n[code] = model.Booster(unity_hz=poles.n_unity_hz, second_pole_hz=poles.n_second_hz,
+                                      slew_v_per_us=booster_slew_vus)
+        fits[code] = (poles.gbw_hz, poles.px_hz)
 
     # The main amplifier's GBW and P_X do not depend on the booster code, so
     # the median of the per-code fits is taken.
@@ -385,6 +318,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, ModelBenchError, SettleError, raw.RawError, probe.ProbeError, model.ModelError,
-            spectrum.SpectrumError, OSError) as error:
+    except (SimulationError, ModelBenchError, loop.LoopError, SettleError, raw.RawError, probe.ProbeError,
+            model.ModelError, spectrum.SpectrumError, OSError) as error:
         sys.exit(f"model: {error}")

@@ -8,65 +8,7 @@ import numpy as np
 import pytest
 
 from laboost import model_bench
-from laboost.model_bench import ModelBenchError, booster_poles, fit_main_loop, main_loop_gain
-
-
-# ---------------------------------------------------------------- loop gains
-
-def test_main_loop_gain_falls_as_one_pole_far_from_the_doublet():
-    gain = main_loop_gain([1e6], gbw=100e6, px=400e6, unity=100e6, second=700e6)
-    assert abs(gain[0]) == pytest.approx(100.0, rel=1e-3)
-    assert math.degrees(np.angle(gain[0])) == pytest.approx(-90.0, abs=0.5)
-
-
-def test_main_loop_gain_closes_to_the_papers_step_target():
-    # H = L / (1 + L) tends to one at low frequency
-    gain = main_loop_gain([1e3], gbw=100e6, px=400e6, unity=100e6, second=700e6)[0]
-    assert abs(gain / (1 + gain)) == pytest.approx(1.0, abs=1e-4)
-
-
-def test_booster_poles_recover_a_known_loop():
-    unity, second, px = 120e6, 600e6, 1e9
-    frequency = np.geomspace(1e6, 1e10, 4001)
-    loop = unity / (1j * frequency * (1 + 1j * frequency / second) * (1 + 1j * frequency / px))
-    crossing = frequency[np.argmin(np.abs(np.abs(loop) - 1))]
-    margin = 180 + math.degrees(np.angle(loop[np.argmin(np.abs(np.abs(loop) - 1))]))
-    found_unity, found_second = booster_poles(crossing, margin, px)
-    assert found_unity == pytest.approx(unity, rel=0.01)
-    assert found_second == pytest.approx(second, rel=0.02)
-
-
-def test_booster_poles_set_an_unresolved_second_pole_far_away():
-    unity, second = booster_poles(100e6, 89.99, math.inf)
-    assert second == pytest.approx(model_bench.OPEN_POLE * 100e6)
-    assert unity == pytest.approx(100e6, rel=1e-3)
-
-
-def test_booster_poles_refuse_a_loop_without_crossing():
-    with pytest.raises(ModelBenchError):
-        booster_poles(0.0, 60.0, 1e9)
-
-
-def test_fit_recovers_gbw_and_px_of_a_model_loop():
-    gbw, px, unity, second = 100e6, 600e6, 180e6, 500e6
-    frequency = np.geomspace(1e5, 1e10, 401)
-    gain = main_loop_gain(frequency, gbw, px, unity, second)
-    # the booster loop as the loop bench would measure it
-    booster = unity / (1j * frequency * (1 + 1j * frequency / second) * (1 + 1j * frequency / px))
-    index = np.argmin(np.abs(np.abs(booster) - 1))
-    crossing, margin = frequency[index], 180 + math.degrees(np.angle(booster[index]))
-    main_index = np.argmin(np.abs(np.abs(gain) - 1))
-    found = fit_main_loop(frequency, gain, frequency[main_index], crossing, margin)
-    assert found[0] == pytest.approx(gbw, rel=0.02)
-    assert found[1] == pytest.approx(px, rel=0.05)
-    assert found[3] == pytest.approx(second, rel=0.1)
-
-
-def test_fit_refuses_a_loop_at_the_edge_of_its_range():
-    frequency = np.geomspace(1e5, 1e10, 401)
-    gain = 100e6 / (1j * frequency)
-    with pytest.raises(ModelBenchError):
-        fit_main_loop(frequency, gain, 100e6, 100e6, 60.0)
+from laboost.model_bench import ModelBenchError
 
 
 # ---------------------------------------------------------------- tables

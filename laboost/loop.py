@@ -238,8 +238,8 @@ def fit_main_loop(frequency, gain, unity_hz, boost_unity_hz, boost_pm_deg):
 def code_poles(figures, curve):
     """Poles of one code from its printed figures and the path of its main loop curve.
 
-    booster_p's loop is read behind the main amplifier's fold node, so its
-    poles take the fitted P_X. booster_n's loop has no P_X in it.
+    booster_p regulates the cascodes on the fold node X, so its loop holds
+    P_X and its poles take the fitted P_X. booster_n's loop does not pass X.
     """
     frequency, gain = read_curve(curve)
     gbw, px, p_unity, p_second = fit_main_loop(frequency, gain, figures["pm_unity_mhz"] * 1e6,

@@ -14,6 +14,7 @@ gives the delay from the decision pins to the bottom plates."""
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -186,28 +187,38 @@ def with_stage_loads(bench_gbw, cin, gm, out_load, top_load):
     return beta, load, beta * gm / (2 * math.pi * load), bench_load / load
 
 
+@dataclass(frozen=True)
+class Extraction:
+    """The model's stage, with the fits of each code and the loads that set its GBW."""
+    stage: model.Stage
+    poles: dict
+    bench_gbw_hz: float
+    stage_gbw_hz: dict
+    loads: tuple
+
+
 def parameters(loops, folder, corner):
-    """(stage, {code: (gbw, px)} fits, median GBW of the static bench) from the block runs."""
-    boost_p, boost_n, fits = {}, {}, {}
+    """The Extraction of the block runs."""
+    boost_p, boost_n, poles = {}, {}, {}
     slew_low, slew_high = corner["booster_slew"]
     for code, figures in loops.items():
-        poles = loop.code_poles(figures, folder / f"code{code}" / loop.MAIN_LOOP)
+        poles[code] = loop.code_poles(figures, folder / f"code{code}" / loop.MAIN_LOOP)
         booster_slew_vus = slew_low + (slew_high - slew_low) * code / 7
-        boost_p[code] = model.Booster(unity_hz=poles.p_unity_hz, second_pole_hz=poles.p_second_hz,
+        boost_p[code] = model.Booster(unity_hz=poles[code].p_unity_hz, second_pole_hz=poles[code].p_second_hz,
                                       slew_v_per_us=booster_slew_vus)
-        boost_n[code] = model.Booster(unity_hz=poles.n_unity_hz, second_pole_hz=poles.n_second_hz,
+        boost_n[code] = model.Booster(unity_hz=poles[code].n_unity_hz, second_pole_hz=poles[code].n_second_hz,
                                       slew_v_per_us=booster_slew_vus)
-        fits[code] = (poles.gbw_hz, poles.px_hz)
 
     # The main amplifier's GBW and P_X do not depend on the booster code, so
-    # the median of the per-code fits is taken.
-    bench_gbw = float(np.median([fit[0] for fit in fits.values()]))
-    px = float(np.median([fit[1] for fit in fits.values()]))
+    # the model takes the median of the per-code fits.
+    bench_gbw = float(np.median([each.gbw_hz for each in poles.values()]))
+    px = float(np.median([each.px_hz for each in poles.values()]))
     cin = loops[NOMINAL]["cin_ff"] * 1e-15 + TOP_WIRE_F
 
     # the stage's own loads
     gm = loops[NOMINAL]["gm_in_ms"] * 1e-3
     beta, load, gbw, slowing = with_stage_loads(bench_gbw, cin, gm, *corner["loads"])
+    stage_gbw = {code: with_stage_loads(each.gbw_hz, cin, gm, *corner["loads"])[2] for code, each in poles.items()}
     slew_rate = corner["slew"] * slowing
     output, difference = read_transfer(folder / f"code{NOMINAL}" / TRANSFER)
     ron_in, ron = corner["ron"]
@@ -217,7 +228,23 @@ def parameters(loops, folder, corner):
                         vrefn=corner["vrefn"], vcm=corner["vcm"], load_f=load,
                         cascode_gm_s=loops[NOMINAL]["gm_cascode_ms"] * 1e-3,
                         decision_delay_s=corner["decision"])
-    return stage, fits, bench_gbw
+    return Extraction(stage, poles, bench_gbw, stage_gbw, corner["loads"])
+
+
+def ratios(poles, gbw):
+    """{code: (P_X / GBW, lower booster second pole / GBW)}, each against the stage's GBW at that code."""
+    if not poles or set(poles) != set(gbw):
+        raise ModelBenchError(f"the fits have codes {sorted(poles)} and the loop's GBW codes {sorted(gbw)}")
+    if any(value <= 0 for value in gbw.values()):
+        raise ModelBenchError("a code's GBW is at or below zero")
+    return {code: (each.px_hz / gbw[code], min(each.p_second_hz, each.n_second_hz) / gbw[code])
+            for code, each in poles.items()}
+
+
+def technique(poles, gbw):
+    """(P_X / GBW, booster second pole / GBW), each the lowest over the codes and the second over both boosters."""
+    found = ratios(poles, gbw)
+    return min(px for px, _ in found.values()), min(second for _, second in found.values())
 
 
 def corner_values(header):
@@ -248,15 +275,14 @@ def write_step(path, time, output, code):
     np.savetxt(path, np.column_stack([time[after] - model.FLIP, output[after]]), fmt="%.6e", header=header)
 
 
-def main():
-    header, netlist, folder = signoff_files()
+def simulate(header, netlist, folder):
+    """The Extraction of the block runs at the corner."""
     text = netlist.read_text()
     opened = folder / "cells_open.spice"
     opened.write_text(loop.open_core(text))
     found = probe.probes(text, written=True)
     values = corner_values(header)
 
-    # block runs
     with ThreadPoolExecutor(WORKERS) as pool:
         single = {"slew": pool.submit(slew, folder), "booster_slew": pool.submit(booster_slew, folder),
                   "ron": pool.submit(switch, folder), "decision": pool.submit(decision, folder),
@@ -264,20 +290,30 @@ def main():
         loops = dict(zip(CODES, pool.map(lambda code: loop_code(code, folder, opened, found), CODES)))
         corner = {name: future.result() for name, future in single.items()}
     corner.update(temp_k=values["temp_c"] + 273.15, vrefp=values["vrefp"], vrefn=values["vrefn"], vcm=values["vcm"])
-    stage, fits, bench_gbw = parameters(loops, folder, corner)
+    return parameters(loops, folder, corner)
+
+
+def main():
+    header, netlist, folder = signoff_files()
+    extraction = simulate(header, netlist, folder)
+    stage = extraction.stage
 
     # extracted parameters
-    print("code  gbw_mhz  px_mhz  bp_unity_mhz  bp_second_mhz  bn_unity_mhz  bn_second_mhz  bp_slew_vus")
+    found = ratios(extraction.poles, extraction.stage_gbw_hz)
+    print("code  gbw_mhz  px_mhz  bp_unity_mhz  bp_second_mhz  bn_unity_mhz  bn_second_mhz  bp_slew_vus"
+          "  px_over_gbw  pf2_over_gbw")
     for code in CODES:
-        gbw, px = fits[code]
-        p, n = stage.boost_p[code], stage.boost_n[code]
-        print(f"{code:4d}  {gbw / 1e6:7.1f}  {px / 1e6:6.0f}  {p.unity_hz / 1e6:12.1f}  {p.second_pole_hz / 1e6:13.0f}"
-              f"  {n.unity_hz / 1e6:12.1f}  {n.second_pole_hz / 1e6:13.0f}  {p.slew_v_per_us:11.1f}")
-    print(f"bench_gbw_mhz = {bench_gbw / 1e6:.3f}")
-    print(f"out_load_ff = {corner['loads'][0] * 1e15:.1f}")
-    print(f"top_load_ff = {corner['loads'][1] * 1e15:.1f}")
+        poles, p, n = extraction.poles[code], stage.boost_p[code], stage.boost_n[code]
+        print(f"{code:4d}  {poles.gbw_hz / 1e6:7.1f}  {poles.px_hz / 1e6:6.0f}  {p.unity_hz / 1e6:12.1f}"
+              f"  {p.second_pole_hz / 1e6:13.0f}  {n.unity_hz / 1e6:12.1f}  {n.second_pole_hz / 1e6:13.0f}"
+              f"  {p.slew_v_per_us:11.1f}  {found[code][0]:11.3f}  {found[code][1]:12.3f}")
+    px_over_gbw, pf2_over_gbw = technique(extraction.poles, extraction.stage_gbw_hz)
+    print(f"bench_gbw_mhz = {extraction.bench_gbw_hz / 1e6:.3f}")
+    print(f"out_load_ff = {extraction.loads[0] * 1e15:.1f}")
+    print(f"top_load_ff = {extraction.loads[1] * 1e15:.1f}")
     print(f"gbw_mhz = {stage.gbw_hz / 1e6:.3f}")
-    print(f"px_over_gbw = {stage.px_hz / stage.gbw_hz:.3f}")
+    print(f"px_over_gbw = {px_over_gbw:.3f}")
+    print(f"pf2_over_gbw = {pf2_over_gbw:.3f}")
     print(f"beta = {stage.beta:.4f}")
     print(f"ota_slew_vus = {stage.slew_v_per_us:.2f}")
     print(f"load_pf = {stage.load_f * 1e12:.3f}")

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from laboost import model_bench
+from laboost import loop, model_bench
 from laboost.model_bench import ModelBenchError
 
 
@@ -97,3 +97,44 @@ def test_header_without_references_fails(tmp_path):
     header.write_text("* tt\n.temp 27\n.param vdd=1.2\n")
     with pytest.raises(ModelBenchError):
         model_bench.corner_values(header)
+
+
+# ---------------------------------------------------------------- technique ratios
+
+def poles(px, p_second, n_second, gbw=100e6):
+    return loop.Poles(gbw_hz=gbw, px_hz=px, p_unity_hz=90e6, p_second_hz=p_second, n_unity_hz=80e6,
+                      n_second_hz=n_second)
+
+
+@pytest.mark.parametrize("order", [(0, 4, 7), (7, 4, 0)])
+def test_technique_takes_the_lowest_code_and_booster(order):
+    fits = {0: poles(400e6, 900e6, 700e6), 4: poles(300e6, 650e6, 800e6), 7: poles(350e6, 1e9, 1e9)}
+    gbw = {0: 100e6, 4: 100e6, 7: 120e6}
+    px, second = model_bench.technique({code: fits[code] for code in order}, {code: gbw[code] for code in order})
+    assert px == pytest.approx(2.9167, rel=1e-4)
+    assert second == pytest.approx(6.5)
+
+
+def test_technique_reads_each_code_against_its_own_gbw():
+    # code 7's P_X is the highest, and its GBW higher still
+    fits = {0: poles(300e6, 900e6, 900e6), 7: poles(330e6, 900e6, 900e6)}
+    px, second = model_bench.technique(fits, {0: 100e6, 7: 150e6})
+    assert px == pytest.approx(2.2)
+    assert second == pytest.approx(6.0)
+
+
+def test_booster_n_second_pole_counts():
+    px, second = model_bench.technique({0: poles(400e6, 900e6, 450e6)}, {0: 100e6})
+    assert second == pytest.approx(4.5)
+
+
+@pytest.mark.parametrize("gbw", [{}, {0: 100e6}, {0: 100e6, 4: 100e6, 7: 100e6}, {0: 100e6, 4: 0.0}])
+def test_technique_with_codes_or_gbw_amiss_fails(gbw):
+    fits = {0: poles(400e6, 900e6, 700e6), 4: poles(300e6, 650e6, 800e6)}
+    with pytest.raises(ModelBenchError):
+        model_bench.technique(fits, gbw)
+
+
+def test_technique_without_codes_fails():
+    with pytest.raises(ModelBenchError):
+        model_bench.technique({}, {})

@@ -3,9 +3,10 @@ Laboost dcgain: OTA core with bias and CMFB, static amplify phase
 * dcgain.sp               Incremental DC gain and headroom of the OTA core
 * ----------------------------------------------------------------------
 * laboost/dcgain.py runs this deck with a .save card for the vds and vdss of
-* one device of each role, found in the core's netlist, and fits the sweeps
-* that it writes to codeN/dcgain.raw. One run steps through the eight trim
-* codes by altering the trim sources, so the netlist and models load once.
+* one device of each role and the drain current of each finger of the tail
+* and PMOS sources, found in the core's netlist, and fits the sweeps that it
+* writes to codeN/dcgain.raw. One run steps through the eight trim codes by
+* altering the trim sources, so the netlist and models load once.
 
 .include phi2_bench.spice
 xcore  TOPN TOPP OUTP OUTN VCMFB VBN VBP VCP VCN IBN IBP VDD 0 ota_core

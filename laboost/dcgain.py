@@ -35,6 +35,10 @@ OTHERS = ["xm1", "xm2", "xm3"]
 # booster inputs, positive and negative
 BOOSTERS = {"boost_p": ("v(xcore.xpp)", "v(xcore.xpn)"), "boost_n": ("v(xcore.xnp)", "v(xcore.xnn)")}
 
+# tail and PMOS sources of the OTA
+TAIL = "xm1"
+SOURCES = ("xm4", "xm5")
+
 
 class DcGainError(Exception):
     """The sweeps are missing, short or do not reach a fit window."""
@@ -45,8 +49,15 @@ def device(found, name, quantity):
     return f"v({found[name]}[{quantity}])"
 
 
-def saves(found):
-    return [f".save {found[name]}[vds] {found[name]}[vdss]" for name in [*OTHERS, *STACKS]]
+def current_probes(text):
+    """{role: probe of each finger} of the tail and the two PMOS sources, in either view of the core."""
+    elements = probe.flatten(text)
+    return {role: [probe.path("xcore", part) for part in probe.fingers(elements, role)] for role in (TAIL, *SOURCES)}
+
+
+def saves(found, currents):
+    cards = [f".save {found[name]}[vds] {found[name]}[vdss]" for name in [*OTHERS, *STACKS]]
+    return cards + [f".save {name}[ids]" for names in currents.values() for name in names]
 
 
 def sweeps(path):
@@ -87,8 +98,8 @@ def fit(output, values, centre, window=WINDOW):
     return value, slope
 
 
-def figures(data, probes):
-    """The bench's figures, in print order, from the joined sweeps and {role: probe}."""
+def figures(data, probes, currents):
+    """The bench's figures, in print order, from the joined sweeps, {role: probe} and current_probes."""
     output = vector(data, "v(outp)") - vector(data, "v(outn)")
     difference = vector(data, "v(topn)") - vector(data, "v(topp)")
     common = (vector(data, "v(outp)") + vector(data, "v(outn)")) / 2 - vector(data, "v(vcms)")
@@ -128,14 +139,22 @@ def figures(data, probes):
     for booster, (positive, negative) in BOOSTERS.items():
         inputs = vector(data, positive) - vector(data, negative)
         found[f"{booster}_offset_mv"] = 1e3 * fit(output, inputs, POINTS["zero"])[0]
+
+    # PMOS source current less tail current
+    # The extractor writes drain and source in no fixed order, so each
+    # finger's current counts by its magnitude.
+    total = {role: fit(output, sum(np.abs(vector(data, f"i({name}[ids])")) for name in names), POINTS["zero"])[0]
+             for role, names in currents.items()}
+    found["source_margin_ua"] = 1e6 * (min(total[role] for role in SOURCES) - total[TAIL])
     return found
 
 
 def summary(found):
     """Figures over the codes from {code: figures}.
 
-    The gains and the common mode are the worst over the codes, each with its
-    code, and the margins and booster offsets are those of the code with the
+    The gains, the common mode and the source margin are the worst over the
+    codes, the gains and the source margin each with its code, and the
+    saturation margins and booster offsets are those of the code with the
     lowest gain at +-0.5 V. The offset is the nominal code's.
     """
     if NOMINAL not in found:
@@ -150,6 +169,8 @@ def summary(found):
         result["gain_zero_vv"] = found[result["gain_zero_code"]]["gain_zero_vv"]
     code = max(found, key=lambda code: found[code]["cm_abs_mv"])
     result.update(cm_mv=found[code]["cm_mv"], cm_abs_mv=found[code]["cm_abs_mv"])
+    code = min(found, key=lambda code: found[code]["source_margin_ua"])
+    result.update(source_margin_ua=found[code]["source_margin_ua"], source_margin_code=code)
     result["offset_mv"] = found[NOMINAL]["offset_mv"]
     for code, each in found.items():
         result[f"code{code}_gain_zero_db"] = each["gain_zero_db"]
@@ -157,17 +178,17 @@ def summary(found):
     return result
 
 
-def every_code(folder, probes):
+def every_code(folder, probes, currents):
     """{code: figures} from one run of the deck, which writes each code's sweeps to its own folder."""
     for code in CODES:
         (folder / f"code{code}").mkdir(parents=True, exist_ok=True)
         (folder / f"code{code}" / RAW).unlink(missing_ok=True)
-    deck = deck_from("dcgain.sp", folder, [OPTIONS, *saves(probes)])
+    deck = deck_from("dcgain.sp", folder, [OPTIONS, *saves(probes, currents)])
     run(deck)
     found = {}
     for code in CODES:
         try:
-            found[code] = figures(sweeps(folder / f"code{code}" / RAW), probes)
+            found[code] = figures(sweeps(folder / f"code{code}" / RAW), probes, currents)
         except DcGainError as error:
             raise DcGainError(f"code {code}: {error}") from None
     return found
@@ -176,8 +197,8 @@ def every_code(folder, probes):
 def main():
     try:
         _, netlist, folder = signoff_files()
-        probes = probe.probes(netlist.read_text())
-        result = summary(every_code(folder, probes))
+        text = netlist.read_text()
+        result = summary(every_code(folder, probe.probes(text), current_probes(text)))
     except (probe.ProbeError, SimulationError, raw.RawError, DcGainError) as error:
         sys.exit(f"dcgain: {error}")
     for name, value in result.items():

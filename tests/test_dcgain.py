@@ -15,7 +15,12 @@ from laboost.dcgain import DcGainError, device
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "dcgain.toml").read_text())["transfer"]
 VCM = 0.6
 VCMI = 0.62
-PROBES = probe.probes((Path(__file__).parent / "cases" / "probe_extracted.spice").read_text())
+EXTRACTED = (Path(__file__).parent / "cases" / "probe_extracted.spice").read_text()
+PROBES = probe.probes(EXTRACTED)
+CURRENTS = dcgain.current_probes(EXTRACTED)
+
+# each finger's share of its role's current, and its sign, as the extractor orients it
+SHARES = (0.7, -0.3)
 
 
 def coefficients(case):
@@ -38,6 +43,9 @@ def vectors(case, output):
         saturation = 0.15 + 0.02 * output
         found[device(PROBES, name, "vdss")] = saturation
         found[device(PROBES, name, "vds")] = saturation + zero + slope * output
+    for role, (zero, slope) in case["currents"].items():
+        for name, share in zip(CURRENTS[role], SHARES):
+            found[f"i({name}[ids])"] = share * (zero + slope * output)
     return found
 
 
@@ -64,7 +72,7 @@ def sweeps_like_the_deck(case, fine=True):
 @pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
 def test_known_transfer(tmp_path, case):
     write_raw(tmp_path / "dcgain.raw", sweeps_like_the_deck(case))
-    found = dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES)
+    found = dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES, CURRENTS)
 
     # gains and the lower side
     for point in ("zero", "high", "low"):
@@ -88,6 +96,12 @@ def test_known_transfer(tmp_path, case):
     name, point = case["least_swing"]
     assert found["margin_swing_mv"] == pytest.approx(found[f"sat_{name}_{point}_mv"])
 
+    # the lower PMOS source less the tail
+    currents = {role: zero for role, (zero, _) in case["currents"].items()}
+    expected = currents[case["least_source"]] - currents["xm1"]
+    assert min(currents["xm4"], currents["xm5"]) == currents[case["least_source"]]
+    assert found["source_margin_ua"] == pytest.approx(1e6 * expected, abs=1e-3)
+
 
 def test_false_first_points_are_left_out(tmp_path):
     # each sweep starts at an operating point off the curve, as ngspice's fallback leaves it at ss_cold
@@ -98,7 +112,7 @@ def test_false_first_points_are_left_out(tmp_path):
     false["v(topp)"] = false["v(topp)"] - 37.5e-6
     plots = [{name: np.concatenate([false[name], values]) for name, values in plot.items()} for plot in plots]
     write_raw(tmp_path / "dcgain.raw", plots)
-    found = dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES)
+    found = dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES, CURRENTS)
     assert found["gain_zero_db"] == pytest.approx(20 * math.log10(abs(case["gain_zero"])), abs=0.01)
     assert found["offset_mv"] == pytest.approx(1e3 * case["offset_v"], abs=1e-4)
 
@@ -125,7 +139,7 @@ def test_swapped_inputs_flip_signs(tmp_path):
     for plot in plots:
         plot["v(topn)"], plot["v(topp)"] = plot["v(topp)"], plot["v(topn)"]
     write_raw(tmp_path / "dcgain.raw", plots)
-    found = dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES)
+    found = dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES, CURRENTS)
     assert found["offset_mv"] == pytest.approx(-1e3 * case["offset_v"], abs=1e-4)
     assert found["gain_zero_vv"] == pytest.approx(-case["gain_zero"], rel=1e-3)
 
@@ -133,7 +147,7 @@ def test_swapped_inputs_flip_signs(tmp_path):
 def test_coarse_sweep_alone_fails(tmp_path):
     write_raw(tmp_path / "dcgain.raw", sweeps_like_the_deck(CASES[0], fine=False))
     with pytest.raises(DcGainError, match="points within"):
-        dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES)
+        dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES, CURRENTS)
 
 
 def test_missing_vector_fails(tmp_path):
@@ -142,7 +156,7 @@ def test_missing_vector_fails(tmp_path):
         del plot["v(topp)"]
     write_raw(tmp_path / "dcgain.raw", plots)
     with pytest.raises(DcGainError, match="no vector v\\(topp\\)"):
-        dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES)
+        dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES, CURRENTS)
 
 
 def test_truncated_file_fails(tmp_path):
@@ -159,14 +173,33 @@ def test_missing_device_vector_fails(tmp_path):
         del plot[device(PROBES, "xm9", "vds")]
     write_raw(tmp_path / "dcgain.raw", plots)
     with pytest.raises(DcGainError, match="x18.nsg13_lv_nmos\\[vds\\]"):
-        dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES)
+        dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES, CURRENTS)
 
 
 def test_saves_name_every_role():
-    cards = dcgain.saves(PROBES)
-    assert len(cards) == len(probe.ROLES)
+    cards = dcgain.saves(PROBES, CURRENTS)
+    assert len(cards) == len(probe.ROLES) + 6
     for role in probe.ROLES:
         assert f".save {PROBES[role]}[vds] {PROBES[role]}[vdss]" in cards
+    for names in CURRENTS.values():
+        for name in names:
+            assert f".save {name}[ids]" in cards
+
+
+def test_currents_of_every_finger():
+    # two fingers a role in the reduced core, xm5's written source first
+    assert set(CURRENTS) == {"xm1", "xm4", "xm5"}
+    assert CURRENTS["xm1"] == ["@n.xcore.x2.nsg13_lv_nmos", "@n.xcore.x3.nsg13_lv_nmos"]
+    assert CURRENTS["xm5"] == ["@n.xcore.x9.nsg13_lv_pmos", "@n.xcore.x10.nsg13_lv_pmos"]
+
+
+def test_missing_current_vector_fails(tmp_path):
+    plots = sweeps_like_the_deck(CASES[0])
+    for plot in plots:
+        del plot[f"i({CURRENTS['xm4'][1]}[ids])"]
+    write_raw(tmp_path / "dcgain.raw", plots)
+    with pytest.raises(DcGainError, match="x8.nsg13_lv_pmos\\[ids\\]"):
+        dcgain.figures(dcgain.sweeps(tmp_path / "dcgain.raw"), PROBES, CURRENTS)
 
 
 def test_run_outside_signoff_exits(monkeypatch, capsys):
@@ -177,21 +210,23 @@ def test_run_outside_signoff_exits(monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
-def code_figures(gain_zero, gain_swing, cm_mv, offset_mv=0.0, margin=10.0):
+def code_figures(gain_zero, gain_swing, cm_mv, offset_mv=0.0, margin=10.0, source=20.0):
     return {"gain_zero_db": gain_zero, "gain_swing_db": gain_swing, "cm_mv": cm_mv, "cm_abs_mv": abs(cm_mv),
-            "offset_mv": offset_mv, "margin_zero_mv": margin}
+            "offset_mv": offset_mv, "margin_zero_mv": margin, "source_margin_ua": source}
 
 
 @pytest.mark.parametrize("order", [(0, 4, 7), (7, 4, 0)])
 def test_summary_takes_the_worst_code(order):
-    figures = {0: code_figures(95.0, 84.0, 1.0, margin=30.0), 4: code_figures(88.0, 82.0, -3.0, offset_mv=1.5),
-               7: code_figures(83.5, 79.5, 2.0, margin=-4.0)}
+    figures = {0: code_figures(95.0, 84.0, 1.0, margin=30.0, source=12.0),
+               4: code_figures(88.0, 82.0, -3.0, offset_mv=1.5, source=-2.5),
+               7: code_figures(83.5, 79.5, 2.0, margin=-4.0, source=8.0)}
     found = dcgain.summary({code: figures[code] for code in order})
     assert (found["gain_zero_db"], found["gain_zero_code"]) == (83.5, 7)
     assert (found["gain_swing_db"], found["gain_swing_code"]) == (79.5, 7)
     assert (found["cm_mv"], found["cm_abs_mv"]) == (-3.0, 3.0)
     assert found["offset_mv"] == 1.5
     assert found["margin_zero_mv"] == -4.0
+    assert (found["source_margin_ua"], found["source_margin_code"]) == (-2.5, 4)
     assert found["code0_gain_zero_db"] == 95.0 and found["code4_gain_swing_db"] == 82.0
 
 
@@ -222,7 +257,7 @@ def signoff_run(tmp_path, monkeypatch, written):
         return {}
 
     monkeypatch.setattr(dcgain, "run", fake_run)
-    return dcgain.every_code(tmp_path / "run", PROBES)
+    return dcgain.every_code(tmp_path / "run", PROBES, CURRENTS)
 
 
 def test_every_code_reads_its_own_sweeps(tmp_path, monkeypatch):

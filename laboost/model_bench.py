@@ -2,53 +2,35 @@
 # model_bench.py          Block simulations feeding the Python model
 # ----------------------------------------------------------------------
 """Extracts the model's parameters from transistor runs at the corner that
-signoff hands over, runs the model, and times one transistor step at the
-code that the model's own trim procedure picks, for the agreement row.
+signoff hands over, and runs the model. laboost/agreement.py runs the same
+block simulations beside its transistor steps.
 
 Main loop and boosting loops are read per code in the static amplify phase
-of the loop bench. The main loop's P_X is fitted to its measured loop gain
-with the loop gain of the paper's model, whose booster poles come from the
-boosting loop's unity-gain frequency and phase margin ("A New Modeling and
-Optimization of Gain-Boosted Cascode Amplifier for High-Speed and
-Low-Voltage Applications", section II). The static bench lacks the stage's
+of the loop bench, and their poles are fitted as laboost/loop.py fits them
+for its own figures. The static bench lacks the stage's
 switches and wire loads, which a load run measures and adds, and a ctrl run
 gives the delay from the decision pins to the bottom plates."""
 
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 import numpy as np
 
-from . import loop, model, probe, raw, spectrum
+from . import loop, model, probe, spectrum
 from .settle import SettleError
 from .spice import CODES, SimulationError, WORKERS, deck_from, run, signoff_files
-from .trim import FLIP, STOP, step_figures
 
 NOMINAL = 4
 
-# span of the transistor step's record after the decision flip
-STEP_SPAN = STOP - FLIP
-
-# loops read per code, and the curve fitted
+# loops read per code
 LOOPS = ("pm", "boost_p_pm", "boost_n_pm")
-MAIN_CURVE = "main_loop.txt"
 TRANSFER = "transfer.txt"
 RON = "ron.txt"
 
-# outputs for the datasheet
+# output for the datasheet
 SFDR_RECORD = "model_sfdr.record"
-STEP_TRACE = "model_step.txt"
-
-# main loop fit: band around the unity-gain frequency, and search grids
-FIT_BAND = (0.1, 4.0)
-GBW_GRID = np.geomspace(0.8, 1.25, 46)
-PX_GRID = np.geomspace(1.0, 100.0, 201)
-FIT_PASSES = 3
-
-# A booster second pole that the phase margin cannot resolve is set this far
-# above the booster's unity-gain frequency.
-OPEN_POLE = 1000.0
 
 # sampling network: Cs = Cf, each cap_cmim 36.5 um square, and the top-plate
 # wire estimate of the stage
@@ -66,25 +48,7 @@ class ModelBenchError(Exception):
     """A block run lacks a figure, or a fit fails."""
 
 
-# ---------------------------------------------------------------- model loop gains
-
-def main_loop_gain(frequency, gbw, px, unity, second):
-    """Loop gain L = H / (1 - H) of the paper's closed loop, eq. (7), in Hz throughout."""
-    s = 2j * math.pi * np.asarray(frequency, float)
-    gbw, px, unity, second = (2 * math.pi * value for value in (gbw, px, unity, second))
-    numerator = gbw * px * (s ** 2 + second * s + second * unity)
-    return numerator / (s * (s ** 3 + (px + second) * s ** 2 + px * second * s + px * second * unity))
-
-
-def booster_poles(unity_hz, pm_deg, px_hz):
-    """(w_u / (1 + eta), P_F2) in Hz of a boosting loop a(s) / (1 + s / P_X), from its unity gain and phase margin."""
-    if unity_hz <= 0:
-        raise ModelBenchError("a boosting loop has no unity-gain frequency")
-    lag = 90.0 - pm_deg - math.degrees(math.atan(unity_hz / px_hz))
-    second = unity_hz / math.tan(math.radians(lag)) if lag > 0.1 else OPEN_POLE * unity_hz
-    unity = unity_hz * math.hypot(1, unity_hz / second) * math.hypot(1, unity_hz / px_hz)
-    return unity, second
-
+# ---------------------------------------------------------------- tables
 
 def wrdata_table(path, rows=1):
     """The four columns of an ngspice wrdata file of two vectors (x, a, x, b), with at least rows rows."""
@@ -96,40 +60,6 @@ def wrdata_table(path, rows=1):
         raise ModelBenchError(f"{path}: expected four columns and at least {rows} rows")
     return data
 
-
-def read_curve(path):
-    """(frequency, complex loop gain) from wrdata columns f, dB, f, degrees."""
-    data = wrdata_table(path, 10)
-    return data[:, 0], 10 ** (data[:, 1] / 20) * np.exp(1j * np.radians(data[:, 3]))
-
-
-def fit_main_loop(frequency, gain, unity_hz, boost_unity_hz, boost_pm_deg):
-    """(gbw, px, booster unity, booster second pole) in Hz that fit the measured main loop gain.
-
-    The booster's poles depend on P_X through its phase margin, so the fit and the booster's poles are solved in turn.
-    """
-    band = (frequency >= FIT_BAND[0] * unity_hz) & (frequency <= FIT_BAND[1] * unity_hz)
-    if band.sum() < 10:
-        raise ModelBenchError("too few points of the main loop around its unity-gain frequency")
-    frequency, gain = frequency[band], gain[band]
-    px = math.inf
-    gbw_grid, px_grid = GBW_GRID * unity_hz, PX_GRID * unity_hz
-    for _ in range(FIT_PASSES):
-        unity, second = booster_poles(boost_unity_hz, boost_pm_deg, px)
-
-        # the loop gain is proportional to GBW, so its log splits off
-        shape = np.log(main_loop_gain(frequency[None, :], 1.0, px_grid[:, None], unity, second) / gain)
-        real = np.log(gbw_grid)[:, None, None] + shape.real[None, :, :]
-        cost = np.sum(real ** 2, axis=2) + np.sum(shape.imag ** 2, axis=1)[None, :]
-        row, column = np.unravel_index(np.argmin(cost), cost.shape)
-        gbw, px = gbw_grid[row], px_grid[column]
-    if px in (PX_GRID[0] * unity_hz, PX_GRID[-1] * unity_hz):
-        raise ModelBenchError(f"the fitted P_X lies at the edge of its search range ({px / unity_hz:.3g} x)")
-    unity, second = booster_poles(boost_unity_hz, boost_pm_deg, px)
-    return gbw, px, unity, second
-
-
-# ---------------------------------------------------------------- tables
 
 def read_transfer(path):
     """(differential output, OTA input difference) of the DC sweep less its first point, sorted by output.
@@ -165,7 +95,7 @@ def loop_code(code, folder, netlist, found):
                  f"wrdata {TRANSFER} vout vin"]
     point = [f"let cin_ff = 1e15 * {found['xm2']}[cgg]", f"let gm_in_ms = 1e3 * {found['xm2']}[gm]",
              f"let gm_cascode_ms = 1e3 * {found['xm6']}[gm]", "print cin_ff gm_in_ms gm_cascode_ms"]
-    control = loop.analyses(found, loops=LOOPS, curves={"pm": MAIN_CURVE}, after=after)
+    control = loop.analyses(found, loops=LOOPS, curves={"pm": loop.MAIN_LOOP}, after=after)
     at = control.index("op") + 1
     control[at:at] = point
     printed = run(deck_from("loop.sp", folder / f"code{code}", [f".param code={code}", *control], netlist=netlist))
@@ -222,20 +152,6 @@ def switch(folder):
     return read_ron(deck.parent / RON)
 
 
-def transistor_step(code, folder):
-    """0.01 % settling time in s of the 1 V step at one code, from the trim bench's transient, and whether it settled.
-
-    A step that does not settle within its record is given the record's span after the flip, a lower bound.
-    """
-    deck = deck_from("trim_step.sp", folder / f"step{code}", [f".param code={code}"])
-    run(deck)
-    plot = raw.last(deck.parent / "trim_step.raw")
-    settle, _ = step_figures(plot["time"], plot["v(voutp)"] - plot["v(voutn)"])
-    if math.isfinite(settle):
-        return settle, True
-    return STEP_SPAN, False
-
-
 # ---------------------------------------------------------------- parameters
 
 def with_stage_loads(bench_gbw, cin, gm, out_load, top_load):
@@ -252,29 +168,38 @@ def with_stage_loads(bench_gbw, cin, gm, out_load, top_load):
     return beta, load, beta * gm / (2 * math.pi * load), bench_load / load
 
 
+@dataclass(frozen=True)
+class Extraction:
+    """The model's stage, with the fits of each code and the loads that set its GBW."""
+    stage: model.Stage
+    poles: dict
+    bench_gbw_hz: float
+    stage_gbw_hz: dict
+    loads: tuple
+
+
 def parameters(loops, folder, corner):
-    """(stage, {code: (gbw, px)} fits, median GBW of the static bench) from the block runs."""
-    boost_p, boost_n, fits = {}, {}, {}
+    """The Extraction of the block runs."""
+    boost_p, boost_n, poles = {}, {}, {}
     slew_low, slew_high = corner["booster_slew"]
     for code, figures in loops.items():
-        frequency, gain = read_curve(folder / f"code{code}" / MAIN_CURVE)
-        gbw, px, unity, second = fit_main_loop(frequency, gain, figures["pm_unity_mhz"] * 1e6,
-                                               figures["boost_p_pm_unity_mhz"] * 1e6, figures["boost_p_pm_deg"])
+        poles[code] = loop.code_poles(figures, folder / f"code{code}" / loop.MAIN_LOOP)
         booster_slew_vus = slew_low + (slew_high - slew_low) * code / 7
-        boost_p[code] = model.Booster(unity_hz=unity, second_pole_hz=second, slew_v_per_us=booster_slew_vus)
-        n_unity, n_second = booster_poles(figures["boost_n_pm_unity_mhz"] * 1e6, figures["boost_n_pm_deg"], math.inf)
-        boost_n[code] = model.Booster(unity_hz=n_unity, second_pole_hz=n_second, slew_v_per_us=booster_slew_vus)
-        fits[code] = (gbw, px)
+        boost_p[code] = model.Booster(unity_hz=poles[code].p_unity_hz, second_pole_hz=poles[code].p_second_hz,
+                                      slew_v_per_us=booster_slew_vus)
+        boost_n[code] = model.Booster(unity_hz=poles[code].n_unity_hz, second_pole_hz=poles[code].n_second_hz,
+                                      slew_v_per_us=booster_slew_vus)
 
     # The main amplifier's GBW and P_X do not depend on the booster code, so
-    # the median of the per-code fits is taken.
-    bench_gbw = float(np.median([fit[0] for fit in fits.values()]))
-    px = float(np.median([fit[1] for fit in fits.values()]))
+    # the model takes the median of the per-code fits.
+    bench_gbw = float(np.median([each.gbw_hz for each in poles.values()]))
+    px = float(np.median([each.px_hz for each in poles.values()]))
     cin = loops[NOMINAL]["cin_ff"] * 1e-15 + TOP_WIRE_F
 
     # the stage's own loads
     gm = loops[NOMINAL]["gm_in_ms"] * 1e-3
     beta, load, gbw, slowing = with_stage_loads(bench_gbw, cin, gm, *corner["loads"])
+    stage_gbw = {code: with_stage_loads(each.gbw_hz, cin, gm, *corner["loads"])[2] for code, each in poles.items()}
     slew_rate = corner["slew"] * slowing
     output, difference = read_transfer(folder / f"code{NOMINAL}" / TRANSFER)
     ron_in, ron = corner["ron"]
@@ -284,7 +209,23 @@ def parameters(loops, folder, corner):
                         vrefn=corner["vrefn"], vcm=corner["vcm"], load_f=load,
                         cascode_gm_s=loops[NOMINAL]["gm_cascode_ms"] * 1e-3,
                         decision_delay_s=corner["decision"])
-    return stage, fits, bench_gbw
+    return Extraction(stage, poles, bench_gbw, stage_gbw, corner["loads"])
+
+
+def ratios(poles, gbw):
+    """{code: (P_X / GBW, lower booster second pole / GBW)}, each against the stage's GBW at that code."""
+    if not poles or set(poles) != set(gbw):
+        raise ModelBenchError(f"the fits have codes {sorted(poles)} and the loop's GBW codes {sorted(gbw)}")
+    if any(value <= 0 for value in gbw.values()):
+        raise ModelBenchError("a code's GBW is at or below zero")
+    return {code: (each.px_hz / gbw[code], min(each.p_second_hz, each.n_second_hz) / gbw[code])
+            for code, each in poles.items()}
+
+
+def technique(poles, gbw):
+    """(P_X / GBW, booster second pole / GBW), each the lowest over the codes and the second over both boosters."""
+    found = ratios(poles, gbw)
+    return min(px for px, _ in found.values()), min(second for _, second in found.values())
 
 
 def corner_values(header):
@@ -307,44 +248,51 @@ def corner_values(header):
     return values
 
 
-def write_step(path, time, output, code):
-    """The model's 1 V step at a code: time from the decision pins' flip in s, differential output in V."""
-    after = time >= model.FLIP
-    header = (f"generated by laboost/model_bench.py: the model's 1 V step at code {code}\n"
-              "time from the decision flip (s), differential output (V)")
-    np.savetxt(path, np.column_stack([time[after] - model.FLIP, output[after]]), fmt="%.6e", header=header)
+def simulate(header, netlist, folder, more=None):
+    """(Extraction, {key: result} of more) from the block runs at the corner.
 
-
-def main():
-    header, netlist, folder = signoff_files()
+    more: {key: function of no arguments} that runs in the same pool, ahead
+    of the block runs, such as a long transient.
+    """
     text = netlist.read_text()
     opened = folder / "cells_open.spice"
     opened.write_text(loop.open_core(text))
     found = probe.probes(text, written=True)
     values = corner_values(header)
 
-    # block runs
     with ThreadPoolExecutor(WORKERS) as pool:
+        extra = {key: pool.submit(function) for key, function in (more or {}).items()}
         single = {"slew": pool.submit(slew, folder), "booster_slew": pool.submit(booster_slew, folder),
                   "ron": pool.submit(switch, folder), "decision": pool.submit(decision, folder),
                   "loads": pool.submit(stage_loads, folder)}
         loops = dict(zip(CODES, pool.map(lambda code: loop_code(code, folder, opened, found), CODES)))
         corner = {name: future.result() for name, future in single.items()}
+        extra = {key: future.result() for key, future in extra.items()}
     corner.update(temp_k=values["temp_c"] + 273.15, vrefp=values["vrefp"], vrefn=values["vrefn"], vcm=values["vcm"])
-    stage, fits, bench_gbw = parameters(loops, folder, corner)
+    return parameters(loops, folder, corner), extra
+
+
+def main():
+    header, netlist, folder = signoff_files()
+    extraction, _ = simulate(header, netlist, folder)
+    stage = extraction.stage
 
     # extracted parameters
-    print("code  gbw_mhz  px_mhz  bp_unity_mhz  bp_second_mhz  bn_unity_mhz  bn_second_mhz  bp_slew_vus")
+    found = ratios(extraction.poles, extraction.stage_gbw_hz)
+    print("code  gbw_mhz  px_mhz  bp_unity_mhz  bp_second_mhz  bn_unity_mhz  bn_second_mhz  bp_slew_vus"
+          "  px_over_gbw  pf2_over_gbw")
     for code in CODES:
-        gbw, px = fits[code]
-        p, n = stage.boost_p[code], stage.boost_n[code]
-        print(f"{code:4d}  {gbw / 1e6:7.1f}  {px / 1e6:6.0f}  {p.unity_hz / 1e6:12.1f}  {p.second_pole_hz / 1e6:13.0f}"
-              f"  {n.unity_hz / 1e6:12.1f}  {n.second_pole_hz / 1e6:13.0f}  {p.slew_v_per_us:11.1f}")
-    print(f"bench_gbw_mhz = {bench_gbw / 1e6:.3f}")
-    print(f"out_load_ff = {corner['loads'][0] * 1e15:.1f}")
-    print(f"top_load_ff = {corner['loads'][1] * 1e15:.1f}")
+        poles, p, n = extraction.poles[code], stage.boost_p[code], stage.boost_n[code]
+        print(f"{code:4d}  {poles.gbw_hz / 1e6:7.1f}  {poles.px_hz / 1e6:6.0f}  {p.unity_hz / 1e6:12.1f}"
+              f"  {p.second_pole_hz / 1e6:13.0f}  {n.unity_hz / 1e6:12.1f}  {n.second_pole_hz / 1e6:13.0f}"
+              f"  {p.slew_v_per_us:11.1f}  {found[code][0]:11.3f}  {found[code][1]:12.3f}")
+    px_over_gbw, pf2_over_gbw = technique(extraction.poles, extraction.stage_gbw_hz)
+    print(f"bench_gbw_mhz = {extraction.bench_gbw_hz / 1e6:.3f}")
+    print(f"out_load_ff = {extraction.loads[0] * 1e15:.1f}")
+    print(f"top_load_ff = {extraction.loads[1] * 1e15:.1f}")
     print(f"gbw_mhz = {stage.gbw_hz / 1e6:.3f}")
-    print(f"px_over_gbw = {stage.px_hz / stage.gbw_hz:.3f}")
+    print(f"px_over_gbw = {px_over_gbw:.3f}")
+    print(f"pf2_over_gbw = {pf2_over_gbw:.3f}")
     print(f"beta = {stage.beta:.4f}")
     print(f"ota_slew_vus = {stage.slew_v_per_us:.2f}")
     print(f"load_pf = {stage.load_f * 1e12:.3f}")
@@ -356,24 +304,15 @@ def main():
     slope = np.gradient(stage.transfer_out_v, stage.transfer_in_v)
     print(f"transfer_gain_zero_db = {20 * math.log10(abs(np.interp(0.0, stage.transfer_out_v, slope))):.2f}")
 
-    # the model's trim procedure and its step against the transistors'
+    # the model's trim procedure
     picked, differences = model.pick_code(stage)
     for code, difference in differences.items():
         print(f"model code {code}: procedure difference {difference * 1e6:.4f} uV")
-    time, outputs = model.step_traces(stage, [stage.boost_p[picked]])
-    model_settle = model.trace_settle(time, outputs[:, 0])
-    write_step(folder / STEP_TRACE, time, outputs[:, 0], picked)
-    transistor_settle, settled = transistor_step(picked, folder)
-    if not settled:
-        print(f"the transistor step at code {picked} does not settle within its record; its settling time is given "
-              f"as the record's {STEP_SPAN * 1e9:.0f} ns after the flip, a lower bound")
     print(f"code = {picked}")
-    print(f"model_settle_ns = {model_settle * 1e9:.4f}")
+    print(f"model_settle_ns = {model.settle_time(stage, picked) * 1e9:.4f}")
     change = model.settle_change(stage, NOMINAL)
     print(f"settle change at code {NOMINAL} for booster f_u -5 % and +5 %: {change['minus_pct']:+.2f} % and "
           f"{change['plus_pct']:+.2f} %")
-    print(f"transistor_settle_ns = {transistor_settle * 1e9:.4f}")
-    print(f"settle_error_pct = {100 * abs(model_settle - transistor_settle) / transistor_settle:.4f}")
 
     # spectra
     records = model.sfdr_records(stage, picked, n=RECORD, seed=SEED)
@@ -385,6 +324,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, ModelBenchError, SettleError, raw.RawError, probe.ProbeError, model.ModelError,
+    except (SimulationError, ModelBenchError, loop.LoopError, SettleError, probe.ProbeError, model.ModelError,
             spectrum.SpectrumError, OSError) as error:
         sys.exit(f"model: {error}")

@@ -32,6 +32,10 @@ vdlo   DLO_S  0 pwl(0 {vdd} 225n {vdd} 225.1n {vdd} 425n {vdd} 425.1n 0)
 
 .control
 set num_threads=1
+* At ss, -40 C gmin and source stepping can fail (a singular matrix at the
+* bootstrap nodes), and the default fallback of 100 ns steps cannot follow
+* the switches. The fallback here runs 100 ns in 10 ps steps.
+optran 1 1 1 10p 100n 0
 * A 100 ps step limit reads the error within 0.4 uV of 20 ps (note 24).
 tran 100p 503n
 

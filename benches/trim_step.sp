@@ -39,6 +39,10 @@ vdlo   DLO_S  0 pwl(0 {vdd} 350n {vdd} 350.1n 0)
 
 .control
 set num_threads=1
+* At ss, -40 C gmin and source stepping fail at some codes (a singular matrix
+* at the bootstrap nodes), and the default fallback of 100 ns steps cannot
+* follow the switches. The fallback here runs 100 ns in 10 ps steps.
+optran 1 1 1 10p 100n 0
 * A 100 ps step limit reads the settling time within 0.03 ns of 20 ps (note 24).
 tran $&tmax $&stop 0 $&tmax
 write trim_step.raw v(voutp) v(voutn)

@@ -72,7 +72,7 @@ C {lab_pin.sym} 1420 350 0 0 {name=l33 lab=PCS}
 C {lab_pin.sym} 1380 320 0 1 {name=l34 lab=VCP}
 C {lab_pin.sym} 1420 290 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 1420 320 0 0 {name=l36 lab=VDD}
-T {triode, puts source Vds near 0.19 V} 1520 310 0 0 0.2 0.2 {}
+T {triode, puts source Vds near 0.2 V} 1520 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=M10 w=2u l=0.3u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 510 0 0 {name=l37 lab=VCN}
 C {lab_pin.sym} -20 480 0 1 {name=l38 lab=VBP}

@@ -13,8 +13,8 @@
 XMB0  IB    IB    VDD   VDD   sg13_lv_pmos w=8u     l=3u     ng=4   $ pin reference, four units
 
 * NMOS sink gate
-XMR0  VBN   IB    VDD   VDD   sg13_lv_pmos w=4u     l=3u     ng=2   $ two units into the NMOS reference
-XMP0  VBN   VBN   VSS   VSS   sg13_lv_nmos w=2u     l=2u     ng=2   $ NMOS reference, two units
+XMR0  VBN   IB    VDD   VDD   sg13_lv_pmos w=2u     l=3u     ng=1   $ one unit into the NMOS reference
+XMP0  VBN   VBN   VSS   VSS   sg13_lv_nmos w=1u     l=2u     ng=1   $ NMOS reference, one unit
 
 * NMOS cascode gate
 XMC3  VBNC  IB    VDD   VDD   sg13_lv_pmos w=2u     l=3u     ng=1   $ one unit
@@ -28,8 +28,8 @@ XMC2  NQP   VBPC  VDD   VDD   sg13_lv_pmos w=0.33u  l=2u     ng=1   $ triode, se
 
 * input pair
 XMT0  TAIL  IB    VDD   VDD   sg13_lv_pmos w=36u    l=3u     ng=18  $ tail 18 units, slew at code 0
-XM1   FOLDN INP   TAIL  TAIL  sg13_lv_pmos w=4u     l=0.2u   ng=2   $ own well, gm for the crossover
-XM2   FOLDP INN   TAIL  TAIL  sg13_lv_pmos w=4u     l=0.2u   ng=2   $ own well, gm for the crossover
+XM1   FOLDN INP   TAIL  TAIL  sg13_lv_pmos w=8u     l=0.4u   ng=4   $ own well, area against the offset
+XM2   FOLDP INN   TAIL  TAIL  sg13_lv_pmos w=8u     l=0.4u   ng=4   $ own well, area against the offset
 
 * fold sinks and cascodes
 XM3   FOLDP VBN   VSS   VSS   sg13_lv_nmos w=20u    l=2u     ng=20  $ 20 units, 11 through the cascode

@@ -19,18 +19,18 @@ C {lab_pin.sym} -20 0 0 1 {name=l2 lab=IB}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {pin reference, four units} 120 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MR0 w=4u l=3u ng=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MR0 w=2u l=3u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 30 0 0 {name=l5 lab=VBN}
 C {lab_pin.sym} 680 0 0 1 {name=l6 lab=IB}
 C {lab_pin.sym} 720 -30 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 720 0 0 0 {name=l8 lab=VDD}
-T {two units into the NMOS reference} 820 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MP0 w=2u l=2u ng=2 model=sg13_lv_nmos spiceprefix=X}
+T {one unit into the NMOS reference} 820 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MP0 w=1u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l9 lab=VBN}
 C {lab_pin.sym} 1380 0 0 1 {name=l10 lab=VBN}
 C {lab_pin.sym} 1420 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 1420 0 0 0 {name=l12 lab=VSS}
-T {NMOS reference, two units} 1520 -10 0 0 0.2 0.2 {}
+T {NMOS reference, one unit} 1520 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=MC3 w=2u l=3u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l13 lab=VBNC}
 C {lab_pin.sym} -20 160 0 1 {name=l14 lab=IB}
@@ -73,18 +73,18 @@ C {lab_pin.sym} -20 480 0 1 {name=l38 lab=IB}
 C {lab_pin.sym} 20 450 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 20 480 0 0 {name=l40 lab=VDD}
 T {tail 18 units, slew at code 0} 120 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 480 0 0 {name=M1 w=4u l=0.2u ng=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 480 0 0 {name=M1 w=8u l=0.4u ng=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 510 0 0 {name=l41 lab=FOLDN}
 C {lab_pin.sym} 680 480 0 1 {name=l42 lab=INP}
 C {lab_pin.sym} 720 450 0 0 {name=l43 lab=TAIL}
 C {lab_pin.sym} 720 480 0 0 {name=l44 lab=TAIL}
-T {own well, gm for the crossover} 820 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 480 0 0 {name=M2 w=4u l=0.2u ng=2 model=sg13_lv_pmos spiceprefix=X}
+T {own well, area against the offset} 820 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 480 0 0 {name=M2 w=8u l=0.4u ng=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 510 0 0 {name=l45 lab=FOLDP}
 C {lab_pin.sym} 1380 480 0 1 {name=l46 lab=INN}
 C {lab_pin.sym} 1420 450 0 0 {name=l47 lab=TAIL}
 C {lab_pin.sym} 1420 480 0 0 {name=l48 lab=TAIL}
-T {own well, gm for the crossover} 1520 470 0 0 0.2 0.2 {}
+T {own well, area against the offset} 1520 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=M3 w=20u l=2u ng=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 0 {name=l49 lab=FOLDP}
 C {lab_pin.sym} -20 640 0 1 {name=l50 lab=VBN}

@@ -54,18 +54,18 @@ XM9   SNKP  IB    VSS   VSS   sg13_lv_nmos w=56u    l=2u     ng=14  $ sink 14 un
 XM10  SNKN  IB    VSS   VSS   sg13_lv_nmos w=56u    l=2u     ng=14  $ sink 14 units, control near 4
 
 * common-mode feedback into the sinks
-XMS0  XS    IB    VSS   VSS   sg13_lv_nmos w=8u     l=2u     ng=2   $ two units into the sense reference
-XMS1  VBS   VBNC  XS    VSS   sg13_lv_nmos w=8u     l=1u     ng=2   $ cascode, Vds as XMB0
-XMS2  VBS   VBS   VDD   VDD   sg13_lv_pmos w=4u     l=0.5u   ng=2   $ sense reference, low Vsd fingers
-XMCA  CMA   VBS   VDD   VDD   sg13_lv_pmos w=2u     l=0.5u   ng=1   $ sense tail one unit
-XMCB  CMB   VBS   VDD   VDD   sg13_lv_pmos w=2u     l=0.5u   ng=1   $ sense tail one unit
+XMS0  XS    IB    VSS   VSS   sg13_lv_nmos w=4u     l=2u     ng=1   $ one unit into the sense reference
+XMS1  VBS   VBNC  XS    VSS   sg13_lv_nmos w=4u     l=1u     ng=1   $ cascode, Vds as XMB0
+XMS2  VBS   VBS   VDD   VDD   sg13_lv_pmos w=2u     l=0.5u   ng=1   $ sense reference, low Vsd finger
+XMCA  CMA   VBS   VDD   VDD   sg13_lv_pmos w=4u     l=0.5u   ng=2   $ sense tail two units
+XMCB  CMB   VBS   VDD   VDD   sg13_lv_pmos w=4u     l=0.5u   ng=2   $ sense tail two units
 XMSA1 VSS   OUTP  CMA   CMA   sg13_lv_pmos w=16u    l=1u     ng=4   $ sense, own well, low Vsg
 XMSA2 CMC   VREF  CMA   CMA   sg13_lv_pmos w=16u    l=1u     ng=4   $ sense, own well, low Vsg
 XMSB1 VSS   OUTN  CMB   CMB   sg13_lv_pmos w=16u    l=1u     ng=4   $ sense, own well, low Vsg
 XMSB2 CMC   VREF  CMB   CMB   sg13_lv_pmos w=16u    l=1u     ng=4   $ sense, own well, low Vsg
-XMD   CMC   CMC   VSS   VSS   sg13_lv_nmos w=4u     l=2u     ng=1   $ control diode, one unit
-XM11  SNKP  CMC   VSS   VSS   sg13_lv_nmos w=16u    l=2u     ng=4   $ control, four units, range 0 to 8
-XM12  SNKN  CMC   VSS   VSS   sg13_lv_nmos w=16u    l=2u     ng=4   $ control, four units, range 0 to 8
+XMD   CMC   CMC   VSS   VSS   sg13_lv_nmos w=4u     l=1u     ng=2   $ control diode, 2/1 um fingers for a fast CMC node
+XM11  SNKP  CMC   VSS   VSS   sg13_lv_nmos w=8u     l=1u     ng=4   $ control, twice XMD, range 0 to 8 units
+XM12  SNKN  CMC   VSS   VSS   sg13_lv_nmos w=8u     l=1u     ng=4   $ control, twice XMD, range 0 to 8 units
 
 * wire loads
 XC1   OUTP  VSS   cparasitic C=10f                                  $ output wire to cascode gate

@@ -163,36 +163,36 @@ C {lab_pin.sym} -20 1280 0 1 {name=l98 lab=IB}
 C {lab_pin.sym} 20 1310 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 20 1280 0 0 {name=l100 lab=VSS}
 T {sink 14 units, control near 4} 120 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1280 0 0 {name=MS0 w=8u l=2u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1280 0 0 {name=MS0 w=4u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1250 0 0 {name=l101 lab=XS}
 C {lab_pin.sym} 680 1280 0 1 {name=l102 lab=IB}
 C {lab_pin.sym} 720 1310 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 720 1280 0 0 {name=l104 lab=VSS}
-T {two units into the sense reference} 820 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1280 0 0 {name=MS1 w=8u l=1u ng=2 model=sg13_lv_nmos spiceprefix=X}
+T {one unit into the sense reference} 820 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1280 0 0 {name=MS1 w=4u l=1u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1250 0 0 {name=l105 lab=VBS}
 C {lab_pin.sym} 1380 1280 0 1 {name=l106 lab=VBNC}
 C {lab_pin.sym} 1420 1310 0 0 {name=l107 lab=XS}
 C {lab_pin.sym} 1420 1280 0 0 {name=l108 lab=VSS}
 T {cascode, Vds as XMB0} 1520 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MS2 w=4u l=0.5u ng=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MS2 w=2u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l109 lab=VBS}
 C {lab_pin.sym} -20 1440 0 1 {name=l110 lab=VBS}
 C {lab_pin.sym} 20 1410 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 20 1440 0 0 {name=l112 lab=VDD}
-T {sense reference, low Vsd fingers} 120 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1440 0 0 {name=MCA w=2u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X}
+T {sense reference, low Vsd finger} 120 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1440 0 0 {name=MCA w=4u l=0.5u ng=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1470 0 0 {name=l113 lab=CMA}
 C {lab_pin.sym} 680 1440 0 1 {name=l114 lab=VBS}
 C {lab_pin.sym} 720 1410 0 0 {name=l115 lab=VDD}
 C {lab_pin.sym} 720 1440 0 0 {name=l116 lab=VDD}
-T {sense tail one unit} 820 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1440 0 0 {name=MCB w=2u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X}
+T {sense tail two units} 820 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1440 0 0 {name=MCB w=4u l=0.5u ng=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1470 0 0 {name=l117 lab=CMB}
 C {lab_pin.sym} 1380 1440 0 1 {name=l118 lab=VBS}
 C {lab_pin.sym} 1420 1410 0 0 {name=l119 lab=VDD}
 C {lab_pin.sym} 1420 1440 0 0 {name=l120 lab=VDD}
-T {sense tail one unit} 1520 1430 0 0 0.2 0.2 {}
+T {sense tail two units} 1520 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MSA1 w=16u l=1u ng=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 0 {name=l121 lab=VSS}
 C {lab_pin.sym} -20 1600 0 1 {name=l122 lab=OUTP}
@@ -217,24 +217,24 @@ C {lab_pin.sym} -20 1760 0 1 {name=l134 lab=VREF}
 C {lab_pin.sym} 20 1730 0 0 {name=l135 lab=CMB}
 C {lab_pin.sym} 20 1760 0 0 {name=l136 lab=CMB}
 T {sense, own well, low Vsg} 120 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1760 0 0 {name=MD w=4u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1760 0 0 {name=MD w=4u l=1u ng=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1730 0 0 {name=l137 lab=CMC}
 C {lab_pin.sym} 680 1760 0 1 {name=l138 lab=CMC}
 C {lab_pin.sym} 720 1790 0 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 720 1760 0 0 {name=l140 lab=VSS}
-T {control diode, one unit} 820 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1760 0 0 {name=M11 w=16u l=2u ng=4 model=sg13_lv_nmos spiceprefix=X}
+T {control diode, 2/1 um fingers for a fast CMC node} 820 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1760 0 0 {name=M11 w=8u l=1u ng=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1730 0 0 {name=l141 lab=SNKP}
 C {lab_pin.sym} 1380 1760 0 1 {name=l142 lab=CMC}
 C {lab_pin.sym} 1420 1790 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 1420 1760 0 0 {name=l144 lab=VSS}
-T {control, four units, range 0 to 8} 1520 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1920 0 0 {name=M12 w=16u l=2u ng=4 model=sg13_lv_nmos spiceprefix=X}
+T {control, twice XMD, range 0 to 8 units} 1520 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1920 0 0 {name=M12 w=8u l=1u ng=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1890 0 0 {name=l145 lab=SNKN}
 C {lab_pin.sym} -20 1920 0 1 {name=l146 lab=CMC}
 C {lab_pin.sym} 20 1950 0 0 {name=l147 lab=VSS}
 C {lab_pin.sym} 20 1920 0 0 {name=l148 lab=VSS}
-T {control, four units, range 0 to 8} 120 1910 0 0 0.2 0.2 {}
+T {control, twice XMD, range 0 to 8 units} 120 1910 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 700 1920 0 0 {name=C1 C=10f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 700 1890 0 0 {name=l149 lab=OUTP}
 C {lab_pin.sym} 700 1950 0 0 {name=l150 lab=VSS}

@@ -37,7 +37,7 @@ XMP8  BOTN  P2B VCMFB VDD sg13_lv_pmos w=2u l=0.3u ng=1 $ mirror of XMP6
 * switch is off otherwise, so it never holds VCMFB against the CMFB.
 XMRP  RST   RST_N VDD   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter
 XMRN  RST   RST_N VSS   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum inverter
-XMR   VCMFB RST   VBREF VSS sg13_lv_nmos w=1u l=0.5u ng=1   $ under 20 kohm at ss_cold, VBREF near 0.45 V
+XMR   VCMFB RST   VBREF VSS sg13_lv_nmos w=1u l=0.5u ng=1   $ under 20 kohm at ss_cold, VBREF 0.27 to 0.37 V
 
 * wires
 XCW1  VCMFB VSS cparasitic C=20f                       $ route to the sink gates, about 15 um

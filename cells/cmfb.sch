@@ -146,7 +146,7 @@ C {lab_pin.sym} 720 1090 0 0 {name=l81 lab=VCMFB}
 C {lab_pin.sym} 680 1120 0 1 {name=l82 lab=RST}
 C {lab_pin.sym} 720 1150 0 0 {name=l83 lab=VBREF}
 C {lab_pin.sym} 720 1120 0 0 {name=l84 lab=VSS}
-T {under 20 kohm at ss_cold, VBREF near 0.45 V} 820 1110 0 0 0.2 0.2 {}
+T {under 20 kohm at ss_cold, VBREF 0.27 to 0.37 V} 820 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 1120 0 0 {name=CW1 C=20f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1400 1090 0 0 {name=l85 lab=VCMFB}
 C {lab_pin.sym} 1400 1150 0 0 {name=l86 lab=VSS}

@@ -4,7 +4,7 @@
 .subckt ota INP INN OUTP OUTN XPP XPN XNP XNN GPP GPN GNP GNN VCMFB VBN VBP VDD VSS
 
 * tail and input pair
-XM1  TAIL VBN  VSS  VSS sg13_lv_nmos w=240u l=1u   ng=60  $ tail near 0.57 mA, long L tracks its bias finger
+XM1  TAIL VBN  VSS  VSS sg13_lv_nmos w=224u l=1u   ng=56  $ 14 parts to each source's 15, long L tracks its bias finger
 XM2  XPN  INP  TAIL VSS sg13_lv_nmos w=120u l=0.2u ng=48  $ input pair near gm/Id 19 for noise
 XM3  XPP  INN  TAIL VSS sg13_lv_nmos w=120u l=0.2u ng=48  $ input pair near gm/Id 19 for noise
 

@@ -22,12 +22,12 @@ C {iopin.sym} -600 -40 0 0 {name=p14 lab=VBN}
 C {iopin.sym} -600 -20 0 0 {name=p15 lab=VBP}
 C {iopin.sym} -600 0 0 0 {name=p16 lab=VDD}
 C {iopin.sym} -600 20 0 0 {name=p17 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 w=240u l=1u ng=60 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 w=224u l=1u ng=56 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=VBN}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {tail near 0.57 mA, long L tracks its bias finger} 120 -10 0 0 0.2 0.2 {}
+T {14 parts to each source's 15, long L tracks its bias finger} 120 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M2 w=120u l=0.2u ng=48 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l5 lab=XPN}
 C {lab_pin.sym} 680 0 0 1 {name=l6 lab=INP}

@@ -247,3 +247,75 @@ RV13 was found later, on the stage with the drawn core, and is entered in the sa
      - Rows gain_zero and gain_swing, dcgain at every corner with ten samples at every code;
        tests/test_dcgain.py. The gain at zero output is met at every code, worst 82.2 dB at ff_cold,
        code 7 (CI run of 257d809).
+
+4. Findings on the drawn stage
+==============================
+
+The stage with the drawn core was reviewed against its four corners and the crossing ff, 1.14 V, 105 C, which
+is now the fifth corner, ff_hot. Each case below was run at one corner, nominal, on the schematic netlists of
+c7c4eb4, reading vds - vdss from the operating point. The runs that cover each fix are named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 32 30
+
+   * - Item
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV14
+     - booster_p's mirrors ran about 1.75 times their drawn ratios: its reference had 2 um fingers and its
+       branches 12 um. At ss_hot, code 7, the pin carried 3.96 uA, the sink 69.4 uA (drawn 10.5 times), the
+       tail 114.7 uA (15 times) and each fold source 147 uA (21 times), so the fold sources drew 294 uA at
+       ss_hot against the 0.20 mA planned for both boosting amplifiers.
+     - Every NMOS source of booster_p is a 4/2 um finger and every PMOS source a 1/1.5 um finger, booster_n's
+       a 1/2 um and a 2/3 um finger, each mirror drawn as a count of them (notes 37, 38).
+     - Operating point of the static amplify phase at every corner, codes 0 and 7: each branch within 4 % of
+       its finger count (booster_p's fold sources 28.9 to 31.0 units for 30). The two amplifiers draw
+       199.0 uA from the supply at tt, code 7 (note 37) at tt, code 7.
+   * - RV15
+     - The boosting amplifiers ran out of room while their fold devices kept 83 to 120 mV spare: at ff_hot,
+       code 7, booster_p's input pair was 30 mV and its output cascode 25 mV below vdss, and booster_n's output
+       cascode 113 mV below (gm/gds 1.3), so their gains fell to 34 and 28 dB.
+     - Both amplifiers rebuilt: booster_n's PMOS sources at a triode-set Vsd under cascodes at the source
+       density, booster_p's NMOS sources at one Vds set from the pin reference's Vgs, its output common mode
+       held at VREF by a control that balances its sense pair, and a start-up for booster_p (notes 34, 35).
+     - Same readings: every device of both amplifiers at least 30 mV above vdss at +-0.5 V at ss_cold,
+       ss_hot, tt and ff_hot, codes 0 and 7, apart from diodes, triodes, the start-up and booster_p's fold
+       sources at ss_cold, code 0 (28.8 mV). Rows gain_zero and gain_swing
+       (met at every nominal corner, 74.5 dB at +-0.5 V at ff_hot and 75.7 dB at ss_hot, worst of the eight codes; with ten samples 69.48 dB at ff_hot, sample 10, in signoff/pending (note 41)). The 45 dB of each amplifier is not met (note 36, signoff/pending).
+   * - RV16
+     - The fold-node ceiling of the bias cell (XM44 to XM48) took the PMOS cascodes' room at ff_hot: the
+       OTA's sources sat 101 to 106 mV above vdss and left XM6 0.04 V at +0.5 V.
+     - The ceiling is removed. The sources' Vds is set by the triode of the PMOS cascode gate alone.
+     - Rows gain_swing and source_margin at ff_hot (source_margin 13.7 uA and gain_zero 82.1 dB at ff_hot over ten samples, schematic).
+   * - RV17
+     - Inside both amplifiers the output branch was split the wrong way: booster_n's sources and reference sat
+       20 to 51 mV below vdss and its cascode had 230 to 270 mV; booster_p's sink had -17 to +7 mV and its
+       cascode 65 to 84 mV.
+     - booster_n's source Vsd is set by a triode (XMC2) under the cascode density, with the sources' fingers
+       twice as wide; booster_p's by the VBNC stack of note 35.
+     - Same readings as RV15: booster_n's sources 61 to 118 mV and its cascodes 44 mV or more above vdss.
+   * - RV18
+     - The source-over-tail margin rested on single-finger replicas (bias XM4 and XM6), about 2.9 % or 17 to
+       19 uA of tail against source, while source_margin was judged without samples.
+     - The replicas have four fingers of the devices they copy, with the cascode finger at the OTA's density,
+       and the OTA's tail has 56 fingers against 60 in each source, so each source carries 15 parts to the
+       tail's 14. The dcgain bench reads the margin in every sample of the gain rows (note 41).
+     - Own row source_margin with ten samples at the five corners (13.7 uA at ff_hot and 40.8 uA at ss_hot, lowest of ten samples, schematic).
+   * - RV19
+     - The datasheet placed the optimum at 2.2 times the loop's crossover, while the model's GBW is already
+       the loop's own, so the reference paper's optimum (section III) is a booster unity-gain frequency near
+       that GBW. booster_n then spanned 0.53 to 1.54 of it.
+     - The DAC spans (6 + code) LSB of 0.5 uA for both amplifiers, and the loop bench prints each amplifier's
+       DC gain, unity-gain frequency and second pole at every code.
+     - Bench loop: at ss_hot booster_p's crossover spans 0.69 to 1.14 of the GBW over the codes and booster_n's 0.87 to 1.39, with code 4 at 0.97 and 1.20. Bench trim for the fastest code (RV5).
+   * - RV20
+     - The drawn core's P side carried 6 to 10 fF more wiring than the N side on OUTP, XPP, XNP and the
+       boosters' fold nodes, because every ABBA row started and ended with the P device.
+     - layout/ota_core.tcl alternates the outer device between the two rows that share each net.
+     - Extraction of the drawn core: OUTP against OUTN 88.6 and 89.0 fF, XPP against XPN 133.5 and 134.6 fF, XNP against XNN 59.1 and 57.7 fF, the fold nodes within 0.4 fF. DRC and LVS of signoff/ota_core.toml.
+   * - RV20a
+     - cells/cmfb.cir gave VBREF near 0.45 V; it is 0.353 V at ss_hot and 0.270 V at ff_hot.
+     - The comment gives 0.27 to 0.37 V over the corners.
+     - Read on this landing.

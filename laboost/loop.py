@@ -50,7 +50,7 @@ SWEEP = "ac dec 40 10k 10g"
 # main loop fit: band around the unity-gain frequency, and search grids
 FIT_BAND = (0.1, 4.0)
 GBW_GRID = np.geomspace(0.8, 1.25, 46)
-PX_GRID = np.geomspace(1.0, 100.0, 201)
+PX_GRID = np.geomspace(1.0, 1000.0, 301)
 FIT_PASSES = 3
 
 # A booster second pole that the phase margin cannot resolve is set this far

@@ -7,7 +7,7 @@
 
 set devices {
     xota {
-        XM1   n 240u  1u    60  TAIL  VBN   VSS   VSS
+        XM1   n 224u  1u    56  TAIL  VBN   VSS   VSS
         XM2   n 120u  0.2u  48  XPN   INP   TAIL  VSS
         XM3   n 120u  0.2u  48  XPP   INN   TAIL  VSS
         XM4   p 240u  0.3u  60  XPP   VBP   VDD   VDD
@@ -20,76 +20,74 @@ set devices {
         XM11  n 150u  1u    30  XNN   VCMFB VSS   VSS
     }
     xbp {
-        XMN0  n 24u   2u    2   XN1   IB    VSS   VSS
-        XMN1  n 24u   2u    2   VBP   IB    XN1   VSS
-        XMN2  n 20.4u 2u    2   XN2   IB    VSS   VSS
-        XMN3  n 20.4u 2u    2   VBPC  IB    XN2   VSS
-        XMQ1  p 1.8u  4u    1   NQ    VBPC  VDD   VDD
-        XMQ2  p 5.4u  0.5u  1   VBPC  VBPC  NQ    VDD
-        XMP0  p 6u    3u    1   YP    VBP   VDD   VDD
-        XMP1  p 5.4u  0.5u  1   VBP   VBPC  YP    VDD
-        XMP2  p 6u    3u    1   YN    VBP   VDD   VDD
-        XMP3  p 5.4u  0.5u  1   VBNC  VBPC  YN    VDD
-        XMQ4  n 6u    2u    1   VBNC  VBNC  NQN   VSS
-        XMQ3  n 2.1u  2u    1   NQN   VBNC  VSS   VSS
-        XMB0  n 8u    2u    4   XB    IB    VSS   VSS
-        XMB1  n 4u    2u    4   IB    VBNC  XB    VSS
-        XMT0  n 120u  2u    10  TAIL  IB    VSS   VSS
-        XM1   n 21.6u 0.5u  4   FOLDN INP   TAIL  VSS
-        XM2   n 21.6u 0.5u  4   FOLDP INN   TAIL  VSS
-        XM3   p 84u   3u    14  FOLDP VBP   VDD   VDD
-        XM4   p 84u   3u    14  FOLDN VBP   VDD   VDD
-        XM5   p 36u   0.5u  3   OUTP  VBPC  FOLDP VDD
-        XM6   p 36u   0.5u  3   OUTN  VBPC  FOLDN VDD
-        XM7   n 42u   2u    7   OUTP  VBNC  SNKP  VSS
-        XM8   n 42u   2u    7   OUTN  VBNC  SNKN  VSS
-        XM9   n 84u   2u    7   SNKP  IB    VSS   VSS
-        XM10  n 84u   2u    7   SNKN  IB    VSS   VSS
-        XMCA  p 6u    3u    1   CMA   VBP   VDD   VDD
-        XMCB  p 6u    3u    1   CMB   VBP   VDD   VDD
-        XMSA1 p 12u   1u    2   VSS   OUTP  CMA   CMA
-        XMSA2 p 12u   1u    2   CMC   VREF  CMA   CMA
-        XMSB1 p 12u   1u    2   VSS   OUTN  CMB   CMB
-        XMSB2 p 12u   1u    2   CMC   VREF  CMB   CMB
-        XMD   n 3u    1u    1   CMC   CMC   VSS   VSS
-        XM11  n 6u    1u    2   FOLDP CMC   VSS   VSS
-        XM12  n 6u    1u    2   FOLDN CMC   VSS   VSS
+        XMB0  n 16u   2u    4   IB    IB    VSS   VSS
+        XMC0  p 1u    1.5u  1   VBNC  VBP   VDD   VDD
+        XMC1  n 1.74u 1u    1   VBNC  VBNC  YC    VSS
+        XMC2  n 5.1u  2u    1   YC    YC    VSS   VSS
+        XMSP  p 0.15u 10u   1   SU    VBNC  VDD   VDD
+        XMSN  n 1u    1u    1   SU    VBNC  VSS   VSS
+        XMSU  n 0.3u  1u    1   VBP   SU    VSS   VSS
+        XMR0  n 8u    2u    2   XR    IB    VSS   VSS
+        XMR1  n 8u    1u    2   VBP   VBNC  XR    VSS
+        XMP0  p 2u    1.5u  2   VBP   VBP   VDD   VDD
+        XMC3  n 4u    2u    1   VBPC  IB    VSS   VSS
+        XMC4  p 1u    0.2u  1   VBPC  VBPC  NQ    VDD
+        XMC5  p 0.38u 2u    1   NQ    VBPC  VDD   VDD
+        XMT0  n 88u   2u    22  TC    IB    VSS   VSS
+        XMT1  n 88u   1u    11  TAIL  VBNC  TC    VSS
+        XM1   n 16u   0.2u  8   FOLDN INP   TAIL  VSS
+        XM2   n 16u   0.2u  8   FOLDP INN   TAIL  VSS
+        XM3   p 30u   1.5u  30  FOLDP VBP   VDD   VDD
+        XM4   p 30u   1.5u  30  FOLDN VBP   VDD   VDD
+        XM5   p 16u   0.2u  8   OUTP  VBPC  FOLDP VDD
+        XM6   p 16u   0.2u  8   OUTN  VBPC  FOLDN VDD
+        XM7   n 76u   1u    19  OUTP  VBNC  SNKP  VSS
+        XM8   n 76u   1u    19  OUTN  VBNC  SNKN  VSS
+        XM9   n 56u   2u    14  SNKP  IB    VSS   VSS
+        XM10  n 56u   2u    14  SNKN  IB    VSS   VSS
+        XMS0  n 4u    2u    1   XS    IB    VSS   VSS
+        XMS1  n 4u    1u    1   VBS   VBNC  XS    VSS
+        XMS2  p 2u    0.5u  1   VBS   VBS   VDD   VDD
+        XMCA  p 4u    0.5u  2   CMA   VBS   VDD   VDD
+        XMCB  p 4u    0.5u  2   CMB   VBS   VDD   VDD
+        XMSA1 p 16u   1u    4   VSS   OUTP  CMA   CMA
+        XMSA2 p 16u   1u    4   CMC   VREF  CMA   CMA
+        XMSB1 p 16u   1u    4   VSS   OUTN  CMB   CMB
+        XMSB2 p 16u   1u    4   CMC   VREF  CMB   CMB
+        XMD   n 4u    1u    2   CMC   CMC   VSS   VSS
+        XM11  n 8u    1u    4   SNKP  CMC   VSS   VSS
+        XM12  n 8u    1u    4   SNKN  CMC   VSS   VSS
     }
     xbn {
-        XMN0  p 27.2u 2u    2   XN1   IB    VDD   VDD
-        XMN1  p 27.2u 2u    2   VBN   IB    XN1   VDD
-        XMN2  p 27.2u 2u    2   XN2   IB    VDD   VDD
-        XMN3  p 27.2u 2u    2   VBNC  IB    XN2   VDD
-        XMQ1  n 0.3u  4u    1   NQ    VBNC  VSS   VSS
-        XMQ2  n 1.2u  1u    1   VBNC  VBNC  NQ    VSS
-        XMP0  n 1u    3u    1   YP    VBN   VSS   VSS
-        XMP1  n 1.2u  1u    1   VBN   VBNC  YP    VSS
-        XMP2  n 1u    3u    1   YN    VBN   VSS   VSS
-        XMP3  n 1.2u  1u    1   VBPC  VBNC  YN    VSS
-        XMQ4  p 6.8u  2u    1   VBPC  VBPC  NQP   VDD
-        XMQ3  p 2.4u  2u    1   NQP   VBPC  VDD   VDD
-        XMB0  p 27u   2u    4   XB    IB    VDD   VDD
-        XMB1  p 13.6u 2u    4   IB    VBPC  XB    VDD
-        XMT0  p 136u  2u    10  TAIL  IB    VDD   VDD
-        XM1   p 24u   0.5u  8   FOLDN INP   TAIL  TAIL
-        XM2   p 24u   0.5u  8   FOLDP INN   TAIL  TAIL
-        XM3   n 14u   3u    14  FOLDP VBN   VSS   VSS
-        XM4   n 14u   3u    14  FOLDN VBN   VSS   VSS
-        XM5   n 8u    1u    4   OUTP  VBNC  FOLDP VSS
-        XM6   n 8u    1u    4   OUTN  VBNC  FOLDN VSS
-        XM7   p 48u   2u    7   OUTP  VBPC  SRCP  VDD
-        XM8   p 48u   2u    7   OUTN  VBPC  SRCN  VDD
-        XM9   p 96u   2u    7   SRCP  IB    VDD   VDD
-        XM10  p 96u   2u    7   SRCN  IB    VDD   VDD
-        XMCA  n 1u    3u    1   CMA   VBN   VSS   VSS
-        XMCB  n 1u    3u    1   CMB   VBN   VSS   VSS
-        XMSA1 n 2u    1u    1   VDD   OUTP  CMA   VSS
-        XMSA2 n 2u    1u    1   CMC   VREF  CMA   VSS
-        XMSB1 n 2u    1u    1   VDD   OUTN  CMB   VSS
-        XMSB2 n 2u    1u    1   CMC   VREF  CMB   VSS
-        XMD   p 3.4u  1u    1   CMC   CMC   VDD   VDD
-        XM11  p 6.8u  1u    2   FOLDP CMC   VDD   VDD
-        XM12  p 6.8u  1u    2   FOLDN CMC   VDD   VDD
+        XMB0  p 8u    3u    4   IB    IB    VDD   VDD
+        XMR0  p 2u    3u    1   VBN   IB    VDD   VDD
+        XMP0  n 1u    2u    1   VBN   VBN   VSS   VSS
+        XMC3  p 2u    3u    1   VBNC  IB    VDD   VDD
+        XMC4  n 5u    0.5u  1   VBNC  VBNC  YC    VSS
+        XMC5  n 1u    2u    1   YC    YC    VSS   VSS
+        XMC0  n 1u    2u    1   VBPC  VBN   VSS   VSS
+        XMC1  p 2u    0.5u  1   VBPC  VBPC  NQP   VDD
+        XMC2  p 0.33u 2u    1   NQP   VBPC  VDD   VDD
+        XMT0  p 36u   3u    18  TAIL  IB    VDD   VDD
+        XM1   p 8u    0.4u  4   FOLDN INP   TAIL  TAIL
+        XM2   p 8u    0.4u  4   FOLDP INN   TAIL  TAIL
+        XM3   n 20u   2u    20  FOLDP VBN   VSS   VSS
+        XM4   n 20u   2u    20  FOLDN VBN   VSS   VSS
+        XM5   n 40u   0.5u  10  OUTP  VBNC  FOLDP VSS
+        XM6   n 40u   0.5u  10  OUTN  VBNC  FOLDN VSS
+        XM7   p 26u   0.5u  13  OUTP  VBPC  SRCP  VDD
+        XM8   p 26u   0.5u  13  OUTN  VBPC  SRCN  VDD
+        XM9   p 18u   3u    9   SRCP  IB    VDD   VDD
+        XM10  p 18u   3u    9   SRCN  IB    VDD   VDD
+        XMCA  n 1u    2u    1   CMA   VBN   VSS   VSS
+        XMCB  n 1u    2u    1   CMB   VBN   VSS   VSS
+        XMSA1 n 8u    1u    4   VDD   OUTP  CMA   VSS
+        XMSA2 n 8u    1u    4   CMC   VREF  CMA   VSS
+        XMSB1 n 8u    1u    4   VDD   OUTN  CMB   VSS
+        XMSB2 n 8u    1u    4   CMC   VREF  CMB   VSS
+        XMD   p 2u    0.5u  1   CMC   CMC   VDD   VDD
+        XM11  p 4u    0.5u  2   SRCP  CMC   VDD   VDD
+        XM12  p 4u    0.5u  2   SRCN  CMC   VDD   VDD
     }
 }
 
@@ -109,70 +107,70 @@ set ports {INP INN OUTP OUTN VCMFB VBN VBP VCP VCN IBN IBP VDD VSS}
 
 # ---------------------------------------------------------------- floorplan
 # Blocks from left to right with the height of their lowest row. Each
-# booster is split into a signal column beside the cascodes whose gates it
-# drives and a bias column on the outside.
+# booster is a column beside the cascodes whose gates it drives. The sense
+# pairs, sense mirror and start-up of booster_p stand in a short column on
+# the outside.
 
 set blocks {
-    pbias     60.0
+    pbias     20.0
     pbooster   0.0
     ota        0.0
     nbooster   0.0
-    nbias     20.0
 }
 
 # High-impedance nets get the tracks next to their devices.
 
-set quiet {XPP XPN XNP XNN GPP GPN GNP GNN xbp_FOLDP xbp_FOLDN xbn_FOLDP xbn_FOLDN}
+set quiet {XPP XPN XNP XNN GPP GPN GNP GNN xbp_FOLDP xbp_FOLDN xbn_FOLDP xbn_FOLDN
+           xbp_SNKP xbp_SNKN xbn_SRCP xbn_SRCN}
 
 # ---------------------------------------------------------------- rows
 # Rows of each block from the bottom up: block, cell, body net and units.
 # A unit DEV:N takes N fingers of DEV, DEV alone takes them all, and -:N is
 # a dummy of N fingers sized as the first device of the row and tied to
-# the body net.
+# the body net. Each current mirror's reference stands in the row of its
+# branches or the next one. Rows that share a pair of P and N nets start
+# with the P device and with the N device in turn along the signal path,
+# so that neither side gets the longer tracks.
 
 set rows {
-    pbias    xbp  p VDD  {XMQ1 XMQ2 XMP0 XMP1 XMP2 XMP3 XMCA XMCB}
-    pbias    xbp  n VSS  {XMN0 XMN1 XMN2 XMN3}
-    pbias    xbp  n VSS  {XMB0 XMB1 XMQ4 XMQ3 XMD}
+    pbias    xbp  p CMA  {-:1 XMSA1:2 XMSA2:2 XMSA2:2 XMSA1:2 -:1}
+    pbias    xbp  p CMB  {-:1 XMSB1:2 XMSB2:2 XMSB2:2 XMSB1:2 -:1}
+    pbias    xbp  p VDD  {-:1 XMCA XMS2 XMCB -:1}
+    pbias    xbp  p VDD  {XMSP}
+    pbias    xbp  n VSS  {XMSN XMSU}
 
-    pbooster xbp  n VSS  {XMT0}
-    pbooster xbp  p VDD  {-:1 XM3:4 XM4:7 XM3:3 -:1}
-    pbooster xbp  p VDD  {-:1 XM4:4 XM3:7 XM4:3 -:1}
-    pbooster xbp  n VSS  {-:1 XM1:1 XM2:1 XM2:1 XM1:1 XM1:1 XM2:1 XM2:1 XM1:1 -:1 XM11 XM12}
-    pbooster xbp  p VDD  {-:1 XM5:1 XM6:1 XM6:1 XM5:1 XM5:1 XM6:1 -:1}
-    pbooster xbp  n VSS  {-:1 XM7:1 XM8:1 XM8:1 XM7:1 XM7:1 XM8:1 XM8:1 XM7:1
-                          XM7:1 XM8:1 XM8:1 XM7:1 XM7:1 XM8:1 -:1}
-    pbooster xbp  p CMA  {XMSA1:1 XMSA2:1 XMSA2:1 XMSA1:1}
-    pbooster xbp  p CMB  {XMSB1:1 XMSB2:1 XMSB2:1 XMSB1:1}
-    pbooster xbp  n VSS  {-:1 XM9:1 XM10:1 XM10:1 XM9:1 XM9:1 XM10:1 XM10:1 XM9:1
-                          XM9:1 XM10:1 XM10:1 XM9:1 XM9:1 XM10:1 -:1}
+    pbooster xbp  n VSS  {-:1 XMT0:11 XMR0 XMB0 XMT1 XMC3 XMS0 XMT0:11 -:1}
+    pbooster xbp  n VSS  {-:1 XM10:3 XM9:4 XM9:3 XM10:4 XM12:2 XM11:2 XMD XM11:2 XM12:2
+                          XM10:4 XM9:3 XM9:4 XM10:3 -:1}
+    pbooster xbp  n VSS  {-:1 XM7:5 XM8:5 XM8:5 XM7:5 XMR1 XMC1 XMC2 XMS1
+                          XM7:4 XM8:4 XM8:5 XM7:5 -:1}
+    pbooster xbp  p VDD  {-:1 XM6:2 XM5:2 XM5:2 XM6:2 XMC4 XMC5 XM6:2 XM5:2 XM5:2 XM6:2 -:1}
+    pbooster xbp  p VDD  {-:1 XM3:7 XM4:8 XMP0 XM4:8 XM3:7 -:1}
+    pbooster xbp  p VDD  {-:1 XM4:7 XM3:8 XMC0 XM3:8 XM4:7 -:1}
+    pbooster xbp  n VSS  {-:1 XM2:2 XM1:2 XM1:2 XM2:2 XM2:2 XM1:2 XM1:2 XM2:2 -:1}
 
-    ota      xota n VSS  {-:2 XM1:10 XM1:10 XM1:10 XM1:10 XM1:10 XM1:10 -:2}
+    ota      xota n VSS  {-:2 XM1:8 XM1:8 XM1:8 XM1:8 XM1:8 XM1:8 XM1:8 -:2}
     ota      xota n VSS  {-:2 XM2:12 XM3:12 XM3:12 XM2:12 -:2}
     ota      xota n VSS  {-:2 XM3:12 XM2:12 XM2:12 XM3:12 -:2}
     ota      xota n VSS  {-:2 XM10:5 XM11:5 XM11:5 XM10:5 XM10:5 XM11:5 XM11:5 XM10:5
                           XM10:5 XM11:5 XM11:5 XM10:5 -:2}
-    ota      xota n VSS  {-:2 XM8:5 XM9:5 XM9:5 XM8:5 XM8:5 XM9:5 XM9:5 XM8:5
-                          XM8:5 XM9:5 XM9:5 XM8:5 -:2}
-    ota      xota p VDD  {-:2 XM4:10 XM5:10 XM5:10 XM4:10 XM4:10 XM5:10 XM5:10 XM4:10
-                          XM4:10 XM5:10 XM5:10 XM4:10 -:2}
+    ota      xota n VSS  {-:2 XM9:5 XM8:5 XM8:5 XM9:5 XM9:5 XM8:5 XM8:5 XM9:5
+                          XM9:5 XM8:5 XM8:5 XM9:5 -:2}
+    ota      xota p VDD  {-:2 XM5:10 XM4:10 XM4:10 XM5:10 XM5:10 XM4:10 XM4:10 XM5:10
+                          XM5:10 XM4:10 XM4:10 XM5:10 -:2}
     ota      xota p VDD  {-:2 XM6:5 XM7:5 XM7:5 XM6:5 XM6:5 XM7:5 XM7:5 XM6:5
                           XM6:5 XM7:5 XM7:5 XM6:5 -:2}
 
-    nbooster xbn  p VDD  {XMT0}
-    nbooster xbn  p TAIL {-:1 XM1:2 XM2:2 XM2:2 XM1:2 XM1:2 XM2:2 XM2:2 XM1:2 -:1}
-    nbooster xbn  n VSS  {-:1 XM3:4 XM4:7 XM3:3 -:1}
-    nbooster xbn  n VSS  {-:1 XM4:4 XM3:7 XM4:3 -:1}
-    nbooster xbn  n VSS  {-:1 XM5:1 XM6:1 XM6:1 XM5:1 XM5:1 XM6:1 XM6:1 XM5:1 -:1}
-    nbooster xbn  p VDD  {-:1 XM7:1 XM8:1 XM8:1 XM7:1 XM7:1 XM8:1 XM8:1 XM7:1
-                          XM7:1 XM8:1 XM8:1 XM7:1 XM7:1 XM8:1 -:1 XM11 XM12}
-    nbooster xbn  n VSS  {XMSA1 XMSA2 XMSB1 XMSB2}
-    nbooster xbn  p VDD  {-:1 XM9:1 XM10:1 XM10:1 XM9:1 XM9:1 XM10:1 XM10:1 XM9:1
-                          XM9:1 XM10:1 XM10:1 XM9:1 XM9:1 XM10:1 -:1}
-
-    nbias    xbn  p VDD  {XMN0 XMN1 XMN2 XMN3}
-    nbias    xbn  p VDD  {XMB0 XMB1 XMQ4 XMQ3 XMD}
-    nbias    xbn  n VSS  {XMQ1 XMQ2 XMP0 XMP1 XMP2 XMP3 XMCA XMCB}
+    nbooster xbn  p VDD  {-:1 XMT0:9 XMR0 XMB0 XMC3 XMT0:9 -:1}
+    nbooster xbn  p VDD  {-:1 XM10:1 XM9:2 XM9:2 XM10:3 XM12:1 XM11:1 XMD XM11:1 XM12:1
+                          XM10:4 XM9:2 XM9:3 XM10:1 -:1}
+    nbooster xbn  p VDD  {-:1 XM7:5 XM8:4 XM8:4 XM7:2 XMC1 XMC2 XM7:2 XM8:2 XM8:3 XM7:4 -:1}
+    nbooster xbn  n VSS  {-:1 XM6:5 XM5:5 XMC4 XMC5 XM5:5 XM6:5 -:1}
+    nbooster xbn  n VSS  {-:1 XM3:5 XM4:5 XMP0 XM4:5 XM3:5 -:1}
+    nbooster xbn  n VSS  {-:1 XM4:5 XM3:5 XMCA XMC0 XMCB XM3:5 XM4:5 -:1}
+    nbooster xbn  p TAIL {-:1 XM2:1 XM1:1 XM1:1 XM2:1 XM2:1 XM1:1 XM1:1 XM2:1 -:1}
+    nbooster xbn  n VSS  {-:1 XMSA1:2 XMSB1:2 XMSA2:2 XMSB2:2 XMSA2:2 XMSB2:2
+                          XMSA1:2 XMSB1:2 -:1}
 }
 
 # ---------------------------------------------------------------- geometry

@@ -13,8 +13,8 @@
 XMB0  IB    IB    VDD   VDD   sg13_lv_pmos w=8u     l=3u     ng=4   $ pin reference, four units
 
 * NMOS sink gate
-XMR0  VBN   IB    VDD   VDD   sg13_lv_pmos w=2u     l=3u     ng=1   $ one unit into the NMOS reference
-XMP0  VBN   VBN   VSS   VSS   sg13_lv_nmos w=1u     l=2u     ng=1   $ NMOS reference, one unit
+XMR0  VBN   IB    VDD   VDD   sg13_lv_pmos w=4u     l=3u     ng=2   $ two units into the NMOS reference
+XMP0  VBN   VBN   VSS   VSS   sg13_lv_nmos w=2u     l=2u     ng=2   $ NMOS reference, two units
 
 * NMOS cascode gate
 XMC3  VBNC  IB    VDD   VDD   sg13_lv_pmos w=2u     l=3u     ng=1   $ one unit
@@ -40,8 +40,8 @@ XM6   OUTN  VBNC  FOLDN VSS   sg13_lv_nmos w=40u    l=0.5u   ng=10  $ low Vdsat,
 * output sources
 XM7   OUTP  VBPC  SRCP  VDD   sg13_lv_pmos w=26u    l=0.5u   ng=13  $ cascode, 13 fingers for 11 units
 XM8   OUTN  VBPC  SRCN  VDD   sg13_lv_pmos w=26u    l=0.5u   ng=13  $ cascode, 13 fingers for 11 units
-XM9   SRCP  IB    VDD   VDD   sg13_lv_pmos w=18u    l=3u     ng=9   $ source 9 units, control near 2
-XM10  SRCN  IB    VDD   VDD   sg13_lv_pmos w=18u    l=3u     ng=9   $ source 9 units, control near 2
+XM9   SRCP  IB    VDD   VDD   sg13_lv_pmos w=16u    l=3u     ng=8   $ source 8 units, control near 3
+XM10  SRCN  IB    VDD   VDD   sg13_lv_pmos w=16u    l=3u     ng=8   $ source 8 units, control near 3
 
 * common-mode feedback into the sources
 XMCA  CMA   VBN   VSS   VSS   sg13_lv_nmos w=1u     l=2u     ng=1   $ sense tail one unit
@@ -50,9 +50,9 @@ XMSA1 VDD   OUTP  CMA   VSS   sg13_lv_nmos w=8u     l=1u     ng=4   $ sense, low
 XMSA2 CMC   VREF  CMA   VSS   sg13_lv_nmos w=8u     l=1u     ng=4   $ sense, low Vgs
 XMSB1 VDD   OUTN  CMB   VSS   sg13_lv_nmos w=8u     l=1u     ng=4   $ sense, low Vgs
 XMSB2 CMC   VREF  CMB   VSS   sg13_lv_nmos w=8u     l=1u     ng=4   $ sense, low Vgs
-XMD   CMC   CMC   VDD   VDD   sg13_lv_pmos w=2u     l=0.5u   ng=1   $ control diode, half of XM11
-XM11  SRCP  CMC   VDD   VDD   sg13_lv_pmos w=4u     l=0.5u   ng=2   $ control, as XMD
-XM12  SRCN  CMC   VDD   VDD   sg13_lv_pmos w=4u     l=0.5u   ng=2   $ control, as XMD
+XMD   CMC   CMC   VDD   VDD   sg13_lv_pmos w=2u     l=0.5u   ng=1   $ control diode, a third of XM11
+XM11  SRCP  CMC   VDD   VDD   sg13_lv_pmos w=6u     l=0.5u   ng=3   $ control, three times XMD, range 0 to 6 units
+XM12  SRCN  CMC   VDD   VDD   sg13_lv_pmos w=6u     l=0.5u   ng=3   $ control, three times XMD, range 0 to 6 units
 
 * wire loads
 XC1   OUTP  VSS   cparasitic C=10f                                  $ output wire to cascode gate

@@ -19,18 +19,18 @@ C {lab_pin.sym} -20 0 0 1 {name=l2 lab=IB}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {pin reference, four units} 120 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MR0 w=2u l=3u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MR0 w=4u l=3u ng=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 30 0 0 {name=l5 lab=VBN}
 C {lab_pin.sym} 680 0 0 1 {name=l6 lab=IB}
 C {lab_pin.sym} 720 -30 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 720 0 0 0 {name=l8 lab=VDD}
-T {one unit into the NMOS reference} 820 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MP0 w=1u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X}
+T {two units into the NMOS reference} 820 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MP0 w=2u l=2u ng=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l9 lab=VBN}
 C {lab_pin.sym} 1380 0 0 1 {name=l10 lab=VBN}
 C {lab_pin.sym} 1420 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 1420 0 0 0 {name=l12 lab=VSS}
-T {NMOS reference, one unit} 1520 -10 0 0 0.2 0.2 {}
+T {NMOS reference, two units} 1520 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=MC3 w=2u l=3u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l13 lab=VBNC}
 C {lab_pin.sym} -20 160 0 1 {name=l14 lab=IB}
@@ -121,18 +121,18 @@ C {lab_pin.sym} 1380 800 0 1 {name=l70 lab=VBPC}
 C {lab_pin.sym} 1420 770 0 0 {name=l71 lab=SRCN}
 C {lab_pin.sym} 1420 800 0 0 {name=l72 lab=VDD}
 T {cascode, 13 fingers for 11 units} 1520 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=M9 w=18u l=3u ng=9 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=M9 w=16u l=3u ng=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 990 0 0 {name=l73 lab=SRCP}
 C {lab_pin.sym} -20 960 0 1 {name=l74 lab=IB}
 C {lab_pin.sym} 20 930 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 20 960 0 0 {name=l76 lab=VDD}
-T {source 9 units, control near 2} 120 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 960 0 0 {name=M10 w=18u l=3u ng=9 model=sg13_lv_pmos spiceprefix=X}
+T {source 8 units, control near 3} 120 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 960 0 0 {name=M10 w=16u l=3u ng=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 990 0 0 {name=l77 lab=SRCN}
 C {lab_pin.sym} 680 960 0 1 {name=l78 lab=IB}
 C {lab_pin.sym} 720 930 0 0 {name=l79 lab=VDD}
 C {lab_pin.sym} 720 960 0 0 {name=l80 lab=VDD}
-T {source 9 units, control near 2} 820 950 0 0 0.2 0.2 {}
+T {source 8 units, control near 3} 820 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 960 0 0 {name=MCA w=1u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 930 0 0 {name=l81 lab=CMA}
 C {lab_pin.sym} 1380 960 0 1 {name=l82 lab=VBN}
@@ -174,19 +174,19 @@ C {lab_pin.sym} 1420 1310 0 0 {name=l105 lab=CMC}
 C {lab_pin.sym} 1380 1280 0 1 {name=l106 lab=CMC}
 C {lab_pin.sym} 1420 1250 0 0 {name=l107 lab=VDD}
 C {lab_pin.sym} 1420 1280 0 0 {name=l108 lab=VDD}
-T {control diode, half of XM11} 1520 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=M11 w=4u l=0.5u ng=2 model=sg13_lv_pmos spiceprefix=X}
+T {control diode, a third of XM11} 1520 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=M11 w=6u l=0.5u ng=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l109 lab=SRCP}
 C {lab_pin.sym} -20 1440 0 1 {name=l110 lab=CMC}
 C {lab_pin.sym} 20 1410 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 20 1440 0 0 {name=l112 lab=VDD}
-T {control, as XMD} 120 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1440 0 0 {name=M12 w=4u l=0.5u ng=2 model=sg13_lv_pmos spiceprefix=X}
+T {control, three times XMD, range 0 to 6 units} 120 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1440 0 0 {name=M12 w=6u l=0.5u ng=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1470 0 0 {name=l113 lab=SRCN}
 C {lab_pin.sym} 680 1440 0 1 {name=l114 lab=CMC}
 C {lab_pin.sym} 720 1410 0 0 {name=l115 lab=VDD}
 C {lab_pin.sym} 720 1440 0 0 {name=l116 lab=VDD}
-T {control, as XMD} 820 1430 0 0 0.2 0.2 {}
+T {control, three times XMD, range 0 to 6 units} 820 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 1440 0 0 {name=C1 C=10f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1400 1410 0 0 {name=l117 lab=OUTP}
 C {lab_pin.sym} 1400 1470 0 0 {name=l118 lab=VSS}

@@ -272,7 +272,7 @@ c7c4eb4, reading vds - vdss from the operating point. The runs that cover each f
        a 1/2 um and a 2/3 um finger, each mirror drawn as a count of them (notes 37, 38).
      - Operating point of the static amplify phase at every corner, codes 0 and 7: each branch within 4 % of
        its finger count (booster_p's fold sources 28.9 to 31.0 units for 30). The two amplifiers draw
-       199.0 uA from the supply at tt, code 7 (note 37) at tt, code 7.
+       200.7 uA from the supply at tt, code 7 (notes 37 and 42) at tt, code 7.
    * - RV15
      - The boosting amplifiers ran out of room while their fold devices kept 83 to 120 mV spare: at ff_hot,
        code 7, booster_p's input pair was 30 mV and its output cascode 25 mV below vdss, and booster_n's output

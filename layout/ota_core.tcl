@@ -60,8 +60,8 @@ set devices {
     }
     xbn {
         XMB0  p 8u    3u    4   IB    IB    VDD   VDD
-        XMR0  p 2u    3u    1   VBN   IB    VDD   VDD
-        XMP0  n 1u    2u    1   VBN   VBN   VSS   VSS
+        XMR0  p 4u    3u    2   VBN   IB    VDD   VDD
+        XMP0  n 2u    2u    2   VBN   VBN   VSS   VSS
         XMC3  p 2u    3u    1   VBNC  IB    VDD   VDD
         XMC4  n 5u    0.5u  1   VBNC  VBNC  YC    VSS
         XMC5  n 1u    2u    1   YC    YC    VSS   VSS
@@ -77,8 +77,8 @@ set devices {
         XM6   n 40u   0.5u  10  OUTN  VBNC  FOLDN VSS
         XM7   p 26u   0.5u  13  OUTP  VBPC  SRCP  VDD
         XM8   p 26u   0.5u  13  OUTN  VBPC  SRCN  VDD
-        XM9   p 18u   3u    9   SRCP  IB    VDD   VDD
-        XM10  p 18u   3u    9   SRCN  IB    VDD   VDD
+        XM9   p 16u   3u    8   SRCP  IB    VDD   VDD
+        XM10  p 16u   3u    8   SRCN  IB    VDD   VDD
         XMCA  n 1u    2u    1   CMA   VBN   VSS   VSS
         XMCB  n 1u    2u    1   CMB   VBN   VSS   VSS
         XMSA1 n 8u    1u    4   VDD   OUTP  CMA   VSS
@@ -86,8 +86,8 @@ set devices {
         XMSB1 n 8u    1u    4   VDD   OUTN  CMB   VSS
         XMSB2 n 8u    1u    4   CMC   VREF  CMB   VSS
         XMD   p 2u    0.5u  1   CMC   CMC   VDD   VDD
-        XM11  p 4u    0.5u  2   SRCP  CMC   VDD   VDD
-        XM12  p 4u    0.5u  2   SRCN  CMC   VDD   VDD
+        XM11  p 6u    0.5u  3   SRCP  CMC   VDD   VDD
+        XM12  p 6u    0.5u  3   SRCN  CMC   VDD   VDD
     }
 }
 
@@ -162,8 +162,8 @@ set rows {
                           XM6:5 XM7:5 XM7:5 XM6:5 -:2}
 
     nbooster xbn  p VDD  {-:1 XMT0:9 XMR0 XMB0 XMC3 XMT0:9 -:1}
-    nbooster xbn  p VDD  {-:1 XM10:1 XM9:2 XM9:2 XM10:3 XM12:1 XM11:1 XMD XM11:1 XM12:1
-                          XM10:4 XM9:2 XM9:3 XM10:1 -:1}
+    nbooster xbn  p VDD  {-:1 XM10:1 XM9:2 XM9:2 XM10:3 XM12:1 XM11:1 XM12:1 XMD XM11:1 XM12:1
+                          XM11:1 XM10:3 XM9:2 XM9:2 XM10:1 -:1}
     nbooster xbn  p VDD  {-:1 XM7:5 XM8:4 XM8:4 XM7:2 XMC1 XMC2 XM7:2 XM8:2 XM8:3 XM7:4 -:1}
     nbooster xbn  n VSS  {-:1 XM6:5 XM5:5 XMC4 XMC5 XM5:5 XM6:5 -:1}
     nbooster xbn  n VSS  {-:1 XM3:5 XM4:5 XMP0 XM4:5 XM3:5 -:1}

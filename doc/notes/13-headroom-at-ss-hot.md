@@ -26,3 +26,13 @@ that the booster offsets, which move each cascode's source node, fell to within 
 switch now acts only while RST_N is low, so the output common mode of the static benches stays within 10 mV of
 VCM. `signoff sim --corner ss_hot signoff/laboost.toml dcgain` (ten samples) then gave 69.6 dB at sample 5,
 with the NMOS cascode of the low output 74 mV and the PMOS cascode of the high output 50 mV below Vdsat.
+
+## Correction
+
+The limit named above is not the stacks' own. A gain-boosted cascode keeps its output resistance a little
+below vdss: at ss_hot, +0.5 V, code 7 the cascodes sat at 3.3 to 3.7 thermal voltages with gm/gds 5.5 and 6.0,
+and a hand model of the boosted stack gave 85.3 dB at zero against 84.9 simulated. What gave way was the
+boosting amplifiers' own headroom and bias (review items RV14 to RV17). With both amplifiers rebuilt (notes 34
+to 39), `signoff sim --corner ss_hot --samples 0 --schematic signoff/laboost.toml dcgain` gives 75.7 dB at
++-0.5 V, worst of the eight codes, and with ten samples the row is met at ss_hot when the boosters' input pairs
+are larger (note 41). The row is therefore within reach and is not called out of reach.

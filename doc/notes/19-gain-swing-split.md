@@ -12,3 +12,9 @@ and lowered the gain at zero to 84.5 and 83.2 dB. Moving the sink Vds down as we
 None of these is kept: the gain is limited by the 0.32 V of each stack at 1.14 V, and the remaining gains are
 smaller than the spread between the two views' mismatch draws. The row stays in signoff/pending with its best
 figure on the extracted core.
+
+## Correction
+
+The closing paragraph above puts the limit in the 0.32 V of each stack. That was wrong: the boosted cascodes
+keep their output resistance a little below vdss, and the boosting amplifiers' headroom and bias were what gave
+way. Note 13 gives the corrected reading and the figures after the rebuild.

@@ -1,16 +1,19 @@
 # Laboost residue stage datasheet
 
-Laboost is the first residue stage of a 12-bit pipelined ADC on IHP SG13G2, delivered as a hard macro. It is a
+Laboost is the first residue stage of a 12-bit pipelined ADC on IHP SG13G2, offered as open analog IP. It is a
 fully differential 1.5-bit flip-around MDAC with a gain of two, clocked at 10 MS/s from 1.2 V. The OTA is an
 NMOS-input folded cascode whose four cascodes are gain-boosted by two fully differential folded-cascode
 amplifiers, and a 3-bit trim of the boosting amplifiers' bias current sets their bandwidth near the optimum for
 settling. A short tester procedure chooses the trim code.
 
-Unless a figure names another run, every figure in this datasheet comes from the clean-clone CI run of commit
-3e4be7c (`.ci/run`, which runs `make check`: the tests, then `signoff run` on signoff/laboost.toml and
-signoff/ota_core.toml), called "CI of 3e4be7c" below. Commit 486f530 changes only what the model bench does with
-a transistor step that does not settle within its record. In the CI of 3e4be7c every transistor step of the model
-bench settled within its record, except under the planted bootstrap-capacitor fault (section 9.1).
+Of this stage only the OTA core (the OTA with both boosting amplifiers) is drawn. The bias cell, CMFB, switches
+and capacitors are simulated as schematics with estimated wire loads, and ctrl as its synthesised netlist.
+
+The boosting amplifiers and their bias were rebuilt in this revision. Sections 2, 3.4, 7 and 9 give figures of
+the clean-clone CI run of commit 4268a8c (`.ci/run`, which runs `make check`: the tests, then `signoff run` on
+signoff/laboost.toml and signoff/ota_core.toml), called "CI of 4268a8c" below. The tables of sections 3.3, 3.5, 4,
+5, 6 and 8 still give the CI run of commit 3e4be7c, on the earlier boosting amplifiers at four corners, and are
+marked so. Where the two differ, the README's results table of the CI of 4268a8c holds.
 
 ## 1 Description
 
@@ -75,14 +78,14 @@ The pins of the macro are listed below in the order of the subcircuit laboost.
 | TRIM0, TRIM1, TRIM2 | in | booster current code k = 0 to 7, TRIM2 the most significant bit |
 | VDD, VSS | supply | 1.14 to 1.26 V |
 
-Code k sets (2 + k) x 0.6 uA into the reference of booster_n, which mirrors it twice, and 1.2 + 0.4 k uA into
-the reference of booster_p, which mirrors it six times.
+Code k sets (6 + k) x 0.5 uA into the pin reference of each boosting amplifier. A quarter of it is the unit in
+which every branch of that amplifier is drawn as a count of identical fingers.
 
 ## 3 Electrical characteristics
 
 ### 3.1 Conditions
 
-The figures are given at the four corners below. Reference levels follow the supply, so that the swing stays
+The figures are given at the five corners below. Reference levels follow the supply, so that the swing stays
 centred.
 
 | corner | transistors | resistors, capacitors | VDD | temperature | VCM | VREFP | VREFN |
@@ -91,6 +94,7 @@ centred.
 | ss_hot | slow | wcs | 1.14 V | 105 C | 0.570 V | 0.820 V | 0.320 V |
 | ss_cold | slow | wcs | 1.14 V | -40 C | 0.570 V | 0.820 V | 0.320 V |
 | ff_cold | fast | bcs | 1.26 V | -40 C | 0.630 V | 0.880 V | 0.380 V |
+| ff_hot | fast | bcs | 1.14 V | 105 C | 0.570 V | 0.820 V | 0.320 V |
 
 IBIAS is 10 uA at every corner. The stage drives the next stage's 2 pF a side through its sampling switch, and
 every input is fed through 50 ohm with 100 ps edges.
@@ -98,7 +102,7 @@ every input is fed through 50 ohm with 100 ps edges.
 ### 3.2 Views
 
 In the view "extracted core", ota_core is simulated as Magic extracts it from the layout (capacitance only,
-1889 fF of wiring), with the parallel fingers of each device merged into one. Bias, CMFB, switches and ctrl are
+1778 fF of wiring), with the parallel fingers of each device merged into one. Bias, CMFB, switches and ctrl are
 schematics with the kit's junction areas and estimated wire loads, and ctrl is its synthesised netlist of kit
 cells with no wire load. The view "model" is the Python model of section 8, whose parameters come from block
 simulations of the extracted core at the same corner. The view "schematic" is the bootswitch alone. "RTL" is
@@ -108,6 +112,8 @@ views "on the schematic", the name it gives to every row of a configuration of k
 every block except ota_core as simulated with no layout extracted.
 
 ### 3.3 Characteristics
+
+This section gives the CI of 3e4be7c on the earlier boosting amplifiers.
 
 The rows of the specification are listed below. Each corner's cell gives the figure and, in parentheses, its
 margin to the limit (positive when met). Where a row runs mismatch samples, the cell holds the worst sample of
@@ -175,23 +181,31 @@ always the code that the trim bench picks on the transistors.
 
 ### 3.4 Other figures
 
-The figures below were read from the logs of the same run. The loop's unity-gain frequency is the lowest over
-the eight codes, and the booster crossovers are given relative to the main loop's over the eight codes.
+The figures below were read from the logs of the CI of 4268a8c. The loop's unity-gain frequency is the lowest over
+the eight codes, and each booster's unity-gain frequency is given over the GBW of the gain-of-two loop, from code 0
+to code 7. The noise bench runs every corner's transistors and passives at 105 C.
 
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| code picked by the trim procedure | 7 | 4 | 2 | 1 |
-| fastest code for the 1 V step | 6 | 7 | 7 | 5 |
-| unity-gain frequency of the gain-of-two loop (MHz) | 108 | 84 | 104 | 140 |
-| booster_p crossover over the main loop's | 1.54 to 2.44 | 1.40 to 2.27 | 2.06 to 3.26 | 1.68 to 2.56 |
-| booster_n crossover over the main loop's | 0.48 to 1.29 | 0.46 to 1.22 | 0.56 to 1.47 | 0.51 to 1.32 |
-| output noise at the corner's own temperature, worst code (uV rms) | 170.8 | 187.0 | 147.7 | 157.4 |
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| code picked by the trim procedure | 7 | 7 | 2 | 3 | 7 |
+| fastest code for the 1 V step | 0 | 0 | 6 | 1 | 3 |
+| unity-gain frequency of the gain-of-two loop (MHz) | 95.9 | 75.3 | 91.1 | 121.5 | 92.3 |
+| booster_p unity-gain frequency over the loop's GBW | 0.78 to 1.27 | 0.82 to 1.33 | 1.01 to 1.54 | 0.73 to 1.18 | 0.65 to 1.06 |
+| booster_n unity-gain frequency over the loop's GBW | 0.69 to 1.04 | 0.72 to 1.08 | 0.84 to 1.27 | 0.66 to 0.98 | 0.60 to 0.91 |
+| lowest booster DC gain over both and the codes (dB) | 43.9 | 41.8 | 43.7 | 45.3 | 38.9 |
+| P_X over the loop's GBW, lowest over the codes | 36.5 | 32.0 | 47.2 | 40.0 | 29.0 |
+| booster second pole over the loop's GBW, lowest | 4.57 | 4.95 | 5.55 | 4.15 | 4.04 |
+| output noise at 105 C, worst code (uV rms) | 193.1 | 187.0 | 187.0 | 200.3 | 202.8 |
 
-The reference paper's optimum lies near a booster bandwidth equal to the main amplifier's gain-bandwidth
-product ("A New Modeling and Optimization of Gain-Boosted Cascode Amplifier for High-Speed and Low-Voltage
-Applications", section III), which is a ratio of about 2.2 here, since the loop's feedback factor is about 0.45.
+The reference paper's optimum ("A New Modeling and Optimization of Gain-Boosted Cascode Amplifier for High-Speed
+and Low-Voltage Applications", section III) lies near a booster unity-gain frequency equal to the GBW of the loop
+as modelled. The model's GBW is already that of the gain-of-two loop (beta g_m1 / C_L, the paper's A taken to
+beta A), so the optimum is a ratio near 1, and the DAC's (6 + k) LSB place code 4 near it. The earlier figure of
+2.2 counted the feedback factor twice.
 
 ### 3.5 Untrimmed offset
+
+This section gives the CI of 3e4be7c on the earlier boosting amplifiers.
 
 The trim does not act on the offset, so it is reported untrimmed. The figure is the OTA core's input-referred
 offset with both boosting amplifiers, read by the DC gain bench at code 4 in each of ten mismatch samples. Only
@@ -211,6 +225,8 @@ about 2.1 times larger, (Cs + Cf + Cp)/Cf with the capacitances that the noise b
 rows remove it.
 
 ## 4 Typical curves
+
+This section gives the CI of 3e4be7c on the earlier boosting amplifiers.
 
 Every curve below is drawn by doc/plots/curves.py from the output folder of the CI of 3e4be7c, and each plot
 names its bench and corner in its footnote.
@@ -269,6 +285,8 @@ both from the flip of the decision pins.
 
 ## 5 Trim procedure
 
+This section gives the CI of 3e4be7c on the earlier boosting amplifiers.
+
 The procedure picks the code at which the output moves least late in a long amplify phase, which is where the
 boosting loops have settled their slow doublet. It is run by the tester once per part, as follows:
 
@@ -299,6 +317,8 @@ anywhere in that range meets the 3 ns row. Note that from code 1 upwards neighbo
 average many reads of each code, and the number of reads has not been worked out.
 
 ## 6 Timing
+
+This section gives the CI of 3e4be7c on the earlier boosting amplifiers.
 
 ### 6.1 Clock and phases
 
@@ -374,27 +394,43 @@ the next stage's top-plate switches open (design note *Residue kicked before the
 ## 7 Layout
 
 The OTA core is drawn by layout/ota_core.tcl through Magic's own device generators and is plotted below
-(`make layout-plot`). The input pair is common-centroid with dummies, the sources, cascodes, sinks and booster
-input pairs are interdigitated, every row has substrate and well ties, and every port is labelled on metal.
+(`make layout-plot`). The input pair is common-centroid with dummies, the sources, cascodes, sinks and the boosters' pairs and
+fold devices are interdigitated or common-centroid, the two rows that share a net start with the P and the N
+device in turn, every row has substrate and well ties, and every port is labelled on metal.
 
 ![OTA core layout](layout.png)
 
-The layout checks of the ota_core sign-off of the same run are listed below.
+The layout checks of the ota_core sign-off of the CI of 4268a8c are listed below.
 
 | check | result |
 |---|---|
-| bounding box | 333.7 um x 166.4 um, 55,514 um2 |
+| bounding box | 353.1 um x 119.0 um, 42,004 um2 |
 | kit DRC | no violation (density rules and antenna rules not run) |
-| LVS | 79 devices and 13 ports match |
-| extraction | 1889 fF of wiring capacitance, no resistance |
-| DC gain at zero output, extracted core alone | 84.9 dB at ss_hot, against 80 dB |
-| LU.b, every N+ area outside a well within 20 um of a substrate tie | no violation, farthest 15.4 um (134 areas) |
+| LVS | 77 devices and 13 ports match |
+| extraction | 1778 fF of wiring capacitance, no resistance |
+| DC gain at zero output, extracted core alone | 85.3 dB at ss_hot, against 80 dB |
+| planted fault, body taps without their via | caught by LVS |
+| LU.b, every N+ area outside a well within 20 um of a substrate tie | no violation, farthest 12.5 um (133 areas) |
 | wide-metal spacing of the specification, Metal1 to TopMetal2 | no violation |
 
-The last two rows were read from layout/rules.py run on the GDS of the same clean clone. The bias, CMFB and
-switches are not drawn yet, and the routed ctrl of section 6.2 is not assembled with the core.
+The wiring of the nets that the two sides share is listed below, summed from the extraction of the same run.
+
+| net pair | P side (fF) | N side (fF) |
+|---|---|---|
+| OUTP, OUTN | 88.6 | 89.0 |
+| XPP, XPN | 133.5 | 134.6 |
+| XNP, XNN | 61.7 | 59.7 |
+| GPP, GPN | 69.4 | 67.5 |
+| GNP, GNN | 54.6 | 54.4 |
+| booster_p FOLDP, FOLDN | 27.3 | 27.2 |
+| booster_n FOLDP, FOLDN | 23.7 | 23.7 |
+
+The LU.b and spacing rows were read from layout/rules.py run on the GDS of the same clean clone. The bias, CMFB
+and switches are not drawn yet, and the routed ctrl of section 6.2 is not assembled with the core.
 
 ## 8 Model
+
+This section gives the CI of 3e4be7c on the earlier boosting amplifiers.
 
 ### 8.1 Contents
 
@@ -507,65 +543,35 @@ share the temperature and the seed, so their noise and their SFDR are the same.
 
 ### 9.1 Verified
 
-The laboost sign-off of the CI of 3e4be7c ended FAIL, with its rows open on the gain at +-0.5 V (section 3.3)
-and its faults failed on the bootstrap capacitor (below). The ota_core sign-off passed. The following was
-verified in that run:
+The laboost sign-off of the CI of 4268a8c had read every row but not yet run its planted faults when this record was written, and every row that failed is on the list of open items
+(section 9.3). The ota_core sign-off passed, with DRC, LVS, the extraction, the core's gain row and its planted
+layout fault. The following was run in the CI of 4268a8c:
 
-- every row of section 3.3 that has a figure, in the view given there
-- mismatch on the DC gain rows and the static common mode (10 samples a corner) and on start-up (4 samples a
-  corner)
+- every row of the README's results table, in the view given there, at tt, ss_hot, ss_cold, ff_cold and ff_hot
+- mismatch on the DC gain rows, the static common mode and the source margin (10 samples a corner) and on
+  start-up (4 samples a corner)
 - the trim procedure and the 10 MS/s residue at the picked code, on the whole stage at every corner
 - the model at every corner, with its parameters from block simulations of the extracted core at that corner,
-  and its settling against the transistors
+  and its settling against the transistors' steps at codes 0, 4 and 7 (agreement bench)
 - ctrl's self-checking testbench and reset test in Icarus, and ctrl through the kit's OpenROAD flow with its
-  timing at the slow and fast Liberty corners and the 0.3 ns gaps of section 6.2
-- DRC, LVS and the own layout rules of ota_core (section 7)
-- the planted fault of the replica sink, caught by the loop bench's common mode (59.6 mV at ss_hot against
-  10 mV), the planted logic fault of a select that is only delayed, caught by the logic testbench (2128
-  failures), and the planted layout fault of ota_core, caught by LVS (40 PMOS devices in the layout against 38).
-
-The planted fault with a bootstrap capacitor 100 times too small is aimed at the SFDR row. In the CI of 3e4be7c
-the model read 65.3 dBc at tt and 57.7 dBc at ss_hot, under the 72 dBc limit, and 76.7 dBc at ff_cold. At
-ss_cold the transistor step at the model's pick did not settle within its record with the broken switches, and
-the model bench stopped there. The row then had no value at ss_cold, so the sign-off counted the fault as not
-caught, which is the only check of that run that failed. Commit 486f530 gives such a step the record's 330 ns after
-the flip as a lower bound of its settling time, and the bench goes on (design note *Model settling against the
-transistors*).
-
-The clean-clone CI run of commit 486f530 gave the same value for every row as the CI of 3e4be7c (its values
-file is the same). Its laboost sign-off ended SIGNOFF OPEN, with the gain at +-0.5 V as the only open row, and
-caught all three planted faults of the stage. Under the bootstrap-capacitor fault the model read 65.3 dBc at tt,
-57.7 dBc at ss_hot and 47.7 dBc at ss_cold, and 76.7 dBc at ff_cold. It took 1619 s on 8 cores. The clean-clone
-CI run of commit a6cc556, which adds the line of section 8.4 to the model bench, gave the same values again, with
-the same verdicts, in 1633 s.
-
-The crossings of the ranges were run once outside CI on an earlier revision (`make crossings`), and their
-results are in the crossings table of the project (*Laboost crossings of the ranges*).
+  timing at the slow and fast Liberty corners
+- the four planted faults (the layout fault caught by LVS; the stage's three still running when this record was written)
 
 ### 9.2 Not verified
 
 The following has not been simulated or checked:
 
-- the stage with the routed ctrl in CI, which was run outside CI at tt and ss_hot only (section 6.2)
-- SPICE runs of the phase generator at the stage's corners with the present taps
-- layouts of the bias, CMFB and switches, which are simulated as schematics with estimated wire loads
+- layouts of the bias, CMFB, switches and capacitors, which are simulated as schematics with estimated wire loads
+- the stage with the routed ctrl in CI
 - wire resistance, density rules and antenna rules of ota_core
-- the SFDR on transistors, since the SFDR rows come from the model and the model is held to the transistors by
-  its settling time alone
-- noise by a periodic analysis (the noise row is an estimate) and the number of reads that the trim procedure
-  needs against the output noise
-- mismatch on the settling, residue, loop, noise and model rows.
+- the SFDR on transistors, since the SFDR rows come from the model
+- mismatch on the settling, residue, loop, noise and model rows
+- the crossings of the ranges on this revision's boosting amplifiers
 
 ### 9.3 Open items
 
-The open items listed by the project's list of pending rows are the following:
-
-- the gain at +-0.5 V at ss_hot, 70.8 dB against 72 dB in sample 7 (section 3.3)
-- the trim range against the technique's optimum: the fastest code is the last, code 7, at ss_hot and ss_cold
-  (0.29 and 0.25 ns ahead of the pick), and inside the range at tt and ff_cold
-- two crossings that miss rows. At ff, 1.14 V, 105 C the gain at zero output misses at codes 6 and 7 (74.4 dB
-  at code 7, while the procedure picks code 4 at 84.4 dB) and the gain at +-0.5 V misses at every code. With
-  slow transistors against fast passives at 105 C the noise is 200.8 uV rms against 200 uV.
-
-The planned window of 0.5 to 1 ns for the non-overlap and the phi1e lead is also missed at the kit's Liberty
-corners (section 6.2). It is not a row of the sign-off.
+The project's list of pending rows, signoff/pending, holds the following on this revision: the gain at +-0.5 V
+at ss_hot and ff_hot in mismatch samples, the boosters' second pole over the GBW on the extracted core, the noise
+at ff and 105 C, the gap between the trimmed and the fastest code at ff_hot, the model's settling agreement, the
+booster DC gain, slew and headroom budgets of the architecture, the crossings, and the blocks not yet drawn. Each
+entry gives its figure.

@@ -113,9 +113,8 @@ of 30.42 uV at tt and 62.30 uV at ss_hot, against 30.21 and 62.17 uV with the sy
 Four planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy, must be caught: a
 replica sink finger too narrow in the bias cell (row loop_cm), a bootstrap capacitor drawn 1.8 um square in place
 of 18 um (row sfdr), a decision decode that follows the pins without break-before-make (row logic_bench), and body
-taps without their via in the OTA core's layout (LVS, in ota_core.toml). In the CI of 4268a8c the layout fault was
-caught by LVS (37 PMOS devices in the layout against 35). The stage's three faults were still running when this
-record was written.
+taps without their via in the OTA core's layout (LVS, in ota_core.toml). In the CI of 4268a8c all four were caught,
+the layout fault by LVS (37 PMOS devices in the layout against 35).
 
 The layout of the OTA core, drawn by `layout/ota_core.tcl` through Magic's own device generators, is shown
 below (`make layout-plot`). It has a common-centroid input pair with dummies, interdigitated or common-centroid
@@ -184,11 +183,11 @@ run` is a sign-off. SIGNOFF OPEN means that everything that failed is on the lis
 builds from source and runs `make check` with an empty HOME, then prints the open items. The job and simulation
 counts follow the cores of the affinity mask, and every ngspice runs on one thread. The clean-clone CI run of
 4268a8c ran on six cores (taskset -c 2-7), beside a clean-clone run of fd50770 pinned to the other two
-(taskset -c 0,1 bash .ci/run). After 56 minutes the six-core run had finished every row of both configurations
-and was running the stage's planted faults, and its verdict is not recorded here. The two-core run of fd50770,
-which differs from 4268a8c in booster_n's common-mode range and the open list only, was still in its dcgain and
-trim rows after 110 minutes, so CI on two cores is not shown to stay inside 120 minutes, and an eight-core time
-was not measured on this revision. The CI run of a6cc556, on the earlier circuit at four corners, took 27
+(taskset -c 0,1 bash .ci/run). The six-core run took 61 minutes (3679 s) and exited 0: the stage's
+sign-off ended SIGNOFF OPEN, with every failed row on the open list and its three planted faults caught, and the
+OTA core's ended SIGNOFF PASS. The two-core run of fd50770, which differs from 4268a8c in booster_n's common-mode
+range and the open list only, was still in its dcgain and trim rows after 110 minutes, so CI on two cores is not
+shown to stay inside 120 minutes, and an eight-core time was not measured on this revision. The CI run of a6cc556, on the earlier circuit at four corners, took 27
 minutes on eight cores.
 
 The targets below run outside CI and record their results in doc/.

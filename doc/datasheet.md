@@ -543,7 +543,7 @@ share the temperature and the seed, so their noise and their SFDR are the same.
 
 ### 9.1 Verified
 
-The laboost sign-off of the CI of 4268a8c had read every row but not yet run its planted faults when this record was written, and every row that failed is on the list of open items
+The laboost sign-off of the CI of 4268a8c ended SIGNOFF OPEN, with every row that failed on the list of open items
 (section 9.3). The ota_core sign-off passed, with DRC, LVS, the extraction, the core's gain row and its planted
 layout fault. The following was run in the CI of 4268a8c:
 
@@ -555,7 +555,7 @@ layout fault. The following was run in the CI of 4268a8c:
   and its settling against the transistors' steps at codes 0, 4 and 7 (agreement bench)
 - ctrl's self-checking testbench and reset test in Icarus, and ctrl through the kit's OpenROAD flow with its
   timing at the slow and fast Liberty corners
-- the four planted faults (the layout fault caught by LVS; the stage's three still running when this record was written)
+- the four planted faults (all caught, the layout fault by LVS)
 
 ### 9.2 Not verified
 

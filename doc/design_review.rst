@@ -283,7 +283,7 @@ c7c4eb4, reading vds - vdss from the operating point. The runs that cover each f
      - Same readings: every device of both amplifiers at least 30 mV above vdss at +-0.5 V at ss_cold,
        ss_hot, tt and ff_hot, codes 0 and 7, apart from diodes, triodes, the start-up and booster_p's fold
        sources at ss_cold, code 0 (28.8 mV). Rows gain_zero and gain_swing
-       (met at every nominal corner, 74.5 dB at +-0.5 V at ff_hot and 75.7 dB at ss_hot, worst of the eight codes; with ten samples 69.48 dB at ff_hot, sample 10, in signoff/pending (note 41)). The 45 dB of each amplifier is not met (note 36, signoff/pending).
+       (met at every nominal corner, 74.5 dB at +-0.5 V at ff_hot and 75.7 dB at ss_hot, worst of the eight codes; with ten samples on the drawn core 70.19 dB at ff_hot and 71.05 dB at ss_hot in the CI run of 4268a8c, in signoff/pending (note 41)). The 45 dB of each amplifier is not met (note 36, signoff/pending).
    * - RV16
      - The fold-node ceiling of the bias cell (XM44 to XM48) took the PMOS cascodes' room at ff_hot: the
        OTA's sources sat 101 to 106 mV above vdss and left XM6 0.04 V at +0.5 V.
@@ -301,8 +301,8 @@ c7c4eb4, reading vds - vdss from the operating point. The runs that cover each f
        19 uA of tail against source, while source_margin was judged without samples.
      - The replicas have four fingers of the devices they copy, with the cascode finger at the OTA's density,
        and the OTA's tail has 56 fingers against 60 in each source, so each source carries 15 parts to the
-       tail's 14. The dcgain bench reads the margin in every sample of the gain rows (note 41).
-     - Own row source_margin with ten samples at the five corners (13.7 uA at ff_hot and 40.8 uA at ss_hot, lowest of ten samples, schematic).
+       tail's 14. The dcgain bench reads the margin in every sample of the gain rows.
+     - Own row source_margin with ten samples at the five corners (10.4 uA at ff_hot and 36.5 uA at ss_hot, lowest of ten samples on the drawn core, CI run of 4268a8c).
    * - RV19
      - The datasheet placed the optimum at 2.2 times the loop's crossover, while the model's GBW is already
        the loop's own, so the reference paper's optimum (section III) is a booster unity-gain frequency near

@@ -319,3 +319,7 @@ c7c4eb4, reading vds - vdss from the operating point. The runs that cover each f
      - cells/cmfb.cir gave VBREF near 0.45 V; it is 0.353 V at ss_hot and 0.270 V at ff_hot.
      - The comment gives 0.27 to 0.37 V over the corners.
      - Read on this landing.
+   * - RV21
+     - Datasheet section 3.3 did not name the node at which the amplify-phase noise is read.
+     - The estimate is taken across the next stage's sampling capacitors.
+     - Datasheet section 3.3 and the README's noise row, read on this landing.

@@ -74,7 +74,7 @@ The rows are listed below with the worst figure over the corners or mismatch sam
 | P_X over the loop's GBW, lowest over the codes | >= 2.6 | 29.0 | model, ff_hot | drawn core | met |
 | boosters' second pole over the loop's GBW, lowest | >= 5 | 4.04 | model, ff_hot (5.55 at ss_cold) | drawn core | missed, open |
 | booster rail margin after a supply ramp | >= 100 mV | 392 mV | startup, 4 samples a corner | drawn core | met |
-| output noise at 105 C, .noise plus kT/C (estimate), worst code | <= 200 uV | 202.8 uV | noise, ff_hot (193.1 uV at tt) | drawn core | missed, open |
+| output noise at 105 C across the next stage's capacitors, .noise plus kT/C (estimate), worst code | <= 200 uV | 202.8 uV | noise, ff_hot (193.1 uV at tt) | drawn core | missed, open |
 | SFDR at 1 Vpp differential output, near-Nyquist input | >= 72 dBc | 95.5 dBc | model, ff_hot and ss_hot (stretch 78 dBc met) | model | met |
 | model's 0.01 % settling against the transistors' at codes 0, 4 and 7 | <= 10 % | 11.7 % | agreement, ff_hot (10.7 % at tt) | model and drawn core | missed, open |
 | logic bench failures and unknowns after reset | 0 | 0 and 0 | logic (Icarus, typical delays) | RTL | met |

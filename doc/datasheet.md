@@ -171,9 +171,9 @@ about 0.37 V of saturation voltage. The row stands as unmet after four recorded 
 headroom at ss, 105 C*).
 
 The noise row is an estimate, because ngspice has no periodic noise analysis. It adds the .noise of the static
-amplify phase, integrated from 10 kHz to 10 GHz, to the kT/C that the top-plate switch leaves on Cs, Cf and the
-top-plate parasitics. The row is judged at 105 C at each corner's process and supply, so ss_hot and ss_cold give
-the same figure.
+amplify phase, taken across the next stage's sampling capacitors and integrated from 10 kHz to 10 GHz, to the
+kT/C that the top-plate switch leaves on Cs, Cf and the top-plate parasitics. The row is judged at 105 C at each
+corner's process and supply, so ss_hot and ss_cold give the same figure.
 
 The SFDR rows are read from the model alone, and the model is held to the transistors by its settling time
 (section 8). The settling agreement is taken at the code that the model's own procedure picks, which is not
